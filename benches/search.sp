@@ -30,7 +30,9 @@ aanalog_in [bias_ok drop_hi rst_n clk] [bias_ok_d drop_hi_d rst_n_d clk_d] logic
 acontrol [bias_ok_d drop_hi_d rst_n_d clk_d] [done_d load_req_d code4_d code3_d code2_d code1_d code0_d] control
 adigital_out [done_d load_req_d code4_d code3_d code2_d code1_d code0_d]
 + [done_q load_req_q code4_q code3_q code2_q code1_q code0_q] logic_out
-.model logic_in adc_bridge(in_low=0.5 in_high=1.1)
+* One threshold at half of VDDL. With an unknown band between two thresholds, Icarus
+* takes 0 to x and x to 1 as two rising edges and the logic runs at twice its clock.
+.model logic_in adc_bridge(in_low={vddl/2} in_high={vddl/2})
 .model logic_out dac_bridge(out_low=0 out_high={vddl} t_rise=20n t_fall=20n)
 * A 100 ns output delay lets the analog side reject a step without the Icarus side having
 * passed it, which Icarus refuses as a time reversal.
