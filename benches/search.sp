@@ -71,7 +71,7 @@ save v(vin) v(vout) v(rst_n) v(done) v(load_req) v(drop_hi) v(bias_ok) v(vddl)
 tran 0.2u 4.2m 0 0.5u uic
 let waveform_on = v(waveform_flag)[length(v(waveform_flag)) - 1]
 if waveform_on gt 0.5
-  wrdata search_wave.txt v(vin) v(vout) v(load_req) v(drop_hi) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(bias_ok) v(rst_n)
+  wrdata search_wave.txt v(vin) v(vout) v(load_req) v(drop_hi) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(bias_ok) v(rst_n) v(xldo.gate)
 end
 source $ROOT/benches/lib/search_figures.ngs
 .endc

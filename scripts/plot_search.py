@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 SIGNALS = ["vin", "vout", "load_req", "drop_hi", "done", "code0", "code1", "code2", "code3", "code4",
-           "bias_ok", "rst_n"]
+           "bias_ok", "rst_n", "gate"]
 
 
 def read_wave(path):
@@ -30,6 +30,7 @@ def plot(wave, target, title):
                                                  gridspec_kw={"height_ratios": [3, 2, 2]})
     supply.plot(wave["time_ms"], wave["vin"], label="VIN", linewidth=0.8)
     supply.plot(wave["time_ms"], wave["vout"], label="VOUT", linewidth=0.8)
+    supply.plot(wave["time_ms"], wave["gate"], label="pass gate", linewidth=0.8)
     supply.set_ylabel("V")
     supply.legend(loc="lower right")
     supply.set_title(title)

@@ -3,13 +3,21 @@ import pytest
 from spice import ROOT, DeckFailed, run_case
 
 SEARCH_FIGURES = str(ROOT / "benches" / "lib" / "search_figures.ngs")
+FIVE_CLOCKS = 5 / 32768
 
 
-def search(code, done_at="1.5m"):
+def search(code, done_at=1.5e-3, load_at=None, step_at=None, first_code0=1.8):
+    """A search that ends at DONE_AT with CODE, LOAD_REQ five clocks before DONE unless
+    told otherwise, and code0 leaving FIRST_CODE0 at STEP_AT when one is given."""
+    if load_at is None:
+        load_at = done_at - FIVE_CLOCKS
+    if step_at is None:
+        step_at = 2.1e-3
     bits = {f"BIT{bit}": 1.8 * ((code >> bit) & 1) for bit in range(5)}
-    done_rise = {"1.5m": "1.50001m", "3m": "3.00001m"}[done_at]
-    return run_case("search_known", {"SEARCH_FIGURES": SEARCH_FIGURES, "DONE_RISE": done_rise,
-                                     "DONE_AT": done_at, **bits})
+    return run_case("search_known", {
+        "SEARCH_FIGURES": SEARCH_FIGURES, "DONE_AT": done_at, "DONE_RISE": done_at + 10e-9,
+        "LOAD_AT": load_at, "LOAD_RISE": load_at + 10e-9, "CODE0_FIRST": first_code0,
+        "STEP_AT": step_at, "STEP_END": step_at + 10e-9, **bits})
 
 
 def test_search_figures_known_answer():
@@ -17,6 +25,7 @@ def test_search_figures_known_answer():
     assert figures["search_ms"] == pytest.approx(1.25, abs=0.001)
     assert figures["final_drop_mv"] == pytest.approx(300.0, abs=0.5)
     assert figures["code"] == 7
+    assert figures["first_step_us"] == pytest.approx(152.59, abs=0.05)
 
 
 def test_search_figures_read_the_code_bits_in_order():
@@ -24,13 +33,58 @@ def test_search_figures_read_the_code_bits_in_order():
     assert search(3)["code"] == 3
 
 
+def test_due_code_from_the_settled_pin():
+    # a 3.6 V pin leaves 250 mV over 3.35 V, so code 7 (3.3 V) is due and code 8 is not
+    figures = search(7)
+    assert figures["due_code"] == 7
+    assert figures["code_offset"] == 0
+    assert search(8)["code_offset"] == 1
+    assert search(5)["code_offset"] == -2
+
+
+def test_first_step_read_from_code0_before_done():
+    load_at = 0.8e-3
+    figures = search(20, load_at=load_at, step_at=load_at + FIVE_CLOCKS, first_code0=1.8)
+    assert figures["first_step_us"] == pytest.approx(152.59, abs=0.05)
+
+
+def test_first_step_at_two_and_a_half_clocks_fails():
+    load_at = 0.8e-3
+    with pytest.raises(DeckFailed):
+        search(20, load_at=load_at, step_at=load_at + FIVE_CLOCKS / 2)
+
+
+def test_first_step_at_ten_clocks_fails():
+    with pytest.raises(DeckFailed):
+        search(21, load_at=1.5e-3 - 2 * FIVE_CLOCKS)
+
+
+def test_code0_rising_is_no_step():
+    # code0 low before the step and high after it is the wrong edge, so DONE decides
+    load_at = 0.8e-3
+    with pytest.raises(DeckFailed):
+        search(21, load_at=load_at, step_at=load_at + FIVE_CLOCKS, first_code0=0)
+
+
+def test_search_without_load_request_fails():
+    with pytest.raises(DeckFailed):
+        search(7, load_at=2.15e-3)
+
+
 def test_search_without_done_gives_no_figure():
     with pytest.raises(DeckFailed):
-        search(7, done_at="3m")
+        search(7, done_at=3e-3)
 
 
 def test_search_window_after_the_run_fails():
     # DONE at 2.0 ms puts the window at 2.2 to 2.3 ms, after the 2.2 ms run
     with pytest.raises(DeckFailed):
-        run_case("search_known", {"SEARCH_FIGURES": SEARCH_FIGURES, "DONE_RISE": "2.00001m", "DONE_AT": "2m",
-                                  **{f"BIT{bit}": 0 for bit in range(5)}})
+        search(0, done_at=2e-3)
+
+
+def test_search_garbled_load_request_fails():
+    with pytest.raises(DeckFailed):
+        run_case("search_known", {
+            "SEARCH_FIGURES": SEARCH_FIGURES, "DONE_AT": 1.5e-3, "DONE_RISE": 1.50001e-3,
+            "LOAD_AT": "1.34m1", "LOAD_RISE": "x", "CODE0_FIRST": 1.8, "STEP_AT": 2.1e-3,
+            "STEP_END": 2.10001e-3, **{f"BIT{bit}": 1.8 for bit in range(5)}})
