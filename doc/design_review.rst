@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults they could show. A second reading
 of the plan added the cases marked S1 and S2. Nothing in either reading was simulated.
+A later reading of the first whole circuit, its netlists and its waveforms, added L1 to L5,
+each of which was run once as a failing case.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +129,45 @@ of the plan added the cases marked S1 and S2. Nothing in either reading was simu
      - Each mismatch sample's measured threshold and taps go through the model's battery
        sweep, with its least and greatest final drop held to 200 to 400 mV.
      - the model's mismatch sweep row (not built yet, pending with the model)
+   * - L1
+     - The search bench's bridge into the logic had two thresholds. Between them it gives
+       UNKNOWN, and Icarus took each clock edge twice, so the logic stepped every 2.5 clocks
+       and every search figure was wrong (1.29 ms where 2.60 ms is right at tt, 3.65 V).
+     - serious
+     - Every bridge has one threshold at half of VDDL. The search figures measure the time
+       from LOAD_REQ's rise to the first code step or to DONE, and fail the run unless it is
+       five clocks (152.6 us) within 1 us. Every search row was measured again.
+     - the search bench's ``first_step_us`` check with its known-answer, 2.5-clock, 10-clock
+       and garbled tests; every search row
+   * - L2
+     - The native follower stopped the pass gate 0.695 V under VIN at ff, 125 C, 5.04 V,
+       where the pass device still carries 0.11 mA with 0.48 V, so the regulator could not
+       hold its output at 0.1 mA and four loop cases gave no figure.
+     - serious
+     - The gate must reach VIN - 0.38 V or higher at ff, 125 C, 5.04 V, 0.1 mA and 1.45 V
+       or lower at ss, -40 C, 2.92 V, 20 mA.
+     - project rows ``buffer_gate_high`` (new limit) and ``buffer_gate_low``;
+       ``phase_margin`` with a figure in all 72 runs
+   * - L3
+     - Leaving dropout, the load-tracking sink fell to 60 nA, the gate sat at its top for
+       about 100 us, VOUT undershot its new tap by 150 mV and the search stopped one code
+       early (ss_cold, 3.0 V, code 2 and 167 mV).
+     - serious
+     - The buffer drives the gate both ways with 10 uA or more and brings it back from
+       either end within 5 us. The search's final code is held to the code due from the
+       settled pin and the nominal taps.
+     - buffer bench rows for drive and return time at both ends; project rows
+       ``search_code`` (3.04 V, every corner), ``search_code_typical`` and
+       ``search_code_late_reference`` (tt, 3.65 V)
+   * - L4
+     - Phase margin was 35.5 degrees at ss, -40 C, a 2.3 V drop, 20 mA and 1 uF, because
+       the amplifier's weak-inversion gain rose cold.
+     - serious
+     - See the gate buffer and error amplifier entries of the design notes.
+     - ``phase_margin``, every case, every corner
+   * - L5
+     - The quiescent bench ran the kit-cell logic with 1 ns clock edges, because with 5 or
+       20 ns edges or another integration method it counted early or never.
+     - minor
+     - See the quiescent bench entry of the design notes.
+     - ``quiescent`` with 5 ns clock edges
