@@ -3,7 +3,7 @@ VENV := build/venv
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlists logic venv unit signoff test sim plots clean
+.PHONY: all netlists logic layout layout-plot venv unit signoff test sim plots clean
 
 all: netlists logic
 
@@ -34,6 +34,16 @@ build/netlists/dh_ctrl_cells.spice: build/logic/dh_ctrl_synth.json scripts/cells
 	mkdir -p build/netlists
 	$(PYTHON) scripts/cells_netlist.py --json $< --out $@
 
+# CORE LAYOUT
+# Drawn again on every call, since it takes a second. The PNG in doc/ is not part of the test.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(LAYOUT_PYTHON) scripts/core_layout.py --out build/layout/dh_core.gds
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_core.gds doc/core_layout.png
+
 # TESTS
 venv: $(VENV)/bin/pytest
 
@@ -45,7 +55,7 @@ $(VENV)/bin/pytest: requirements.txt
 unit: venv all
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

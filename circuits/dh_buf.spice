@@ -19,8 +19,4 @@ xmp SENSE GATE SENSE_SOURCE VIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.
 xma SENSE SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmt GATE SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9 ps=18 ; mirror of 2
 
-* WIRE LOADS
-cw1 GATE VSS 20f
-cw2 IN VSS 2f
-cw3 SENSE VSS 2f
 .ends

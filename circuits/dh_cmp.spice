@@ -125,13 +125,4 @@ xmbn BN BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * weak VDDL load, below 1 uA
 xmload DROP_HI VSS VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* WIRE LOADS
-cw1 IB VSS 30f
-cw2 A VSS 20f
-cw3 B VSS 20f
-cw4 N1 VSS 5f
-cw5 O1 VSS 5f
-cw6 O2 VSS 5f
-cw7 BN VSS 5f
-cw8 DROP_HI VSS 20f
 .ends dh_cmp

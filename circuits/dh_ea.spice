@@ -28,8 +28,4 @@ xml2 OUT X1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 nf=4 ad=4.64 as=9.28 p
 * About 1.6 Mohm to VIN sets the gain and makes OUT follow the battery ripple.
 xrl VIN OUT VSS sky130_fd_pr__res_high_po w=0.35 l=1600
 
-* WIRE LOADS
-cw1 OUT VSS 5f
-cw2 FB VSS 3f
-cw3 TAIL VSS 3f
 .ends
