@@ -129,7 +129,7 @@ def mosfet(c, x, y, device):
 
 
 def resistor(c, x, y, l):
-    """res_high_po 0.35 um wide, body from y to y + l; returns the met1 heads' inner ends."""
+    """res_high_po 0.35 um wide, body from y to y + l; returns the outer ends of its met1 heads."""
     c.box("poly", x - 0.175, y - 2.08, x + 0.175, y + l + 2.08)
     c.box("polyres", x - 0.175, y, x + 0.175, y + l)
     c.box("psdm", x - 0.285, y - 2.19, x + 0.285, y + l + 2.19)
@@ -249,7 +249,7 @@ def group(col, rows, ring_net, tap_type):
     and its gate buses above it, all running out of the ring to the channel."""
     c = col.c
     thick = MOS_KINDS[rows[0][0].kind][1]
-    outer = 1.0 if thick else 0.4            # ring to hvi or nwell edge
+    outer = 1.0 if thick else 0.4            # room for hvi and nwell around the ring
     inner = 1.2
     x0 = col.x + outer + 0.5 + inner
     y = col.y + outer + 0.5 + inner
@@ -350,6 +350,13 @@ def capacitor_pair(col, size, top_net, bottom_net):
             [(bottom_net, bus_y, x1 + 0.5, "met2"), (top_net, strap_y, x1 + 2.0, "met4")])
 
 
+def chain(nets, length=None):
+    """Units of a resistor string through nets. Every other unit is turned over, so that each
+    joint lies on one side of the array."""
+    return [(nets[n], nets[n + 1], length) if n % 2 == 0 else (nets[n + 1], nets[n], length)
+            for n in range(len(nets) - 1)]
+
+
 # COMPARATOR
 
 def series(kind, w, l, count, first, last, gate):
@@ -365,17 +372,9 @@ def comparator(c, x, y):
     capacitor_pair(col, 45.1, "A", "VSS")
 
     # level shift resistors, mirrored about the threshold units
-    chain_a = ["VIN"] + [f"rt{n}" for n in range(1, 5)] + ["P"] + [f"ra{n}" for n in range(1, 20)] + ["A"]
-    chain_b = ["VOUT"] + [f"rb{n}" for n in range(1, 20)] + ["B"]
-
-    def unit(chain, index):
-        """The index-th resistor of a chain; odd ones run upwards, so each joint stays on one side."""
-        low, high = chain[index], chain[index + 1]
-        return (low, high, None) if index % 2 == 0 else (high, low, None)
-
-    shift_a = [unit(chain_a, 5 + n) for n in range(20)]
-    shift_b = [unit(chain_b, n) for n in range(20)]
-    threshold = [unit(chain_a, n) for n in range(5)]
+    string_a = chain(["VIN"] + [f"rt{n}" for n in range(1, 5)] + ["P"] + [f"ra{n}" for n in range(1, 20)] + ["A"])
+    threshold, shift_a = string_a[:5], string_a[5:]
+    shift_b = chain(["VOUT"] + [f"rb{n}" for n in range(1, 20)] + ["B"])
     dummy = ("VSS", "VSS", None)
     order = [dummy]
     for n in range(10):
@@ -386,7 +385,7 @@ def comparator(c, x, y):
     order.append(dummy)
     resistor_array(col, order, 119.5, {"VIN", "A", "VOUT", "B", "VSS"})
 
-    # matched sinks: each stack of eight in two rows of four, mirrored about the middle
+    # matched sinks, each stack of eight as two rows of four mirrored about the middle
     halves = {
         "a": [series("nhv", 2, 20, 4, "A", "sa4", "IB"), series("nhv", 2, 20, 4, "sa4", "VSS", "IB")],
         "b": [series("nhv", 2, 20, 4, "B", "sb4", "IB"), series("nhv", 2, 20, 4, "sb4", "VSS", "IB")],
@@ -428,10 +427,9 @@ def amplifier(c, x, y):
     col = Column(c, x, y)
 
     # load resistor and bias resistor
-    chain = ["VIN"] + [f"rl{n}" for n in range(1, 16)] + ["OUT"]
-    units = [("VSS", "VSS", None)]
-    units += [(chain[n], chain[n + 1], None) if n % 2 == 0 else (chain[n + 1], chain[n], None) for n in range(16)]
-    units += [("VSS", "VSS", None), ("NB", "IB", 60), ("VSS", "VSS", 60)]
+    dummy = ("VSS", "VSS", None)
+    units = [dummy] + chain(["VIN"] + [f"rl{n}" for n in range(1, 16)] + ["OUT"]) + [dummy]
+    units += [("NB", "IB", 60), ("VSS", "VSS", 60)]
     resistor_array(col, units, 100, {"VIN", "OUT", "NB", "IB", "VSS"})
 
     # sinks, bias and cascodes
@@ -461,13 +459,19 @@ def amplifier(c, x, y):
 
 def buffer(c, x, y):
     col = Column(c, x, y)
+
+    # sense resistor
     resistor_array(col, [("VSS", "VSS", None), ("VIN", "SENSE_SOURCE", None), ("VSS", "VSS", None)], 8,
                    {"VIN", "SENSE_SOURCE", "VSS"})
+
+    # bias, sinks and native follower
     group(col, [
         [Mos("nhv", 10, 2, ["IB"], ["IB", "VSS"]), Mos("nhv", 1, 16, ["IB"], ["GATE", "VSS"])],
         [Mos("nhv", 4, 1, ["SENSE"], ["SENSE", "VSS"]), Mos("nhv", 4, 1, ["SENSE"] * 2, ["GATE", "VSS", "GATE"])],
         [Mos("nnat", 30, 1, ["IN"] * 2, ["VIN", "GATE", "VIN"])],
     ], "VSS", "p")
+
+    # load sense
     group(col, [[Mos("phv", 20, 1, ["GATE"] * 2, ["SENSE", "SENSE_SOURCE", "SENSE"])]], "VIN", "n")
     return col
 
