@@ -215,11 +215,13 @@ class Column:
         self.y = top + ITEM_GAP
         self.exits += exits
 
-    def channel(self, order, extend=()):
-        """Draw the trunks; nets in extend reach up to the column's top. Returns {net: (x, top)}."""
+    def channel(self, order, extend=(), last=()):
+        """Draw the trunks; nets in extend reach up to the column's top, and nets in last lie
+        rightmost, where nothing crosses them. Returns {net: (x, bottom, top)}."""
         c = self.c
         start = self.right + 2.0
         nets = list(dict.fromkeys(list(order) + [exit[0] for exit in self.exits]))
+        nets = [net for net in nets if net not in last] + list(last)
         places = {net: snap(start + index * TRUNK_PITCH) for index, net in enumerate(nets)}
         spans = {}
         for net, y, left, layer in self.exits:
@@ -236,8 +238,8 @@ class Column:
         for net in nets:
             ys = spans.get(net, [top])
             high = top if net in extend else max(ys)
-            c.box("met3", places[net] - 0.2, min(ys) - 0.2, places[net] + 0.2, high + 0.2)
-            trunks[net] = (places[net], high)
+            c.box("met3", places[net] - 0.2, min(ys) - 0.2, places[net] + 0.2, max(high, min(ys) + 0.4) + 0.2)
+            trunks[net] = (places[net], min(ys), high)
         self.width = start + len(nets) * TRUNK_PITCH - self.x
         return trunks
 
@@ -426,12 +428,6 @@ def comparator(c, x, y):
 def amplifier(c, x, y):
     col = Column(c, x, y)
 
-    # load resistor and bias resistor
-    dummy = ("VSS", "VSS", None)
-    units = [dummy] + chain(["VIN"] + [f"rl{n}" for n in range(1, 16)] + ["OUT"]) + [dummy]
-    units += [("NB", "IB", 60), ("VSS", "VSS", 60)]
-    resistor_array(col, units, 100, {"VIN", "OUT", "NB", "IB", "VSS"})
-
     # sinks, bias and cascodes
     group(col, [
         [Mos("nhv", 10, 2, ["NB"], ["NB", "VSS"]), Mos("nhv", 5, 2, ["NB"], ["BP", "VSS"])],
@@ -439,11 +435,17 @@ def amplifier(c, x, y):
         [Mos("nhv", 10, 0.5, ["IB"], ["OUT", "F1"]), Mos("nhv", 10, 0.5, ["IB"], ["X1", "F2"])],
     ], "VSS", "p")
 
-    # tail, mirror load
+    # mirror load, tail
     group(col, [
-        [Mos("phv", 4, 2, ["BP"], ["BP", "VIN"]), Mos("phv", 4, 2, ["BP"] * 4, ["TAIL", "VIN", "TAIL", "VIN", "TAIL"])],
         [Mos("phv", 8, 2, ["X1"] * 8, ["X1", "VIN", "OUT", "VIN", "X1", "VIN", "OUT", "VIN", "X1"])],
+        [Mos("phv", 4, 2, ["BP"], ["BP", "VIN"]), Mos("phv", 4, 2, ["BP"] * 4, ["TAIL", "VIN", "TAIL", "VIN", "TAIL"])],
     ], "VIN", "n")
+
+    # load resistor and bias resistor, OUT nearest the load
+    dummy = ("VSS", "VSS", None)
+    units = [dummy] + chain(["OUT"] + [f"rl{n}" for n in range(1, 16)] + ["VIN"]) + [dummy]
+    units += [("NB", "IB", 60), ("VSS", "VSS", 60)]
+    resistor_array(col, units, 100, {"VIN", "OUT", "NB", "IB", "VSS"})
 
     # input pair in its own well on TAIL, cross-coupled
     quad_a = ["VREF", "FB", "FB", "VREF"] * 2
@@ -460,19 +462,19 @@ def amplifier(c, x, y):
 def buffer(c, x, y):
     col = Column(c, x, y)
 
-    # sense resistor
-    resistor_array(col, [("VSS", "VSS", None), ("VIN", "SENSE_SOURCE", None), ("VSS", "VSS", None)], 8,
-                   {"VIN", "SENSE_SOURCE", "VSS"})
-
-    # bias, sinks and native follower
+    # native follower, bias and sinks
     group(col, [
+        [Mos("nnat", 30, 1, ["IN"] * 2, ["VIN", "GATE", "VIN"])],
         [Mos("nhv", 10, 2, ["IB"], ["IB", "VSS"]), Mos("nhv", 1, 16, ["IB"], ["GATE", "VSS"])],
         [Mos("nhv", 4, 1, ["SENSE"], ["SENSE", "VSS"]), Mos("nhv", 4, 1, ["SENSE"] * 2, ["GATE", "VSS", "GATE"])],
-        [Mos("nnat", 30, 1, ["IN"] * 2, ["VIN", "GATE", "VIN"])],
     ], "VSS", "p")
 
     # load sense
     group(col, [[Mos("phv", 20, 1, ["GATE"] * 2, ["SENSE", "SENSE_SOURCE", "SENSE"])]], "VIN", "n")
+
+    # sense resistor
+    resistor_array(col, [("VSS", "VSS", None), ("VIN", "SENSE_SOURCE", None), ("VSS", "VSS", None)], 8,
+                   {"VIN", "SENSE_SOURCE", "VSS"})
     return col
 
 
@@ -484,29 +486,49 @@ BLOCKS = [  # drawing, {block port: core net}
     (amplifier, {"VIN": "VIN", "VSS": "VSS", "VREF": "VREF", "FB": "FB", "OUT": "drive", "IB": "IB_EA"}),
     (buffer, {"VIN": "VIN", "VSS": "VSS", "IN": "drive", "GATE": "GATE", "IB": "IB_BUF"}),
 ]
-RAILS = ["VIN", "VSS", "drive"]     # nets that join blocks, on met2 above them
+RAILS = ["VIN", "VSS"]     # nets that join blocks, on met2 above them
+LINK = ("drive", 1, 2)     # the amplifier's output, kept short, since its capacitance adds a pole in the loop
+
+
+def link(c, placed, net, source, target):
+    """Join the source block's rightmost trunk to the target block's gate bus of that net, at
+    the bus's height, straight across the gap between the blocks."""
+    col, ports = placed[source]
+    local = next(name for name, core_net in ports.items() if core_net == net)
+    x, low, high = col.trunks[local]
+    col, ports = placed[target]
+    local = next(name for name, core_net in ports.items() if core_net == net)
+    y, left = next((y, left) for name, y, left, _layer in col.exits if name == local)
+    c.box("met3", x - 0.2, min(low, y) - 0.2, x + 0.2, max(high, y) + 0.2)
+    via2(c, x, y)
+    c.box("met2", x, y - 0.15, left + 0.3, y + 0.15)
 
 
 def core(name="dh_core"):
     c = Canvas(name)
     x, placed = 0.0, []
-    for draw, ports in BLOCKS:
+    for index, (draw, ports) in enumerate(BLOCKS):
         col = draw(c, x, 0.0)
-        col.trunks = col.channel(ports, extend=ports)
+        outside = [local for local, net in ports.items() if net != LINK[0]]
+        last = [local for local, net in ports.items() if net == LINK[0] and index == LINK[1]]
+        col.trunks = col.channel(outside, extend=outside, last=last)
         placed.append((col, ports))
         x = col.x + col.width + ITEM_GAP
+    link(c, placed, *LINK)
     top = max(col.y for col, _ports in placed)
     rail_y = {net: snap(top + 1.0 + index * 1.2) for index, net in enumerate(RAILS)}
     pin_y = top + 1.0 + len(RAILS) * 1.2 + 1.0
     labelled = set()
     for col, ports in placed:
         for local, net in ports.items():
-            tx, ty = col.trunks[local]
+            if net == LINK[0]:
+                continue
+            tx, _low, ty = col.trunks[local]
             end = rail_y.get(net, pin_y)
             c.box("met3", tx - 0.2, ty, tx + 0.2, end + 0.2)
             if net in rail_y:
                 via2(c, tx, end)
-            if net != "drive" and net not in labelled:
+            if net not in labelled:
                 c.label("met3", net, tx, end)
                 labelled.add(net)
     for net, y in rail_y.items():
