@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met on the way, with its cause and the fix. Figures name the bench and corner that gave them. All figures here are from schematic simulations.
+Each entry is a design failure met on the way, with its cause and the fix. Figures name the bench and corner that gave them. They come from schematic simulations unless an entry says the extracted core was simulated.
 
 ## Ladder
 
@@ -35,6 +35,8 @@ Each entry is a design failure met on the way, with its cause and the fix. Figur
 
 ## Benches
 
+- **The search bench ran the logic at twice its clock.** Its adc_bridge into d_cosim had thresholds of 0.5 and 1.1 V, and between them it gives UNKNOWN, which Icarus takes as an edge of its own. The logic raised LOAD_REQ 5.7 clocks after reset release and stepped every 2.5 clocks, so every search time we had reported was about half the real one (1.29 ms at tt and 3.65 V, where the search takes 2.60 ms). Fix: one threshold at half of VDDL, and the search figures fail a run whose first step (or DONE, where no step is taken) does not come five clocks (152.6 us) within 1 us after LOAD_REQ. The same search at tt then gives 2.60 ms, and at ff_hot and 3.04 V 3.51 ms, which leaves 90 us to the 3.6 ms limit.
+
 - **The search ran with the logic stuck.** d_cosim takes each bracketed vector most significant bit first, the reverse of what the first deck assumed. Fix: the bench lists BIAS_OK first on the input and DONE first on the output.
 - **d_cosim stopped with "time reversal in Icarus Shim VPI"** 1.47 ms into the search. The analog side rejected a step after Icarus had already run past it. Fix: 100 ns output delay on the d_cosim model, which gives the analog side room to back up.
 - **The search's first operating point put VOUT at -10 V.** res_xhigh_po converged to a false point with every supply at 0 V. Fix: the search starts from the zero state (`uic`), which is the true state at power-up.
@@ -53,3 +55,12 @@ The quiescent bench runs the logic as sky130_fd_sc_hd cells at transistor level.
 - **The ladder then settled on a false state with negative taps** (FB at -0.67 V with VOUT at 3.66 V, 0.35 ms into power-up), which held the pass device fully on. A gmin of 0.1 nS, steps of 0.1 us, or the shunts each kept it on its true solution in a 0.35 ms run. The bench uses the gmin.
 - **The kit-cell logic miscounted or never counted, depending on the simulator's settings.** In a bench of the logic alone at 32.768 kHz with 0.5 us steps, LOAD_REQ rose at the right clock at the default reltol with 5 ns clock edges, never at reltol=1e-4, one clock early under Gear, and 2.5 clocks early with 20 ns edges at reltol=1e-4. With 1 ns edges it rose at the right clock at reltol=1e-4. A netlist that depends on the integration method this way has a race at transistor level, which the clock buffer added in synthesis did not remove. The bench uses 1 ns clock edges for now.
 - **The first quiescent figure was 0 uA.** The logic as kit cells raised DONE at 3.06 ms, so the window from 1 ms after DONE lay after the end of the 3.2 ms run, and ngspice averaged an empty window to zero without an error. Fix: the run is 5.2 ms long, and the quiescent and search measurements now stop the run when their window ends after it (with a test for each).
+
+## Core layout
+
+The core is drawn by `scripts/core_layout.py` in three columns (comparator, amplifier, buffer), 213.6 by 439.6 um.
+
+- **Tap-ring contacts broke the metal 1 enclosure rule** (KLayout m1.4, Magic met1.4). The cuts started 0.1 um from the ring ends where the metal started 0.085 um in. Fix: the cuts start 0.2 um in.
+- **Magic reported latch-up spacing (LU.2)** on the 82 um sink rows, which had taps only in the ring around the group. Fix: a tap strip between every pair of rows, joined to the ring.
+- **The amplifier's output net ran over the core and back**, 156 fF of wiring, and the loop at ss_cold, a 2.3 V drop, 20 mA and 1 uF had -11.9 degrees of phase margin with the extracted core. Fix: the net crosses straight to the follower and is the last trunk, about 40 fF, which gave 31.9 degrees with the first buffer (36.3 degrees on the schematic without wire loads).
+- **A trunk with a single via broke the metal 3 minimum area** (m3.6). Fix: every trunk is at least 0.8 um long.
