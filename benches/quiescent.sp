@@ -15,8 +15,7 @@ vrefsrc refsrc 0 pwl(0 0 50u 0 100u 1.2)
 rref refsrc vref 1k
 
 * CLOCK AND RESET
-* 1 ns edges, because at transistor level this netlist miscounted with 5 and 20 ns edges
-vclock clock_source 0 pulse(0 {vddl} 10u 1n 1n 15.2578u 30.5176u)
+vclock clock_source 0 pulse(0 {vddl} 10u 5n 5n 15.2538u 30.5176u)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 {release} 0 {release+5n} {vddl})
 rreset reset_source rst_n 1k
@@ -50,9 +49,31 @@ resr cesr 0 10m
 * junction to the measured current.
 .option gmin=1e-10
 
+* The kit's cell netlists carry no diffusion geometry, so a latch node holds about 1 fC. With
+* the default chgtol of 10 fC and 0.5 us steps, the truncation check accepted steps in which a
+* flip-flop changed state while its clock was steady, and the count moved with the clock edge
+* and the integration method. A chgtol of 0.1 fC and 0.1 us steps give the RTL's count with
+* these 5 ns edges, and the sequence check below stops a run that miscounts.
+.option chgtol=1e-16
+
 .control
-save v(vout) v(rst_n) v(done) v(vddl) i(vbat) i(vlogic)
-tran 0.2u 5.2m 0 0.5u uic
+save v(vout) v(rst_n) v(done) v(vddl) i(vbat) i(vlogic) v(clk) v(load_req)
+tran 0.2u 5.2m 0 0.1u uic
 source $ROOT/benches/lib/supply_figures.ngs
+
+* LOGIC SEQUENCE
+* The RTL raises LOAD_REQ on the 11th rising clock after reset release and ends the
+* search a whole number of 5-clock steps later.
+meas tran load_s when v(load_req)=$&half rise=1 td=$&release_s
+meas tran clock_11_s when v(clk)=$&half rise=11 td=$&release_s
+let steps = (done_s - load_s) / (5 * 30.5176u)
+if abs(load_s - clock_11_s) gt 1u
+  echo "LOAD_REQ rose at $&load_s s, not on the 11th clock after reset release"
+  quit 1
+end
+if abs(steps - floor(steps + 0.5)) gt 0.01
+  echo "DONE rose $&steps steps after LOAD_REQ, not a whole number"
+  quit 1
+end
 .endc
 .end
