@@ -17,8 +17,8 @@ yosys opt_clean
 yosys hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 
 # CLOCK BUFFER
-# The bench clock has nanosecond edges. Unbuffered, the flip-flops trigger at
-# different points of the ramp and the short count paths fail hold.
+# One buffer drives every flip-flop clock, as the root of the placed block's
+# clock tree will. The transistor-level count does not depend on it.
 yosys setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK =sky130_fd_sc_hd__df*/w:CLK_N
 yosys clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A dh_ctrl
 yosys opt_clean
