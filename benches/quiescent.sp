@@ -61,19 +61,6 @@ save v(vout) v(rst_n) v(done) v(vddl) i(vbat) i(vlogic) v(clk) v(load_req)
 tran 0.2u 5.2m 0 0.1u uic
 source $ROOT/benches/lib/supply_figures.ngs
 
-* LOGIC SEQUENCE
-* The RTL raises LOAD_REQ on the 11th rising clock after reset release and ends the
-* search a whole number of 5-clock steps later.
-meas tran load_s when v(load_req)=$&half rise=1 td=$&release_s
-meas tran clock_11_s when v(clk)=$&half rise=11 td=$&release_s
-let steps = (done_s - load_s) / (5 * 30.5176u)
-if abs(load_s - clock_11_s) gt 1u
-  echo "LOAD_REQ rose at $&load_s s, not on the 11th clock after reset release"
-  quit 1
-end
-if abs(steps - floor(steps + 0.5)) gt 0.01
-  echo "DONE rose $&steps steps after LOAD_REQ, not a whole number"
-  quit 1
-end
+source $ROOT/benches/lib/sequence_check.ngs
 .endc
 .end
