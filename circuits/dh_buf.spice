@@ -2,22 +2,25 @@
 
 * BIAS
 xmb IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmr PB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmpb PB PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11 ps=22
 
-* FOLLOWER
-* Narrow enough to keep the amplifier's output pole, wide enough for 0.45 V of gate drive at light load when hot.
-xmf VIN IN GATE VSS sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61 ps=122
+* FOLLOWER AND LIFTING DIODE
+* The diode matches the follower and carries the same current from the same source node,
+* so the gate sits at IN with no Vgs lost. A lone native follower stops 0.7 V under VIN
+* when hot, where the pass device still conducts.
+xmf VIN IN SENSE VSS sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61 ps=122
+xmd GATE GATE SENSE VSS sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61 ps=122
 
-* STANDING SINK
-xms GATE IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; 1/80 of IB
+* PULL-UP AND SINK
+* 4 IB into the gate and 8 IB out of SENSE leave 4 IB in each native device, and 20 uA
+* each way moves the 15 pF gate 2 V in 1.5 us.
+xmu GATE PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42 ps=52 ; weak inversion, saturated 0.2 V under VIN
+xms SENSE IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=84 ps=105
 
-* LOAD-TRACKING SINK
-* The sink follows the pass current, so the follower idles at light load and its threshold
-* with body effect no longer keeps the pass device on at high battery. The resistor limits the
-* sense current in dropout and the gain of the local positive feedback.
-xrs VIN SENSE_SOURCE VSS sky130_fd_pr__res_high_po w=0.35 l=8
-xmp SENSE GATE SENSE_SOURCE VIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=42 ps=84 ; about 1/250 of the pass device
-xma SENSE SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmt GATE SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9 ps=18 ; mirror of 2
+* TURN-OFF WITHOUT BIAS
+* Pulls the gate to VIN when IB is absent. At most 2.4 uA with the gate low.
+xrpu VIN GATE VSS sky130_fd_pr__res_high_po w=0.35 l=2000
 
 * WIRE LOADS
 cw1 GATE VSS 20f
