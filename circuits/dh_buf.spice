@@ -13,10 +13,10 @@ xmf VIN IN SENSE VSS sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=2 ad=8.7 as=17.4 pd
 xmd GATE GATE SENSE VSS sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61 ps=122
 
 * PULL-UP AND SINK
-* 4 IB into the gate and 8 IB out of SENSE leave 4 IB in each native device, and 20 uA
-* each way moves the 15 pF gate 2 V in 1.5 us.
+* 4 IB into the gate and 10 IB out of SENSE. The follower's extra 2 IB keeps 10 uA of
+* sink with the gate 100 mV over its floor when hot, at a cost of 20 mV of lift.
 xmu GATE PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42 ps=52 ; weak inversion, saturated 0.2 V under VIN
-xms SENSE IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=84 ps=105
+xms SENSE IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=105 ps=126
 
 * TURN-OFF WITHOUT BIAS
 * Pulls the gate to VIN when IB is absent. At most 2.4 uA with the gate low.
