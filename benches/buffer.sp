@@ -3,7 +3,8 @@ gate buffer driving the pass device
 * holds IN 150 mV under VIN with 0.1 mA drawn at the ripple crest.
 * Copies dl and dh hold the gate with a source at the pins of copies l and h, to give the
 * current the buffer can drive each way at each end. Copies rl and rh step IN from an end
-* to the middle of its swing and give the time the gate takes to come back.
+* to the middle of its swing and give the time the gate takes to come back. Copy u has no
+* reference, so its bias is off and the amplifier's load holds IN at VIN.
 .param input_low = 0.6
 .param pin_low = {vdd - 0.08}
 .param pin_high = {vdd + 0.04}
@@ -77,6 +78,16 @@ rinrh inrhs inrh 100k
 xbufrh vinrh 0 inrh gaterh ibrh dh_buf
 xpassrh vinrh gaterh vinrh dh_pass
 cwirerh gaterh 0 200f
+* WITHOUT BIAS
+vbatu batu 0 {vdd + 0.04}
+rbatu batu vinu 2
+vref_off vref_off 0 0
+xbiasu vinu 0 vddl vref_off 0 ibu 0 bias_oku dh_bias
+xloadu vinu inu 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+xbufu vinu 0 inu gateu ibu dh_buf
+xpassu vinu gateu voutu dh_pass
+rloadu voutu 0 10k
+
 vstep_time step_node 0 {step_at}
 rstep_time step_node 0 1meg
 
@@ -90,6 +101,8 @@ echo "gate_low_v = $&gate_low_v"
 echo "dropout_mv = $&dropout_mv"
 echo "gate_high_v = $&gate_high_v"
 echo "gate_headroom_v = $&gate_headroom_v"
+let gate_unbiased_headroom_v = v(vinu) - v(gateu)
+echo "gate_unbiased_headroom_v = $&gate_unbiased_headroom_v"
 
 * DRIVE
 * Toward an end, IN is at that end and the gate is held 100 mV short of where it rests.
