@@ -2,8 +2,8 @@
 
 * BIAS
 xmb IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmr PB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; IB/2
-xmpb PB PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; 1:8 to the pull-up
+xmr PB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmpb PB PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11 ps=22
 
 * FOLLOWER AND LIFTING DIODE
 * The diode matches the follower and carries the same current from the same source node,
