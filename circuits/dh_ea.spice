@@ -28,5 +28,8 @@ xml2 OUT X1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 nf=4 ad=4.64 as=9.28 p
 * About 1 Mohm to VIN sets the gain and makes OUT follow the battery ripple. A higher value
 * gave 39.7 dB at tt and 37 degrees of phase margin at ss, -40 C, 20 mA, 1 uF.
 xrl VIN OUT VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+* IB/4 through the load rests OUT 1.25 V under VIN, near where the gate sits at 20 mA, so
+* the loop needs no standing error at FB to hold the gate there.
+xmo OUT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.6 ps=5.6
 
 .ends
