@@ -428,11 +428,12 @@ def comparator(c, x, y):
 def amplifier(c, x, y):
     col = Column(c, x, y)
 
-    # sinks, bias and cascodes
+    # sinks, bias, cascodes and output rest
     group(col, [
         [Mos("nhv", 10, 2, ["NB"], ["NB", "VSS"]), Mos("nhv", 5, 2, ["NB"], ["BP", "VSS"])],
         [Mos("nhv", 10, 2, ["NB"] * 4, ["F1", "VSS", "F2", "VSS", "F1"])],
-        [Mos("nhv", 10, 0.5, ["IB"], ["OUT", "F1"]), Mos("nhv", 10, 0.5, ["IB"], ["X1", "F2"])],
+        [Mos("nhv", 10, 0.5, ["IB"], ["OUT", "F1"]), Mos("nhv", 10, 0.5, ["IB"], ["X1", "F2"]),
+         Mos("nhv", 2.5, 2, ["NB"], ["OUT", "VSS"])],
     ], "VSS", "p")
 
     # mirror load, tail
@@ -443,7 +444,7 @@ def amplifier(c, x, y):
 
     # load resistor and bias resistor, OUT nearest the load
     dummy = ("VSS", "VSS", None)
-    units = [dummy] + chain(["OUT"] + [f"rl{n}" for n in range(1, 16)] + ["VIN"]) + [dummy]
+    units = [dummy] + chain(["OUT"] + [f"rl{n}" for n in range(1, 10)] + ["VIN"]) + [dummy]
     units += [("NB", "IB", 60), ("VSS", "VSS", 60)]
     resistor_array(col, units, 100, {"VIN", "OUT", "NB", "IB", "VSS"})
 
@@ -462,19 +463,20 @@ def amplifier(c, x, y):
 def buffer(c, x, y):
     col = Column(c, x, y)
 
-    # native follower, bias and sinks
+    # sink and follower pair
     group(col, [
-        [Mos("nnat", 30, 1, ["IN"] * 2, ["VIN", "GATE", "VIN"])],
-        [Mos("nhv", 10, 2, ["IB"], ["IB", "VSS"]), Mos("nhv", 1, 16, ["IB"], ["GATE", "VSS"])],
-        [Mos("nhv", 4, 1, ["SENSE"], ["SENSE", "VSS"]), Mos("nhv", 4, 1, ["SENSE"] * 2, ["GATE", "VSS", "GATE"])],
+        [Mos("nhv", 10, 2, ["IB"] * 12, ["PB"] + ["VSS", "SENSE"] * 5 + ["VSS", "IB"])],  # reference, sink, bias
+        [Mos("nnat", 15, 1, ["IN", "GATE", "GATE", "IN"] * 2, ["VIN", "SENSE", "GATE", "SENSE"] * 2 + ["VIN"])],
     ], "VSS", "p")
 
-    # load sense
-    group(col, [[Mos("phv", 20, 1, ["GATE"] * 2, ["SENSE", "SENSE_SOURCE", "SENSE"])]], "VIN", "n")
+    # pull-up with its reference in the middle
+    pull_up = ["VIN", "GATE", "VIN", "GATE"]
+    group(col, [[Mos("phv", 5, 1, ["PB"] * 10, pull_up + ["VIN", "PB"] + pull_up + ["VIN"])]], "VIN", "n")
 
-    # sense resistor
-    resistor_array(col, [("VSS", "VSS", None), ("VIN", "SENSE_SOURCE", None), ("VSS", "VSS", None)], 8,
-                   {"VIN", "SENSE_SOURCE", "VSS"})
+    # turn-off resistor
+    dummy = ("VSS", "VSS", None)
+    units = [dummy] + chain(["VIN"] + [f"ru{n}" for n in range(1, 20)] + ["GATE"]) + [dummy]
+    resistor_array(col, units, 100, {"VIN", "GATE", "VSS"})
     return col
 
 
@@ -488,6 +490,7 @@ BLOCKS = [  # drawing, {block port: core net}
 ]
 RAILS = ["VIN", "VSS"]     # nets that join blocks, on met2 above them
 LINK = ("drive", 1, 2)     # the amplifier's output, kept short, since its capacitance adds a pole in the loop
+EDGE = "GATE"              # pinned on the right edge beside the buffer, not over the top, to keep it short too
 
 
 def link(c, placed, net, source, target):
@@ -510,20 +513,26 @@ def core(name="dh_core"):
     for index, (draw, ports) in enumerate(BLOCKS):
         col = draw(c, x, 0.0)
         outside = [local for local, net in ports.items() if net != LINK[0]]
-        last = [local for local, net in ports.items() if net == LINK[0] and index == LINK[1]]
-        col.trunks = col.channel(outside, extend=outside, last=last)
+        extend = [local for local in outside if ports[local] != EDGE]
+        last = [local for local, net in ports.items() if (net == LINK[0] and index == LINK[1]) or net == EDGE]
+        col.trunks = col.channel(outside, extend=extend, last=last)
         placed.append((col, ports))
         x = col.x + col.width + ITEM_GAP
     link(c, placed, *LINK)
     top = max(col.y for col, _ports in placed)
     rail_y = {net: snap(top + 1.0 + index * 1.2) for index, net in enumerate(RAILS)}
     pin_y = top + 1.0 + len(RAILS) * 1.2 + 1.0
+    right = x - ITEM_GAP + 2.0
     labelled = set()
     for col, ports in placed:
         for local, net in ports.items():
             if net == LINK[0]:
                 continue
             tx, _low, ty = col.trunks[local]
+            if net == EDGE:
+                c.box("met3", tx - 0.2, ty - 0.2, right, ty + 0.2)
+                c.label("met3", net, right - 0.2, ty)
+                continue
             end = rail_y.get(net, pin_y)
             c.box("met3", tx - 0.2, ty, tx + 0.2, end + 0.2)
             if net in rail_y:
@@ -534,7 +543,7 @@ def core(name="dh_core"):
     for net, y in rail_y.items():
         xs = [col.trunks[local][0] for col, ports in placed for local, core_net in ports.items() if core_net == net]
         c.box("met2", min(xs) - 0.2, y - 0.25, max(xs) + 0.2, y + 0.25)
-    c.box("boundary", -2.0, -2.0, x - ITEM_GAP + 2.0, pin_y + 2.0)
+    c.box("boundary", -2.0, -2.0, right, pin_y + 2.0)
     return c
 
 
