@@ -81,3 +81,10 @@ def test_loop_gain_without_the_probe_fails():
 def test_final_state_refuses_a_collapsed_output():
     with pytest.raises(DeckFailed):
         run_case("final_state_known", {"CODE_CHOICE": CODE_CHOICE, "FINAL_STATE": FINAL_STATE, "vout vout 0 3.3": "vout vout 0 -16"})
+
+
+def test_final_state_takes_no_step_from_a_pin_above_the_battery():
+    # 50 mA pushed into the pin lifts it over the battery, a point the trim must not follow
+    with pytest.raises(DeckFailed):
+        run_case("final_state_known", {"CODE_CHOICE": CODE_CHOICE, "FINAL_STATE": FINAL_STATE,
+                                        "rdrain vin 0 1k": "ipush 0 vin 0.05"})
