@@ -48,17 +48,12 @@ xpassh vinh gateh vouth dh_pass
 iloadh vouth 0 1e-4
 
 .control
-* coarse then fine search for the feedback voltage that leaves a 0.2 V drop
-dc vfbg 1.15 1.25 0.001
-let drop = v(ving) - v(voutg)
-meas dc fb_coarse find v(fbsg) when drop=0.2
-let fine_start = fb_coarse - 0.001
-let fine_stop = fb_coarse + 0.001
-dc vfbg $&fine_start $&fine_stop 0.00001
-let drop = v(ving) - v(voutg)
-meas dc fb_op find v(fbsg) when drop=0.2
-alter vfbg dc = $&fb_op
-op
+* the feedback voltage that leaves a 0.2 V drop, found by single operating points
+let fb_low = 1.15
+let fb_high = 1.25
+let drop_target = 0.2
+source $ROOT/benches/lib/drop_point.ngs
+source $ROOT/benches/lib/offset_figures.ngs
 let out_low_v = v(outl)
 let out_high_v = v(outh)
 let out_headroom_v = v(vinh) - v(outh)
