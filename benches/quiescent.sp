@@ -55,10 +55,17 @@ resr cesr 0 10m
 * and the integration method. A chgtol of 0.1 fC and 0.1 us steps give the RTL's count with
 * these 5 ns edges, and the sequence check below stops a run that miscounts.
 .option chgtol=1e-16
+* With the extracted core the run did not end within 60 minutes, where the schematic core
+* took about 30. KLU in place of the default solver runs it about 1.4 times as fast, but
+* alone it stopped with "timestep too small" at a floating node of the tap tree at the
+* first code step (0.864 ms). 1 pS from every node to ground carries it through. It adds
+* 1 pA for each volt on each node, a hundredth of what the gmin above adds at a junction.
+.option klu rshunt=1e12
 
 .control
 save v(vout) v(rst_n) v(done) v(vddl) i(vbat) i(vlogic) v(clk) v(load_req)
-tran 0.2u 5.2m 0 0.1u uic
+* DONE came at 2.85 ms at tt, so the window ends near 4.15 ms
+tran 0.2u 4.5m 0 0.1u uic
 source $ROOT/benches/lib/supply_figures.ngs
 
 source $ROOT/benches/lib/sequence_check.ngs
