@@ -3,7 +3,7 @@ VENV := build/venv
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlists logic layout layout-plot venv unit signoff test sim plots clean
+.PHONY: all netlists logic layout layout-plot venv unit signoff test sim plots crossings clean
 
 all: netlists logic
 
@@ -65,16 +65,24 @@ test: unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-sim: all
+sim: all layout
 	signoff sim signoff/headroom.toml search --corner tt --at vdd=3.6 --samples 0
+
+# CROSSINGS
+# The corners that the specification's ranges allow beyond the three sign-off corners, on
+# the schematic. Run once by hand, outside CI; the table is in doc/design_notes.md.
+CROSSING_BENCHES := bias startup ea buffer comparator divider loop psrr search
+
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
 
 # DATASHEET PLOTS
 # Not part of the test; the PNG files are committed.
-plots: all $(VENV)/bin/pytest
+plots: all layout $(VENV)/bin/pytest
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements-plot.txt
 	signoff sim signoff/headroom.toml search --corner tt --at vdd=3.65 --at waveform=1 --samples 0
 	$(VENV)/bin/python scripts/plot_search.py build/signoff/headroom.sim.search/spec/search/tt_vdd_3.65_waveform_1.0/search_wave.txt \
-	  doc/search_tt.png "Search at tt, 27 C, 3.65 V battery, 20 mA, 10 uF (schematic)"
+	  doc/search_tt.png "Search at tt, 27 C, 3.65 V battery, 20 mA, 10 uF (extracted core)"
 
 clean:
 	rm -rf build

@@ -145,7 +145,10 @@ each of which was run once as a failing case.
        hold its output at 0.1 mA and four loop cases gave no figure.
      - serious
      - The gate must reach VIN - 0.38 V or higher at ff, 125 C, 5.04 V, 0.1 mA and 1.45 V
-       or lower at ss, -40 C, 2.92 V, 20 mA.
+       or lower at ss, -40 C, 2.92 V, 20 mA. A native diode matched to the follower lifts
+       the gate back to the amplifier's output, with a PMOS pull-up of 4 IB and a sink of
+       10 IB. The buffer bench gives 0.171 to 0.184 V of headroom and a floor of 0.615 to
+       0.656 V over the three corners (schematic).
      - project rows ``buffer_gate_high`` (new limit) and ``buffer_gate_low``;
        ``phase_margin`` with a figure in all 72 runs
    * - L3
@@ -155,7 +158,9 @@ each of which was run once as a failing case.
      - serious
      - The buffer drives the gate both ways with 10 uA or more and brings it back from
        either end within 5 us. The search's final code is held to the code due from the
-       settled pin and the nominal taps.
+       settled pin and the nominal taps. The fixed sink of 10 IB gives 15.8 to 36.8 uA and
+       returns of 0.31 to 1.11 us (buffer bench, three corners, schematic), and the same
+       search ends at code 1 with the gate back within about 1.5 us of each tap.
      - buffer bench rows for drive and return time at both ends; project rows
        ``search_code`` (3.04 V, every corner), ``search_code_typical`` and
        ``search_code_late_reference`` (tt, 3.65 V)
@@ -163,11 +168,17 @@ each of which was run once as a failing case.
      - Phase margin was 35.5 degrees at ss, -40 C, a 2.3 V drop, 20 mA and 1 uF, because
        the amplifier's weak-inversion gain rose cold.
      - serious
-     - See the gate buffer and error amplifier entries of the design notes.
+     - The amplifier's load resistor was lowered from 1.6 to 1 Mohm and a sink of IB/4 rests
+       its output where the gate sits at 20 mA. With the new buffer and the extracted core
+       the case gives 49.8 degrees, and the least of all 72 runs is that one (loop bench,
+       every corner).
      - ``phase_margin``, every case, every corner
    * - L5
      - The quiescent bench ran the kit-cell logic with 1 ns clock edges, because with 5 or
        20 ns edges or another integration method it counted early or never.
      - minor
-     - See the quiescent bench entry of the design notes.
-     - ``quiescent`` with 5 ns clock edges
+     - The flip-flops' latch nodes hold about 1 fC, under the default charge tolerance of
+       the truncation check, so time steps crossed a latch flipping with its clock steady.
+       The bench sets chgtol to 0.1 fC and the time step to at most 0.1 us, and stops when
+       LOAD_REQ is off the 11th clock after reset release or DONE is off the five-clock grid.
+     - ``quiescent`` with 5 ns clock edges and its sequence check, with known-answer tests

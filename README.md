@@ -25,7 +25,9 @@ The technique is the adjustable-dropout search of "Automatically Adjustable Supp
                                  +--> LOAD_REQ, DONE
 ```
 
-The error amplifier, gate buffer and comparator form the core (`dh_core`), which will be drawn and extracted. The other blocks stay schematic. Every block is a hand-written SPICE subcircuit in `circuits/`, except the ladder and the tap tree, which short scripts in `scripts/` type out. The control logic is `rtl/dh_ctrl.sv`.
+The error amplifier, gate buffer and comparator form the core (`dh_core`), which `scripts/core_layout.py` draws with klayout.db (`make layout`, into build/; no GDS is committed). The whole-circuit benches simulate the core as extracted from that layout, and `signoff/core.toml` signs the drawn core off on its own: DRC in KLayout and Magic, LVS, and the comparator threshold on the extracted netlist. The other blocks stay schematic.
+
+The gate buffer is a native NMOS follower from VIN whose matched native diode lifts the gate back to the amplifier's output, fed by a PMOS pull-up of 4 IB and drained by a sink of 10 IB. The gate so reaches from about 0.62 V to 0.18 V under VIN and comes back from either end within about 1 us, which the search needs when the output leaves dropout. Every block is a hand-written SPICE subcircuit in `circuits/`, except the ladder and the tap tree, which short scripts in `scripts/` type out. The control logic is `rtl/dh_ctrl.sv`.
 
 ## Ports
 
@@ -45,42 +47,53 @@ RST_N must be released only once VIN and VREF have settled. The logic also waits
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/headroom.toml`, made by `.ci/run` in a clean clone of commit f1954bf on 2026-12-24, simulated from the schematics with estimated wire loads. No layout has been drawn or extracted yet, and the Python model is not built. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V) and ff_hot (ff, 125 C, 5.0 V). Rows marked open stand in `signoff/pending` with their reasons.
+The figures below come from `signoff sim` runs of one bench at one corner, made on 2026-12-24 on the circuits and benches of commit 07a96b3 (the quiescent bench, with the options of the commit that gives it KLU, was run as `signoff sim` writes its deck, in ngspice alone). Whole-circuit benches (search, psrr, loop, load_step, quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V) and ff_hot (ff, 125 C, 5.0 V). The Python model is not built. Rows marked open stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Result | Worst case | State |
+| Row | Limit | Result over tt, ss_cold and ff_hot | Worst case | Source | State |
+|---|---|---|---|---|---|
+| drop_typical | 200 to 400 mV | 308.6 mV | tt, 3.65 V, code 7 | extracted | met |
+| final_drop | 200 to 400 mV | 259.1 to 348.1 mV | 259.1 at tt, 3.0 V; 348.1 at ff_hot, 3.0 V | extracted | met |
+| final_drop_mismatch | 200 to 400 mV | 279.1 to 314.1 mV, 6 samples at 3.039 and 3.041 V | ff_hot, 3.039 V | extracted | met |
+| search_time | at most 3.6 ms | 0.61 to 3.51 ms | 3.0 V, every corner | extracted | met |
+| ripple_rejection | at least 30 dB | 32.8 to 51.1 dB | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
+| ripple_rejection_stretch | at least 40 dB | 32.8 dB at ff_hot, 38.1 dB at tt, 41.2 dB at ss_cold | ff_hot, 5.0 V, 0.2 V drop | extracted | stretch, not met |
+| phase_margin | at least 45 deg | 49.8 to 92.7 deg, all 72 cases | ss_cold, 2.3 V drop, 20 mA, 1 uF (tt 56.7, ff_hot 67.1) | extracted | met |
+| load_step_dip | at most 60 mV | 6.6 to 22.7 mV | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
+| quiescent | at most 150 uA | 114.8 uA, of which 0.07 uA on VDDL | tt, 3.6 V, logic as kit cells | extracted | met |
+| bias_phase_margin | at least 45 deg | 85.4 to 86.9 deg | ff_hot | schematic | met |
+| bias_startup | at most 100 us | 0 us | every ramp | schematic | met |
+| logic_bench, logic_reset | 0 | 0 and 0 | Icarus | RTL | met |
+| flow_violations | 0 | 0 | OpenROAD, sky130hd | gate level | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 9154.8 and 0.246 ns | slow and fast Liberty, 5 % derate | gate level | met |
+| model_drop_typical, output_noise | reported | not built | | model | open |
+
+The project adds its own rows for the blocks and the search:
+
+| Row | Limit | Result over tt, ss_cold and ff_hot | Source | State |
 |---|---|---|---|---|
-| drop_typical | 200 to 400 mV | 318 mV | tt, 3.65 V | met |
-| final_drop | 200 to 400 mV | 167 to 368 mV | ss_cold, 3.0 V | open |
-| final_drop_mismatch | 200 to 400 mV | 297 to 324 mV | tt, 3.041 V, 6 samples | met |
-| search_time | at most 3.6 ms | 0.31 to 3.24 ms | ss_cold, 3.041 V | met |
-| ripple_rejection | at least 30 dB | 30.2 to 46.8 dB | ff_hot, code 21 | met |
-| ripple_rejection_stretch | at least 40 dB | 30.2 dB | ff_hot, code 21 | stretch, not met |
-| phase_margin | at least 45 deg | 35.5 deg | ss_cold, 2.3 V drop, 20 mA, 1 uF | open |
-| load_step_dip | at most 60 mV | 5.9 to 23.0 mV | ff_hot, code 21 | met |
-| quiescent | at most 150 uA | 57.3 uA, of which 0.07 uA on VDDL | tt, 3.6 V, logic as kit cells | met |
-| bias_phase_margin | at least 45 deg | 85.4 to 86.9 deg | ff_hot | met |
-| bias_startup | at most 100 us | 0 us | every ramp | met |
-| logic_bench, logic_reset | 0 | 0 and 0 | Icarus | met |
-| flow_violations | 0 | 0 | OpenROAD, sky130hd | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 9154.8 and 0.246 ns | slow and fast Liberty, 5 % derate | met |
-| model_drop_typical, output_noise | reported | not built | | open |
+| divider_steps, divider_steps_top | 95 to 105 mV | 99.4 to 99.9 mV | schematic | met |
+| divider_steps_mismatch | at least 95 mV | 97.7 mV, 6 samples | schematic | met |
+| buffer_gate_low | at most 1.45 V | 0.615 to 0.656 V | schematic | met |
+| buffer_gate_high (VIN less gate) | at most 0.38 V | 0.171 to 0.184 V | schematic | met |
+| buffer sink and source, both ends | at least 10 uA | 15.8 to 36.8 uA | schematic | met |
+| buffer return, both ends | at most 5 us | 0.31 to 1.11 us | schematic | met |
+| amplifier_gain | 34 to 40 dB | 34.9 to 36.7 dB | schematic | met |
+| amplifier_offset (referred to VOUT, 20 mA, 200 mV drop) | -20 to 20 mV | -4.3 to 18.8 mV | schematic | met |
+| amplifier_offset_mismatch | -20 to 20 mV | -15.3 to 35.9 mV, 6 samples | schematic | open |
+| comparator_threshold | 245 to 255 mV | 249.6 to 249.8 mV | schematic | met |
+| comparator_threshold_mismatch | 235 to 265 mV | 247.3 to 253.9 mV, 6 samples | schematic | met |
+| comparator_filter | 18 to 32 us | 20.7 to 29.9 us | schematic | met |
+| comparator_unbiased (DROP_HI with no VREF) | at most 0.3 V | 2.7 to 7.4 mV | schematic | met |
+| search_late_reference (VREF 0.75 ms after reset release) | 200 to 400 mV | 295.6 to 314.9 mV | extracted | met |
+| search_code (3.04 V), search_code_typical and search_code_late_reference (3.65 V) | final code equal to the code due | equal at every corner | extracted | met |
 
-The project adds its own rows for the blocks:
+`signoff run signoff/core.toml` gives SIGNOFF PASS on the drawn core alone: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.79 mV at tt on the extracted netlist (218.8 by 439.56 um).
 
-| Row | Limit | Result |
-|---|---|---|
-| divider_steps, divider_steps_top | 95 to 105 mV | 99.4 to 99.9 mV |
-| divider_steps_mismatch | at least 95 mV | 98.0 mV, 6 samples |
-| buffer_gate_low | at most 1.45 V | 0.35 V |
-| buffer_gate_high (VIN less gate) | at most 0.7 V | 0.695 V |
-| amplifier_gain | 34 to 40 dB | 35.4 to 39.8 dB |
-| comparator_threshold | 245 to 255 mV | 249.6 to 249.8 mV |
-| comparator_threshold_mismatch | 235 to 265 mV | 247.3 to 253.4 mV, 6 samples |
-| comparator_filter | 18 to 32 us | 20.8 to 30.0 us |
-| comparator_unbiased (DROP_HI with no VREF) | at most 0.3 V | 7 mV |
-| search_late_reference (VREF 0.75 ms after reset release) | 200 to 400 mV | 318 mV |
+![Core layout](doc/core_layout.png)
 
-That `.ci/run` took 12 minutes on 8 cores. One search run takes about 48 s of CPU.
+The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot with 3.0 V, and passives opposite to the transistors) were run once on the schematic with `make crossings`. Every row holds there except the comparator filter's time constant, 17.8 and 34.8 us at the two passive cases, which stays open; the table is in `doc/design_notes.md`.
+
+One search run with the extracted core takes 325 s of CPU and 262 s of wall time (the tt, 3.65 V deck as `signoff sim` writes it, run alone in ngspice with its Icarus co-simulation). The quiescent bench's one run takes about 30 minutes on one thread.
 
 The Python model is not built yet. It will take its parameters from block simulations at each corner, replay the search over batteries from 3.0 to 5.0 V in 5 mV steps, and hold the least and greatest final drop to 200 to 400 mV. It will do the same with each mismatch sample's measured comparator threshold and tap voltages, because the two window-edge batteries of the mismatch row only test the window for taps that sit within a millivolt of nominal.
 
@@ -91,6 +104,9 @@ The project needs ngspice 45 (with d_cosim), Icarus Verilog, Yosys and `signoff`
 ```
 make sim     # the search at the typical corner, 3.6 V: final drop, code and search time
 make test    # builds everything, runs the unit tests and signoff on each configuration in signoff/
+make layout  # draws the core into build/layout/dh_core.gds (make layout-plot redraws doc/core_layout.png)
+make plots   # the datasheet's search plot, from a search run with the extracted core
+make crossings  # each block's bench at the range crossings, once, outside CI
 ```
 
 `signoff run signoff/headroom.toml` judges the transistor-level benches in `benches/` against the locked rows of the specification over the typical, slow-cold and fast-hot corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists every row not met yet with its reason, and every part not built yet.
