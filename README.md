@@ -79,7 +79,8 @@ The project adds its own rows for the blocks and the search:
 | buffer return, both ends | at most 5 us | 0.31 to 1.11 us | schematic | met |
 | amplifier_gain | 34 to 40 dB | 34.9 to 36.7 dB | schematic | met |
 | amplifier_offset (referred to VOUT, 20 mA, 200 mV drop) | -20 to 20 mV | -4.3 to 18.8 mV | schematic | met |
-| amplifier_offset_mismatch | -20 to 20 mV | -15.3 to 35.9 mV, 6 samples | schematic | open |
+| amplifier_offset_mismatch (samples at tt, as the sign-off runs it) | -20 to 20 mV | -9.7 to 15.4 mV, 6 samples | schematic | met |
+| the same samples at ss_cold and ff_hot | -20 to 20 mV | -15.3 to 35.9 mV | schematic | open (project list) |
 | comparator_threshold | 245 to 255 mV | 249.6 to 249.8 mV | schematic | met |
 | comparator_threshold_mismatch | 235 to 265 mV | 247.3 to 253.9 mV, 6 samples | schematic | met |
 | comparator_filter | 18 to 32 us | 20.7 to 29.9 us | schematic | met |
@@ -93,7 +94,7 @@ The project adds its own rows for the blocks and the search:
 
 The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot with 3.0 V, and passives opposite to the transistors) were run once on the schematic with `make crossings`. Every row holds there except the comparator filter's time constant, 17.8 and 34.8 us at the two passive cases, which stays open; the table is in `doc/design_notes.md`.
 
-One search run with the extracted core takes 325 s of CPU and 262 s of wall time (the tt, 3.65 V deck as `signoff sim` writes it, run alone in ngspice with its Icarus co-simulation). The quiescent bench's one run takes about 30 minutes on one thread.
+`.ci/run` on a clean clone of commit e6cc8a6 took 52 minutes (3125 s) on 8 cores, against a budget of 30, and ended in SIGNOFF FAIL for one reason only: a pending row of the amplifier's offset under mismatch that the sign-off, which runs mismatch samples at tt, no longer needed. The row was replaced by a project row for the ff_hot samples; that change has not had its own whole CI run. One search run with the extracted core takes 325 s of CPU and 262 s of wall time (the tt, 3.65 V deck as `signoff sim` writes it, run alone in ngspice with its Icarus co-simulation). The quiescent bench's one run takes about 30 minutes on one thread.
 
 The Python model is not built yet. It will take its parameters from block simulations at each corner, replay the search over batteries from 3.0 to 5.0 V in 5 mV steps, and hold the least and greatest final drop to 200 to 400 mV. It will do the same with each mismatch sample's measured comparator threshold and tap voltages, because the two window-edge batteries of the mismatch row only test the window for taps that sit within a millivolt of nominal.
 

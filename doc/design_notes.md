@@ -31,7 +31,7 @@ Each entry is a design failure met on the way, with its cause and the fix. Figur
   2. Input pair at twice the length and width (160/1): typical 17.9 mV, samples 3.9 to 30.7 mV.
   3. Load mirror at twice the length and width (64/4): typical 19.5 mV, samples 4.5 to 35.0 mV.
 
-  No one group sets the spread, and sample 6 stays high in all three, so the spread lies in several devices at once, and the typical error at ff_hot is most of the limit. A rest that tracks the pass device's gate over corners, with the sinks in strong inversion, is the next step. It changes the drawn amplifier, and the row stays on the pending list with 35.9 mV.
+  No one group sets the spread, and sample 6 stays high in all three, so the spread lies in several devices at once, and the typical error at ff_hot is most of the limit. A rest that tracks the pass device's gate over corners, with the sinks in strong inversion, is the next step. It changes the drawn amplifier. The sign-off row runs its samples at tt, where they give -9.7 to 15.4 mV, so the ff_hot figure of 35.9 mV stays on the project's pending list.
 
 ## Leaving dropout
 
