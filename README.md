@@ -47,7 +47,7 @@ RST_N must be released only once VIN and VREF have settled. The logic also waits
 
 ## Results
 
-The figures below come from `signoff sim` runs of one bench at one corner, made on 2026-12-24 on the circuits and benches of commit 07a96b3 (the quiescent bench, with the options of the commit that gives it KLU, was run as `signoff sim` writes its deck, in ngspice alone). Whole-circuit benches (search, psrr, loop, load_step, quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V) and ff_hot (ff, 125 C, 5.0 V). The Python model is not built. Rows marked open stand in `signoff/pending` with their reasons.
+The figures below come from `signoff sim` runs of one bench at one corner, made on 2026-12-24 on the circuits and benches of commit 07a96b3 (the quiescent bench, with the options of the commit that gives it KLU, was run as `signoff sim` writes its deck, in ngspice alone; the whole `signoff run` of the CI run below gave the same 114.797 uA, and the same figures for the other locked rows wherever it ran the same cases (it runs mismatch samples at tt only)). Whole-circuit benches (search, psrr, loop, load_step, quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V) and ff_hot (ff, 125 C, 5.0 V). The Python model is not built. Rows marked open stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Result over tt, ss_cold and ff_hot | Worst case | Source | State |
 |---|---|---|---|---|---|
