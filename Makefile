@@ -86,3 +86,13 @@ plots: all layout $(VENV)/bin/pytest
 
 clean:
 	rm -rf build
+
+# DATASHEET TABLE
+# The table of electrical characteristics from the last `make signoff`, for doc/datasheet.md.
+# DATASHEET_RUN names the run; by default the date of its values.csv and the commit checked out.
+.PHONY: datasheet-table
+DATASHEET_VALUES := build/signoff/headroom/spec/values.csv
+
+datasheet-table:
+	$(PYTHON) scripts/datasheet_table.py $(DATASHEET_VALUES) --out build/datasheet_table.md \
+	  --run "$(or $(DATASHEET_RUN),signoff run of $$(date -r $(DATASHEET_VALUES) +%F 2>/dev/null) on commit $$(git rev-parse --short HEAD))"
