@@ -3,7 +3,7 @@ VENV := build/venv
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlists logic layout layout-plot venv unit signoff test sim plots crossings clean
+.PHONY: all netlists logic layout layout-plot venv unit signoff test sim model plots crossings clean
 
 all: netlists logic
 
@@ -75,6 +75,17 @@ CROSSING_BENCHES := bias startup ea buffer comparator divider loop psrr search
 
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
+
+# MODEL RECORDS
+# The model's whole battery sweep and its noise spectrum at each corner, for the datasheet.
+# Not part of the test, which runs the same bench without records.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model: all layout $(VENV)/bin/pytest
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/headroom.toml model --corner $$corner --at records=1 --samples 0 \
+	    --out build/model/$$corner || exit 1; \
+	done
 
 # DATASHEET PLOTS
 # Not part of the test; the PNG files are committed.

@@ -1,8 +1,6 @@
 """Model bench: the search's final drop over the battery range, and the output noise."""
-import argparse
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -36,10 +34,6 @@ def records(folder, design, sweep, codes, drops):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--records", type=Path, help="also write the whole sweep here")
-    arguments = parser.parse_args()
-
     try:
         battery = float(os.environ["SIGNOFF_VDD"])
         temperature = float(os.environ["SIGNOFF_TEMP"])
@@ -51,7 +45,7 @@ def main():
         simulator = Simulator.from_environment()
         ratios, _, ports = blocks.ladder(simulator)
         comparator = blocks.comparator(simulator)
-        regulator = blocks.regulator(simulator, nominal_code(battery))
+        regulator = blocks.regulator(simulator, ratios, nominal_code(battery))
         design = headroom.Design(ratios, comparator, regulator)
 
         code = int(headroom.search(design, [battery])[0])
@@ -65,9 +59,9 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    if arguments.records:
-        arguments.records.mkdir(parents=True, exist_ok=True)
-        records(arguments.records, design, sweep, codes, drops)
+    # records=1 (signoff sim --at records=1) keeps the whole sweep beside the noise spectrum
+    if os.environ.get("SIGNOFF_RECORDS", "0") not in ("0", "0.0"):
+        records(simulator.folder, design, sweep, codes, drops)
 
     print("# figures from the model; block simulations on the corner's own netlists")
     print(f"threshold_mv = {1e3 * comparator.threshold:.3f}")

@@ -1,7 +1,7 @@
 """Block simulations at the corner that signoff gives, turned into the model's figures."""
 import numpy as np
 
-from headroom import LOAD, Comparator, Regulator, reference_pin
+from headroom import LOAD, VREF, Comparator, Regulator
 from simulate import SimulationFailed, require
 
 CODES = range(22)
@@ -31,11 +31,14 @@ def comparator(simulator):
     return Comparator(rise / 1e3, fall / 1e3, tau_pin * 1e-6, tau_output * 1e-6)
 
 
-def regulator(simulator, middle=MIDDLE_CODE):
+def regulator(simulator, ratios, middle=MIDDLE_CODE):
     """Amplifier error at codes 0, 21 and a middle code, its move with the pin and the
     dropout at the middle code, supply current and 20 kHz ripple, from the regulator at its
     final state."""
-    figures, _ = simulator.run("model/decks/regulator.sp", "regulator", {"CODE_MIDDLE": middle})
+    taps = VREF / np.asarray(ratios)
+    replace = {"CODE_MIDDLE": middle, "TAP_LOW": f"{taps[0]:.6f}", "TAP_MIDDLE": f"{taps[middle]:.6f}",
+               "TAP_HIGH": f"{taps[21]:.6f}"}
+    figures, _ = simulator.run("model/decks/regulator.sp", "regulator", replace)
     cases = []
     for case in range(5):
         names = [f"{quantity}_{case}" for quantity in ("code", "vin", "vout", "supply", "error")]
@@ -47,7 +50,7 @@ def regulator(simulator, middle=MIDDLE_CODE):
     codes, errors = [], []
     for case in (cases[0], cases[2], cases[1]):
         codes.append(case["code"])
-        errors.append(case["error"] - slope * (case["pin"] - reference_pin(case["code"])))
+        errors.append(case["error"] - slope * (case["pin"] - taps[case["code"]] - 0.3))
 
     quiescent = np.mean([case["supply"] for case in cases[:4]]) - LOAD
     dropout_resistance = (dropped["pin"] - dropped["output"]) / LOAD

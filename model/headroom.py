@@ -34,8 +34,7 @@ SWEEP = np.round(np.arange(3.0, 5.0 + 1e-9, 0.005), 3)
 class Regulator:
     """Final-state figures of the regulator at 20 mA.
 
-    input_error is FB less VREF at error_codes, each with the pin 300 mV over its nominal
-    tap. error_slope is how FB moves with the pin, for the line regulation.
+    input_error is FB less VREF at error_codes, each with the pin 300 mV over its tap. error_slope is how FB moves with the pin, for the line regulation.
     """
     error_codes: list
     input_error: list
@@ -71,8 +70,12 @@ class Design:
         code = np.asarray(code)
         error = np.interp(code, self.regulator.error_codes, self.regulator.input_error)
         if pin is not None:
-            error = error + self.regulator.error_slope * (pin - reference_pin(code))
+            error = error + self.regulator.error_slope * (pin - self.reference_pin(code))
         return (VREF + error) / self.ratios[code]
+
+    def reference_pin(self, code):
+        """The pin at which the amplifier's error is taken, 300 mV over the tap."""
+        return VREF / self.ratios[np.asarray(code)] + 0.3
 
     def pin(self, battery, current):
         return battery - SOURCE_RESISTANCE * (current + self.regulator.quiescent)
@@ -84,10 +87,6 @@ class Design:
     def final_drop(self, code, battery):
         pin = self.pin(battery, LOAD)
         return pin - self.output(code, pin, LOAD)
-
-
-def reference_pin(code):
-    return 2.6 + 0.1 * np.asarray(code) + 0.3
 
 
 def edge_time(edge):

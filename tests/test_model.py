@@ -202,3 +202,30 @@ def test_comparator_thresholds_in_either_order():
     swapped = "threshold_rise_mv = 247\nthreshold_fall_mv = 252\ntau_us = 25\ntau_in_us = 24\n"
     with pytest.raises(SimulationFailed):
         blocks.comparator(FakeSimulator(swapped))
+
+
+def regulator_text(middle_error=0.002, dropout_output=3.28):
+    taps = headroom.VREF / (headroom.VREF / (2.6 + 0.1 * np.arange(22)))
+    cases = [(0, 0.30, 0.001), (21, 0.30, 0.003), (7, 0.30, middle_error), (7, 0.40, middle_error + 0.0004),
+             (7, 0.05, -0.003)]
+    lines = []
+    for case, (code, headroom_v, error) in enumerate(cases):
+        pin = taps[code] + headroom_v
+        output = dropout_output if case == 4 else taps[code]
+        lines += [f"code_{case} = {code}", f"vin_{case} = {pin}", f"vout_{case} = {output}",
+                  f"supply_{case} = 0.02011", f"error_{case} = {error}"]
+    lines += ["pin_ripple_2 = 0.998", "output_ripple_2 = 0.004", "output_phase_2 = -0.2"]
+    return "\n".join(lines) + "\n"
+
+
+def test_regulator_figures_known_answers():
+    ratios = headroom.VREF / (2.6 + 0.1 * np.arange(22))
+    regulator = blocks.regulator(FakeSimulator(regulator_text()), ratios)
+    assert regulator.error_codes == [0, 7, 21]
+    assert regulator.input_error == pytest.approx([0.001, 0.002, 0.003])
+    assert regulator.error_slope == pytest.approx(0.004)
+    # pin 3.35 V, output 3.28 V at 20 mA
+    assert regulator.dropout_resistance == pytest.approx(3.5)
+    assert regulator.quiescent == pytest.approx(110e-6)
+    with pytest.raises(SimulationFailed):
+        blocks.regulator(FakeSimulator(regulator_text().replace("error_3", "errors_3")), ratios)

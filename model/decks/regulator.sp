@@ -2,7 +2,8 @@ model regulator: amplifier error, pin and supply current at the final state, in 
 .include $ROOT/model/decks/regulator.cir
 
 .control
-* Each case sets the code and the battery, and its op is checked against the false
+* Each case sets the code, and the battery from the ladder's own tap and a headroom over
+* it with the 40 mV that the load drops across the source. Its op is checked against the false
 * res_xhigh_po solutions, which put the output above the pin or far below its tap.
 * A false point is retried with the battery 1 mV higher.
 setplot const
@@ -12,6 +13,12 @@ let codes[1] = 21
 let codes[2] = CODE_MIDDLE
 let codes[3] = CODE_MIDDLE
 let codes[4] = CODE_MIDDLE
+let taps = vector(5)
+let taps[0] = TAP_LOW
+let taps[1] = TAP_HIGH
+let taps[2] = TAP_MIDDLE
+let taps[3] = TAP_MIDDLE
+let taps[4] = TAP_MIDDLE
 let headrooms = vector(5)
 let headrooms[0] = 0.3
 let headrooms[1] = 0.3
@@ -28,7 +35,7 @@ let battery_now = 0
 while const.case < 5
   let const.code_now = const.codes[const.case]
   let const.headroom_now = const.headrooms[const.case]
-  let const.battery_now = 2.6 + 0.1 * const.code_now + const.headroom_now + 0.04
+  let const.battery_now = const.taps[const.case] + const.headroom_now + 0.04
   let const.good = 0
   let const.attempt = 0
   while const.attempt < 4
