@@ -93,7 +93,7 @@ def edge_time(edge):
     return CLOCK_DELAY + edge * CLOCK_PERIOD
 
 
-def search(design, batteries):
+def search(design, batteries, trace=None):
     """Replays the search at each battery and returns the final codes.
 
     Time runs in steps of TIME_STEP from reset release. The pin and the output are built
@@ -101,6 +101,8 @@ def search(design, batteries):
     after each step while the pass device is off and the pin rises by the source drop it
     no longer carries. Each side of the comparator sees its own first-order filter, and
     DROP_HI follows the filtered drop through the rising and falling thresholds.
+    A list given as trace collects time, pin, output, filtered drop, DROP_HI and code of
+    the first battery at every step.
     """
     battery = np.asarray(batteries, dtype=float)
     comparator = design.comparator
@@ -152,6 +154,8 @@ def search(design, batteries):
             seen = pin_filtered - output_filtered
             flag = np.where(seen > comparator.threshold_rise, True,
                             np.where(seen < comparator.threshold_fall, False, flag))
+            if trace is not None:
+                trace.append((time, pin_now.flat[0], output_now.flat[0], seen.flat[0], flag.flat[0], code.flat[0]))
         if kind == "sample":
             samples[index] = flag
             continue
