@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([A-Za-z_][\w.:-]*) = (\S+)$")
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 ERROR = re.compile(r"^\s*(Error|ERROR)\b", re.MULTILINE)
 
 
@@ -46,6 +47,25 @@ def require(figures, names, deck):
     return [figures[name] for name in names]
 
 
+def expand(path, depth=0):
+    """The deck's lines, with each .include of a project file put in its place, so that the
+    project's own includes may use $ROOT too."""
+    if depth > 8:
+        raise SimulationFailed(f"{path}: includes nest too deep")
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationFailed(f"cannot read {path}: {error}") from None
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        match = INCLUDE.match(line)
+        if match and Path(match.group(1)).is_relative_to(ROOT):
+            lines += expand(match.group(1), depth + 1)
+        else:
+            lines.append(line)
+    return lines
+
+
 class Simulator:
     """The corner that signoff gives: its header of models and options, its netlist of the
     listed cells, and a run folder."""
@@ -70,7 +90,7 @@ class Simulator:
     def run(self, deck, name, replace=None):
         """Runs DECK (a path under the project) with the corner's header and cells, and
         returns the figures it printed and its log."""
-        lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+        lines = expand(ROOT / deck)
         for old, new in (replace or {}).items():
             lines = [line.replace(old, str(new)) for line in lines]
         text = "\n".join([lines[0], f'.include "{self.header}"', f'.include "{self.netlist}"']

@@ -229,3 +229,15 @@ def test_regulator_figures_known_answers():
     assert regulator.quiescent == pytest.approx(110e-6)
     with pytest.raises(SimulationFailed):
         blocks.regulator(FakeSimulator(regulator_text().replace("error_3", "errors_3")), ratios)
+
+
+def test_project_includes_are_put_in_place_and_a_missing_one_fails(tmp_path):
+    from simulate import ROOT, expand
+    lines = expand(ROOT / "tests" / "cases" / "model_include_top.sp")
+    assert lines == ["model include case", "* PART", "v1 a 0 1", "r1 a 0 1k", ".end"]
+    broken = ROOT / "tests" / "cases" / "model_include_top.sp"
+    text = broken.read_text().replace("model_include_part.inc", "model_include_absent.inc")
+    with pytest.raises(SimulationFailed):
+        missing = tmp_path / "top.sp"
+        missing.write_text(text)
+        expand(missing)

@@ -1,0 +1,2 @@
+* PART
+v1 a 0 1
