@@ -3,6 +3,7 @@ loop: regulator loop gain by double injection at the feedback node
 .param ripple_ac=0
 .include $ROOT/benches/lib/final_state_conditions.inc
 .include $ROOT/circuits/dh_core.spice
+.param waveform=0
 
 * REGULATOR, AS IN dh_ldo, CUT AT THE FEEDBACK NODE
 xbias vin 0 vddl vref ib_ea ib_buf ib_cmp bias_ok dh_bias
@@ -28,8 +29,17 @@ iamp vout 0 {iload}
 cout vout cesr {cout}
 resr cesr 0 10m
 
+* WAVEFORM SWITCH
+* waveform=1 writes the loop gain's magnitude and phase to loop_wave.txt for the datasheet
+* plot. The switch is a constant vector for the control section rather than a source, so it
+* adds no node and leaves every figure as it is.
+.csparam waveform_on={waveform}
+
 .control
 source $ROOT/benches/lib/final_state.ngs
 source $ROOT/benches/lib/loop_gain.ngs
+if waveform_on gt 0.5
+  wrdata loop_wave.txt loop_db loop_phase
+end
 .endc
 .end
