@@ -1,36 +1,11 @@
 load_step: output dip for a load step in the final state
 .param choice_load={ihigh}
-.include $ROOT/benches/lib/code_choice.inc
+.param ripple_ac=0
+.include $ROOT/benches/lib/final_state_conditions.inc
 .include $ROOT/circuits/dh_core.spice
 .include $ROOT/circuits/dh_ldo.spice
-.param battery={battery_nominal}
-* Both steer the operating point away from false res_xhigh_po solutions, whose failed
-* Newton steps print errors that void the run. The shunts move the comparator threshold,
-* which this bench does not use.
-.option rshunt=1e10
-.nodeset v(vout)={2.6 + 0.1*code} v(vin)={battery_nominal - 2*choice_load}
+.param waveform=0
 .param step_at=300u
-
-* SUPPLIES AND REFERENCE
-vbat battery 0 {battery}
-vripple battery bat_ripple dc 0 sin(0 40m 20k)
-rbat bat_ripple vin 2
-vlogic logic_supply 0 {vddl}
-rlogic logic_supply vddl 1
-vrefsrc refsrc 0 1.2
-rref refsrc vref 1k
-
-* CODE BITS FROM THE LOGIC
-vc0 c0src 0 {bit0*vddl}
-vc1 c1src 0 {bit1*vddl}
-vc2 c2src 0 {bit2*vddl}
-vc3 c3src 0 {bit3*vddl}
-vc4 c4src 0 {bit4*vddl}
-rc0 c0src code0 1k
-rc1 c1src code1 1k
-rc2 c2src code2 1k
-rc3 c3src code3 1k
-rc4 c4src code4 1k
 
 xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi dh_ldo
 cbias_ok bias_ok 0 5f
@@ -45,11 +20,24 @@ resr cesr 0 10m
 vstep_time step_node 0 {step_at}
 rstep_time step_node 0 1meg
 
+* WAVEFORM SWITCH
+* waveform=1 saves the load current as well and writes it with VOUT to load_step_wave.txt
+* for the datasheet plot. The switch is a constant vector for the control section rather
+* than a source, so it adds no node and leaves every figure as it is.
+.csparam waveform_on={waveform}
+
 .control
 source $ROOT/benches/lib/final_state.ngs
 save v(vout) v(vin) v(step_node)
+if waveform_on gt 0.5
+  save @iamp[current]
+end
 tran 10n 500u 0 50n
 let step_time = v(step_node)
 source $ROOT/benches/lib/dip_figures.ngs
+if waveform_on gt 0.5
+  let load_ma = 1000 * @iamp[current]
+  wrdata load_step_wave.txt v(vout) load_ma
+end
 .endc
 .end
