@@ -88,11 +88,18 @@ model: all layout $(VENV)/bin/pytest
 	done
 
 # DATASHEET PLOTS
-# Not part of the test; the PNG files are committed. At tt, 20 mA and 1 uF, a 3.0 V battery
+# Not part of the test; the PNG files are committed. The model's plot puts the transistor
+# points of a whole sign-off run (make signoff) on the sweeps of make model. At tt, 20 mA and 1 uF, a 3.0 V battery
 # with a 400 mV drop gives code 0 and a 5.0 V battery with a 200 mV drop gives code 21. The
 # loop plot is the worst case of the phase_margin row.
-plots: all layout $(VENV)/bin/pytest
+SIGNOFF_VALUES ?= build/signoff/headroom/spec/values.csv
+PLOT_RUNS ?= model: make model; transistors: signoff run of headroom.toml
+
+plots: all layout-plot $(VENV)/bin/pytest
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements-plot.txt
+	$(VENV)/bin/python scripts/plot_model.py --values $(SIGNOFF_VALUES) --run "$(PLOT_RUNS)" \
+	  $(foreach corner,$(MODEL_CORNERS),--sweep $(corner)=build/model/$(corner)/spec/model/$(corner)_records_1.0/model_sweep.csv) \
+	  doc/model_sweep.png
 	signoff sim signoff/headroom.toml search --corner tt --at vdd=3.65 --at waveform=1 --samples 0
 	$(VENV)/bin/python scripts/plot_search.py build/signoff/headroom.sim.search/spec/search/tt_vdd_3.65_waveform_1.0/search_wave.txt \
 	  doc/search_tt.png "Search at tt, 27 C, 3.65 V battery, 20 mA, 10 uF (extracted core)"

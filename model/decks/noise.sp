@@ -18,12 +18,14 @@ echo "noise_vin = $&pin"
 
 * DEVICE NOISE
 * The summary step of 1 keeps every generator's own integral in the second plot.
-noise v(vout) vbat dec 20 10 100k 1
+alter @vripple[acmag] = 1
+noise v(vout) vripple dec 20 10 100k 1
 print all
 setplot noise1
 wrdata output_noise.txt onoise_spectrum
 
 * GAIN FROM FB
+alter @vripple[acmag] = 0
 alter @vport[acmag] = 1
 ac dec 20 10 100k
 let port_gain = mag(v(vout))

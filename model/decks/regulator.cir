@@ -1,38 +1,11 @@
 * REGULATOR AT ITS FINAL STATE
 * The blocks of dh_ldo placed one by one, so that a source in series with FB can
 * inject the divider's own noise.
-.param code=7
-.param battery=3.65
 .param iload=20m
-.param bit0={code - 2*floor(code/2)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit2={floor(code/4) - 2*floor(code/8)}
-.param bit3={floor(code/8) - 2*floor(code/16)}
-.param bit4={floor(code/16)}
-* Both steer the operating point away from false res_xhigh_po solutions.
-.option rshunt=1e10
-.nodeset v(vout)={2.6 + 0.1*code} v(vin)={battery - 2*iload}
-
-* SUPPLIES AND REFERENCE
-vbat battery 0 dc {battery} ac 0
-vripple battery bat_ripple dc 0 ac 0
-rbat bat_ripple vin 2
-vlogic logic_supply 0 {vddl}
-rlogic logic_supply vddl 1
-vrefsrc refsrc 0 1.2
-rref refsrc vref 1k
-
-* CODE BITS FROM THE LOGIC
-vc0 c0src 0 {bit0*vddl}
-vc1 c1src 0 {bit1*vddl}
-vc2 c2src 0 {bit2*vddl}
-vc3 c3src 0 {bit3*vddl}
-vc4 c4src 0 {bit4*vddl}
-rc0 c0src code0 1k
-rc1 c1src code1 1k
-rc2 c2src code2 1k
-rc3 c3src code3 1k
-rc4 c4src code4 1k
+.param choice_load={iload}
+.param drop=0.3
+.param ripple_ac=0
+.include $ROOT/benches/lib/final_state_conditions.inc
 
 * REGULATOR
 xbias vin 0 vddl vref ib_ea ib_buf ib_cmp bias_ok dh_bias

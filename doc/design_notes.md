@@ -95,6 +95,13 @@ The least phase margin is at a 2.3 V drop, 20 mA and 1 uF in every case, and the
 
 - **The filter's time constant spans 17.8 to 34.8 us at the passive crossings**, outside the 18 to 32 us that the final-drop budget assumes. It is the product of a res_high_po string and MIM capacitors, whose corners move together here, and the ratio of 1.96 between the two cases is wider than the 1.78 of the window, so no centring fits both. The search was run at the two passive cases with batteries of 3.039 and 3.041 V and of 4.939 and 4.941 V, the window's edges for codes 2 and 21 (search bench, crossings, schematic). Every one of the eight runs ended at the code due: code 1 with 287.4 to 305.3 mV, and code 20 with 285.2 to 308.9 mV. The row stays on the pending list as crossings_comparator_filter, with its figures.
 
+## Model
+
+- **The first model's final drop was 7.2 mV under the transistors** (301.4 against 308.6 mV, tt, 3.65 V). It took the amplifier's error as VOUT times the ladder deck's tap ratio, less VREF, from the regulator deck's operating point. That deck, like the psrr, loop and load_step benches, sets rshunt to 10 Gohm to keep res_xhigh_po off its false solutions, and the shunts at the hundred or so nodes of the ladder draw about 0.4 % of its current, so the ratio of FB to VOUT there is 0.2 % low. Fix: the error is FB less VREF, taken at FB itself, and the taps come from the ladder deck, which has no shunts. The model then gives 308.53 mV against 308.56 mV (signoff sim of the model bench, tt, 3.65 V).
+- **The output noise failed at tt, 3.6 V** with one generator that was not a number, the channel noise of the comparator's output pull-down (the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise). The model now leaves such a generator out only when the rest of its device's generators reach VOUT with less than 1 nV in all, and fails otherwise. The same rule could not serve the tap tree, whose switches sit in the feedback path, so the divider and the tree are left out of `.noise` as a whole and their port's Nyquist noise, 4kT times the resistance that FB sees, is added through the gain from FB to VOUT.
+- **With the planted top-string slip the regulator deck read a dropout resistance of 0.7 ohm and a line regulation of 110 mV/V.** Its cases set the battery from the nominal taps, so with every tap 7.7 % high the regulator was in dropout where the model expected regulation. Fix: each case sets its battery from the ladder deck's own tap. With the slip the deck then reads 2.54 ohm and 4.0 mV/V, and the model's least final drop falls to 159 mV (model bench, tt, on a patched copy).
+- **At ff_hot with a 3.0 V battery the model ends at code 1 (247.9 mV) where the transistors go on to code 0 (348.1 mV).** Code 1 leaves about 248 mV there, 2 mV under the threshold, so only the ripple's crest can stop the search. In the model the filtered crest crosses the threshold before a sample, and in the transistors it does not. The model has no comparator delay. At tt, 3.65 V its DROP_HI rises about 7 us before the transistor comparator's (trace of the model's search against the search bench's waveform). This case was left as it is, and the other 14 transistor points of the final_drop and drop_typical rows agree with the model within 1 mV (make model and the sign-off run of 7baafa4).
+
 ## Core layout
 
 The core is drawn by `scripts/core_layout.py` in three columns (comparator, amplifier, buffer), 218.8 by 439.56 um with the redesigned buffer and the amplifier's rest. `signoff run signoff/core.toml` gives SIGNOFF PASS: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.79 mV at tt on the extracted netlist. The planted layout fault (one unit of the comparator's cross-coupled input quad with its gate on the other input) is caught by LVS.
