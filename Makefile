@@ -3,7 +3,7 @@ VENV := build/venv
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlists logic layout layout-plot venv unit signoff test sim model plots crossings clean
+.PHONY: all netlists logic layout layout-plot venv unit signoff test sim model plots datasheet-table crossings clean
 
 all: netlists logic
 
@@ -127,7 +127,8 @@ clean:
 # DATASHEET TABLE
 # The table of electrical characteristics from the last `make signoff`, for doc/datasheet.md.
 # DATASHEET_RUN names the run; by default the date of its values.csv and the commit checked out.
-.PHONY: datasheet-table
+# DATASHEET TABLE
+# Typed from the values of the last whole sign-off run (make signoff).
 DATASHEET_VALUES := build/signoff/headroom/spec/values.csv
 
 datasheet-table:

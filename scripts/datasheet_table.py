@@ -1,18 +1,4 @@
-"""Type the datasheet's table of electrical characteristics from a sign-off run.
-
-Reads the spec/values.csv that `signoff run signoff/headroom.toml` leaves (one line per
-run of a row at a corner, case or mismatch sample) and the [[spec]] rows of the
-configuration and the files it includes, and writes a Markdown table with one line per
-row: parameter, conditions, min, typ, max, unit, limit and source.
-
-    python3 scripts/datasheet_table.py build/signoff/headroom/spec/values.csv \
-        --run "signoff run of 2026-12-24 on commit 7baafa4" --out build/datasheet_table.md
-
-Min and max are over every run of the row. Typ is the tt run's value when there is one tt
-run, or the range of the tt runs. Rows of the configuration with no value in the CSV are
-listed as not measured. A missing file or column, a value that is not a number, or a row
-that the configuration does not name ends the script with a message and exit status 1.
-"""
+"""Types the datasheet's table of electrical characteristics from a sign-off run's values."""
 
 import argparse
 import csv

@@ -94,6 +94,9 @@ The specification's ranges also allow the slow process with a 5.0 V battery, the
 The least phase margin is at a 2.3 V drop, 20 mA and 1 uF in every case, and the least rejection at a 0.2 V drop.
 
 - **The filter's time constant spans 17.8 to 34.8 us at the passive crossings**, outside the 18 to 32 us that the final-drop budget assumes. It is the product of a res_high_po string and MIM capacitors, whose corners move together here, and the ratio of 1.96 between the two cases is wider than the 1.78 of the window, so no centring fits both. The search was run at the two passive cases with batteries of 3.039 and 3.041 V and of 4.939 and 4.941 V, the window's edges for codes 2 and 21 (search bench, crossings, schematic). Every one of the eight runs ended at the code due: code 1 with 287.4 to 305.3 mV, and code 20 with 285.2 to 308.9 mV. The row stays on the pending list as crossings_comparator_filter, with its figures.
+- **Attempts on the filter's spread** (comparator bench on a copy of the schematic, `signoff sim benches/crossings.toml comparator` at the two passive cases). The kit moves res_high_po's sheet resistance by +13.8 and -14.8 % and the MIM capacitance by about +11 and -11 % at its passive corners, a ratio of 1.67 in the product, and the time constant rises a further 17 % from -40 to 125 C. The passive cases pair cold with low passives and hot with high ones, so the two add up to the 1.96 measured.
+  1. Both MIM pairs 3.5 % smaller, to centre the two cases on the window's geometric middle: 17.2 and 33.6 us, both out, as the ratio says they must be.
+  2. The MIM capacitors replaced by NMOS gate capacitors of the same capacitance (three nfet_g5v0d10v5 of 47 by 20 um on the VIN side and three of 59 by 20 um on the VOUT side, in inversion, since the filter nodes sit 1.7 V or more over VSS). The gate oxide does not follow the passive corners, so only the resistor and the temperature remain: 19.8 and 31.3 us at the passive cases, 22.9 to 27.0 us at the other two crossings, and 23.2 to 26.5 us at the three sign-off corners, with the threshold unchanged at 249.6 to 249.9 mV. This meets the window everywhere on the schematic, but the capacitors are part of the drawn core, whose layout keeps its MIM capacitors for now, so the change is not in the product yet.
 
 ## Model
 
