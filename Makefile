@@ -127,8 +127,6 @@ clean:
 # DATASHEET TABLE
 # The table of electrical characteristics from the last `make signoff`, for doc/datasheet.md.
 # DATASHEET_RUN names the run; by default the date of its values.csv and the commit checked out.
-# DATASHEET TABLE
-# Typed from the values of the last whole sign-off run (make signoff).
 DATASHEET_VALUES := build/signoff/headroom/spec/values.csv
 
 datasheet-table:
