@@ -64,9 +64,17 @@ xmsa5 sa4 IB sa5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.
 xmsa6 sa5 IB sa6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsa7 sa6 IB sa7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsa8 sa7 IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 25 us with 3.0 Mohm
-xca1 A VSS sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1
-xca2 A VSS sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1
+* 25 us with 3.0 Mohm, 8.3 pF of gate in inversion, in units short
+* enough for the tap rule. Gate oxide in place of MIM keeps the time constant out of the
+* capacitor's corner, which moves with the resistors' own.
+xca1 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=17.6 l=20 ad=5.10 as=5.10 pd=35.78 ps=35.78
+xca2 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=17.6 l=20 ad=5.10 as=5.10 pd=35.78 ps=35.78
+xca3 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=17.6 l=20 ad=5.10 as=5.10 pd=35.78 ps=35.78
+xca4 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=17.6 l=20 ad=5.10 as=5.10 pd=35.78 ps=35.78
+xca5 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=17.6 l=20 ad=5.10 as=5.10 pd=35.78 ps=35.78
+xca6 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=17.6 l=20 ad=5.10 as=5.10 pd=35.78 ps=35.78
+xca7 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=17.6 l=20 ad=5.10 as=5.10 pd=35.78 ps=35.78
+xca8 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=17.6 l=20 ad=5.10 as=5.10 pd=35.78 ps=35.78
 
 * LEVEL SHIFT, VOUT SIDE
 xrsb1 VOUT rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
@@ -97,9 +105,15 @@ xmsb5 sb4 IB sb5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.
 xmsb6 sb5 IB sb6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsb7 sb6 IB sb7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsb8 sb7 IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 25 us with 2.4 Mohm
-xcb1 B VSS sky130_fd_pr__cap_mim_m3_1 w=50.4 l=50.4
-xcb2 B VSS sky130_fd_pr__cap_mim_m3_1 w=50.4 l=50.4
+* 25 us with 2.4 Mohm, 10.4 pF of gate
+xcb1 VSS B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22.1 l=20 ad=6.41 as=6.41 pd=44.78 ps=44.78
+xcb2 VSS B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22.1 l=20 ad=6.41 as=6.41 pd=44.78 ps=44.78
+xcb3 VSS B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22.1 l=20 ad=6.41 as=6.41 pd=44.78 ps=44.78
+xcb4 VSS B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22.1 l=20 ad=6.41 as=6.41 pd=44.78 ps=44.78
+xcb5 VSS B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22.1 l=20 ad=6.41 as=6.41 pd=44.78 ps=44.78
+xcb6 VSS B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22.1 l=20 ad=6.41 as=6.41 pd=44.78 ps=44.78
+xcb7 VSS B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22.1 l=20 ad=6.41 as=6.41 pd=44.78 ps=44.78
+xcb8 VSS B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22.1 l=20 ad=6.41 as=6.41 pd=44.78 ps=44.78
 
 * INPUT STAGE
 * 100 um2 pair for about 1 mV offset

@@ -75,12 +75,6 @@ def via2(c, x, y):
     c.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def via3(c, x, y):
-    c.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    c.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    c.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
 def contact_column(c, x, y1, y2):
     """Diffusion to met1 along a vertical strip centred on x."""
     c.cuts("licon", x - 0.085, y1, x + 0.085, y2, 0.17, 0.17)
@@ -141,13 +135,6 @@ def resistor(c, x, y, l):
         c.cuts("mcon", x - 0.085, low, x + 0.085, high, 0.17, 0.19)
         c.box("met1", x - 0.145, low - 0.06, x + 0.145, high + 0.06)
     return y - 2.06, y + l + 2.06
-
-
-def mim(c, x, y, size):
-    """cap_mim_m3_1 top plate; the caller draws the met3 bottom plate."""
-    c.box("capm", x, y, x + size, y + size)
-    c.box("met4", x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
-    c.cuts("via3", x + 0.5, y + 0.5, x + size - 0.5, y + size - 0.5, 0.2, 1.8)
 
 
 def ring(c, x1, y1, x2, y2, tap_type):
@@ -224,14 +211,10 @@ class Column:
         nets = [net for net in nets if net not in last] + list(last)
         places = {net: snap(start + index * TRUNK_PITCH) for index, net in enumerate(nets)}
         spans = {}
-        for net, y, left, layer in self.exits:
+        for net, y, left, _layer in self.exits:
             x = places[net]
-            if layer == "met2":
-                c.box("met2", left, y - 0.15, x + 0.2, y + 0.15)
-                via2(c, x, y)
-            else:
-                c.box("met4", left, y - 1.0, x + 0.3, y + 1.0)
-                via3(c, x, y)
+            c.box("met2", left, y - 0.15, x + 0.2, y + 0.15)
+            via2(c, x, y)
             spans.setdefault(net, []).append(y)
         top = self.y
         trunks = {}
@@ -335,23 +318,6 @@ def resistor_array(col, units, l, outside):
     col.add(x2 + 1.0 - col.x, y2 + 1.0, exits)
 
 
-def capacitor_pair(col, size, top_net, bottom_net):
-    """Two MIM caps on one met3 bottom plate, their top plates strapped on met4 to the channel."""
-    c = col.c
-    gap = 2.0
-    x1, y1 = col.x + 1.0, col.y + 1.0
-    x2, y2 = x1 + 2 * size + gap + 2.0, y1 + size + 3.0
-    c.box("met3", x1, y1, x2, y2)
-    for index in range(2):
-        mim(c, x1 + 1.0 + index * (size + gap), y1 + 2.0, size)
-    bus_y = y1 + 0.8
-    c.cuts("via2", x1 + 0.6, bus_y - 0.1, x2 - 0.6, bus_y + 0.1, 0.2, 1.0)
-    c.box("met2", x1 + 0.5, bus_y - 0.25, x2 - 0.5, bus_y + 0.25)
-    strap_y = snap(y1 + 2.0 + size / 2)
-    col.add(x2 + 1.0 - col.x, y2 + 1.0,
-            [(bottom_net, bus_y, x1 + 0.5, "met2"), (top_net, strap_y, x1 + 2.0, "met4")])
-
-
 def chain(nets, length=None):
     """Units of a resistor string through nets. Every other unit is turned over, so that each
     joint lies on one side of the array."""
@@ -369,9 +335,9 @@ def series(kind, w, l, count, first, last, gate):
 def comparator(c, x, y):
     col = Column(c, x, y)
 
-    # filter capacitors
-    capacitor_pair(col, 50.4, "B", "VSS")
-    capacitor_pair(col, 45.1, "A", "VSS")
+    # filter capacitors, NMOS gates in inversion
+    group(col, [[Mos("nhv", 22.1, 20, ["B"], ["VSS", "VSS"]) for _ in range(4)] for _ in range(2)], "VSS", "p")
+    group(col, [[Mos("nhv", 17.6, 20, ["A"], ["VSS", "VSS"]) for _ in range(4)] for _ in range(2)], "VSS", "p")
 
     # level shift resistors, mirrored about the threshold units
     string_a = chain(["VIN"] + [f"rt{n}" for n in range(1, 5)] + ["P"] + [f"ra{n}" for n in range(1, 20)] + ["A"])
