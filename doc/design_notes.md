@@ -83,7 +83,8 @@ The specification's ranges also allow the slow process with a 5.0 V battery, the
 | buffer_gate_low | at most 1.45 V | 0.641 | 0.621 | 0.615 | 0.657 | met |
 | buffer_gate_high (VIN less gate) | at most 0.38 V | 0.171 | 0.184 | 0.172 | 0.181 | met |
 | comparator_threshold | 245 to 255 mV | 250.5 | 249.2 | 249.7 | 249.9 | met |
-| comparator_filter | 18 to 32 us | 29.8 | 20.8 | 17.8 | 34.8 | missed at both passive cases |
+| comparator_filter, MIM filter capacitors | 18 to 32 us | 29.8 | 20.8 | 17.8 | 34.8 | missed at both passive cases |
+| comparator_filter, NMOS gate filter capacitors | 18 to 32 us | 27.0 | 22.9 | 19.8 | 31.3 | met |
 | comparator_unbiased | at most 0.3 V | 0.003 | 0.007 | 0.003 | 0.007 | met |
 | divider_steps, divider_steps_top | 95 to 105 mV | 99.6 to 99.9 | 99.4 to 99.9 | 99.7 to 99.9 | 99.3 to 100.0 | met |
 | phase_margin, least of 12 cases | at least 45 deg | 56.1 | 73.0 | 66.8 | 63.6 | met |
@@ -93,10 +94,11 @@ The specification's ranges also allow the slow process with a 5.0 V battery, the
 
 The least phase margin is at a 2.3 V drop, 20 mA and 1 uF in every case, and the least rejection at a 0.2 V drop.
 
-- **The filter's time constant spans 17.8 to 34.8 us at the passive crossings**, outside the 18 to 32 us that the final-drop budget assumes. It is the product of a res_high_po string and MIM capacitors, whose corners move together here, and the ratio of 1.96 between the two cases is wider than the 1.78 of the window, so no centring fits both. The search was run at the two passive cases with batteries of 3.039 and 3.041 V and of 4.939 and 4.941 V, the window's edges for codes 2 and 21 (search bench, crossings, schematic). Every one of the eight runs ended at the code due: code 1 with 287.4 to 305.3 mV, and code 20 with 285.2 to 308.9 mV. The row stays on the pending list as crossings_comparator_filter, with its figures.
+- **The filter's time constant spans 17.8 to 34.8 us at the passive crossings**, outside the 18 to 32 us that the final-drop budget assumes. It is the product of a res_high_po string and MIM capacitors, whose corners move together here, and the ratio of 1.96 between the two cases is wider than the 1.78 of the window, so no centring fits both. The search was run at the two passive cases with batteries of 3.039 and 3.041 V and of 4.939 and 4.941 V, the window's edges for codes 2 and 21 (search bench, crossings, schematic). Every one of the eight runs ended at the code due: code 1 with 287.4 to 305.3 mV, and code 20 with 285.2 to 308.9 mV. 
 - **Attempts on the filter's spread** (comparator bench on a copy of the schematic, `signoff sim benches/crossings.toml comparator` at the two passive cases). The kit moves res_high_po's sheet resistance by +13.8 and -14.8 % and the MIM capacitance by about +11 and -11 % at its passive corners, a ratio of 1.67 in the product, and the time constant rises a further 17 % from -40 to 125 C. The passive cases pair cold with low passives and hot with high ones, so the two add up to the 1.96 measured.
   1. Both MIM pairs 3.5 % smaller, to centre the two cases on the window's geometric middle: 17.2 and 33.6 us, both out, as the ratio says they must be.
-  2. The MIM capacitors replaced by NMOS gate capacitors of the same capacitance (three nfet_g5v0d10v5 of 47 by 20 um on the VIN side and three of 59 by 20 um on the VOUT side, in inversion, since the filter nodes sit 1.7 V or more over VSS). The gate oxide does not follow the passive corners, so only the resistor and the temperature remain: 19.8 and 31.3 us at the passive cases, 22.9 to 27.0 us at the other two crossings, and 23.2 to 26.5 us at the three sign-off corners, with the threshold unchanged at 249.6 to 249.9 mV. This meets the window everywhere on the schematic, but the capacitors are part of the drawn core, whose layout keeps its MIM capacitors for now, so the change is not in the product yet.
+  2. The MIM capacitors replaced by NMOS gate capacitors of the same capacitance, in inversion, since the filter nodes sit 1.7 V or more over VSS. The gate oxide does not follow the passive corners, so only the resistors and the temperature remain. Three devices of 47 by 20 um on the VIN side and three of 59 by 20 um on the VOUT side gave 19.8 and 31.3 us at the passive cases on a copy of the schematic.
+  3. The same capacitance in units short enough for the latch-up tap rule (LU.2, every N-diffusion within 15 um of a P-tap), which the first drawing of the 47 and 59 um devices broke: eight nfet_g5v0d10v5 of 17.6 by 20 um for A and eight of 22.1 by 20 um for B, in two rows each with a tap strip between them. This is the product now. The comparator bench gives 19.8 and 31.3 us at the passive cases, 22.9 and 27.0 us at the other two crossings, and 23.2 to 26.5 us at the three sign-off corners, with the threshold at 249.2 to 250.5 mV (signoff sim, schematic). The drawn core passes DRC and LVS, with a threshold of 249.75 mV at tt on the extracted netlist (`signoff run signoff/core.toml`), and measures 205.9 by 440.26 um.
 
 ## Model
 
