@@ -58,9 +58,11 @@ resr cesr 0 10m
 * With the extracted core the run did not end within 60 minutes, where the schematic core
 * took about 30. KLU in place of the default solver runs it about 1.4 times as fast, but
 * alone it stopped with "timestep too small" at a floating node of the tap tree at the
-* first code step (0.864 ms). 1 pS from every node to ground carries it through. It adds
-* 1 pA for each volt on each node, a hundredth of what the gmin above adds at a junction.
-.option klu rshunt=1e12
+* first code step (0.864 ms). 1 pS from every node to ground carried it through until the
+* comparator's filter moved onto gate capacitors, when the same stop came back at the body
+* node of a tap-tree switch. 10 pS carries it through again. It adds 10 pA for each volt on
+* each node, a tenth of what the gmin above adds at a junction.
+.option klu rshunt=1e11
 
 .control
 save v(vout) v(rst_n) v(done) v(vddl) i(vbat) i(vlogic) v(clk) v(load_req)

@@ -47,32 +47,34 @@ RST_N must be released only once VIN and VREF have settled. The logic also waits
 
 ## Results
 
-The figures below come from `signoff sim` runs of one bench at one corner, made on 2026-12-24 on the circuits and benches of commit 07a96b3 (the quiescent bench, with the options of the commit that gives it KLU, was run as `signoff sim` writes its deck, in ngspice alone; the whole `signoff run` of the CI run below gave the same 114.797 uA, and the same figures for the other locked rows wherever it ran the same cases (it runs mismatch samples at tt only)). Whole-circuit benches (search, psrr, loop, load_step, quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V) and ff_hot (ff, 125 C, 5.0 V). The Python model is not built. Rows marked open stand in `signoff/pending` with their reasons.
+Every figure below comes from the whole `signoff run signoff/headroom.toml` of the CI run on commit 30bb205 (2026-12-24), except the quiescent current, whose run there stopped with "timestep too small" and which comes from the quiescent deck that signoff wrote in that CI run, with the 10 pS shunts of the next commit, run alone in ngspice on one thread (30 minutes). Whole-circuit benches (search, psrr, loop, load_step, quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The model bench runs its own decks at each corner, with the core extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt. Rows marked open stand in `signoff/pending` with their reasons. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell the extracted core from a schematic; the sources here are read from the decks.
 
 | Row | Limit | Result over tt, ss_cold and ff_hot | Worst case | Source | State |
 |---|---|---|---|---|---|
 | drop_typical | 200 to 400 mV | 308.6 mV | tt, 3.65 V, code 7 | extracted | met |
-| final_drop | 200 to 400 mV | 259.1 to 348.1 mV | 259.1 at tt, 3.0 V; 348.1 at ff_hot, 3.0 V | extracted | met |
-| final_drop_mismatch | 200 to 400 mV | 279.1 to 314.1 mV, 6 samples at 3.039 and 3.041 V | ff_hot, 3.039 V | extracted | met |
+| final_drop | 200 to 400 mV | 258.9 to 348.1 mV | 258.9 at tt, 3.0 V; 348.1 at ff_hot, 3.0 V | extracted | met |
+| final_drop_mismatch | 200 to 400 mV | 291.9 to 313.7 mV, 6 samples at 3.039 and 3.041 V | tt, 3.039 V | extracted | met |
 | search_time | at most 3.6 ms | 0.61 to 3.51 ms | 3.0 V, every corner | extracted | met |
 | ripple_rejection | at least 30 dB | 32.8 to 51.1 dB | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
-| ripple_rejection_stretch | at least 40 dB | 32.8 dB at ff_hot, 38.1 dB at tt, 41.2 dB at ss_cold | ff_hot, 5.0 V, 0.2 V drop | extracted | stretch, not met |
-| phase_margin | at least 45 deg | 49.8 to 92.7 deg, all 72 cases | ss_cold, 2.3 V drop, 20 mA, 1 uF (tt 56.7, ff_hot 67.1) | extracted | met |
+| ripple_rejection_stretch | at least 40 dB | 32.8 dB at ff_hot, 38.1 dB at tt | ff_hot, 5.0 V, 0.2 V drop | extracted | stretch, not met |
+| phase_margin | at least 45 deg | 49.8 to 92.7 deg, all 72 cases | ss_cold, 2.3 V drop, 20 mA, 1 uF (tt 56.7) | extracted | met |
 | load_step_dip | at most 60 mV | 6.6 to 22.7 mV | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
-| quiescent | at most 150 uA | 114.8 uA, of which 0.07 uA on VDDL | tt, 3.6 V, logic as kit cells | extracted | met |
+| quiescent | at most 150 uA | 114.85 uA, of which 0.11 uA on VDDL | tt, 3.6 V, logic as kit cells | extracted | met |
 | bias_phase_margin | at least 45 deg | 85.4 to 86.9 deg | ff_hot | schematic | met |
 | bias_startup | at most 100 us | 0 us | every ramp | schematic | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | Icarus | RTL | met |
 | flow_violations | 0 | 0 | OpenROAD, sky130hd | gate level | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 9154.8 and 0.246 ns | slow and fast Liberty, 5 % derate | gate level | met |
-| model_drop_typical, output_noise | reported | not built | | model | open |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 9154.8 and 0.240 ns | slow and fast Liberty, each with the kit's minimum and maximum wiring, 5 % derate | gate level | met |
+| model_drop_typical | reported | 308.53 mV | tt, 3.65 V | model | reported |
+| goal model_error_mv | at most 30 mV | 0.03 mV | tt, 3.65 V | model and extracted | met |
+| output_noise | reported | 63.2 to 103.3 uVrms (76.5 at tt) | ff_hot | model | reported |
 
-The project adds its own rows for the blocks and the search:
+The project adds its own rows for the blocks, the search and the model:
 
 | Row | Limit | Result over tt, ss_cold and ff_hot | Source | State |
 |---|---|---|---|---|
 | divider_steps, divider_steps_top | 95 to 105 mV | 99.4 to 99.9 mV | schematic | met |
-| divider_steps_mismatch | at least 95 mV | 97.7 mV, 6 samples | schematic | met |
+| divider_steps_mismatch | at least 95 mV | 98.0 mV, 6 samples | schematic | met |
 | buffer_gate_low | at most 1.45 V | 0.615 to 0.656 V | schematic | met |
 | buffer_gate_high (VIN less gate) | at most 0.38 V | 0.171 to 0.184 V | schematic | met |
 | buffer sink and source, both ends | at least 10 uA | 15.8 to 36.8 uA | schematic | met |
@@ -80,23 +82,37 @@ The project adds its own rows for the blocks and the search:
 | amplifier_gain | 34 to 40 dB | 34.9 to 36.7 dB | schematic | met |
 | amplifier_offset (referred to VOUT, 20 mA, 200 mV drop) | -20 to 20 mV | -4.3 to 18.8 mV | schematic | met |
 | amplifier_offset_mismatch (samples at tt, as the sign-off runs it) | -20 to 20 mV | -9.7 to 15.4 mV, 6 samples | schematic | met |
-| the same samples at ss_cold and ff_hot | -20 to 20 mV | -15.3 to 35.9 mV | schematic | open (project list) |
+| the same samples at ss_cold and ff_hot | -20 to 20 mV | -15.3 to 35.9 mV (ea bench, signoff sim on 07a96b3) | schematic | open (project list) |
 | comparator_threshold | 245 to 255 mV | 249.6 to 249.8 mV | schematic | met |
-| comparator_threshold_mismatch | 235 to 265 mV | 247.3 to 253.9 mV, 6 samples | schematic | met |
-| comparator_filter | 18 to 32 us | 20.7 to 29.9 us | schematic | met |
+| comparator_threshold_mismatch | 235 to 265 mV | 242.6 to 251.8 mV, 6 samples | schematic | met |
+| comparator_filter | 18 to 32 us | 23.4 to 26.5 us | schematic | met |
 | comparator_unbiased (DROP_HI with no VREF) | at most 0.3 V | 2.7 to 7.4 mV | schematic | met |
-| search_late_reference (VREF 0.75 ms after reset release) | 200 to 400 mV | 295.6 to 314.9 mV | extracted | met |
+| search_late_reference (VREF 0.75 ms after reset release) | 200 to 400 mV | 308.5 mV | extracted | met |
 | search_code (3.04 V), search_code_typical and search_code_late_reference (3.65 V) | final code equal to the code due | equal at every corner | extracted | met |
+| model_sweep_least, model_sweep_greatest (3.0 to 5.0 V in 5 mV steps) | 200 to 400 mV | 240.2 to 353.9 mV | model | met |
+| model_mismatch_sweep_least, model_mismatch_sweep_greatest (each sample's own threshold and taps) | 200 to 400 mV | 233.6 to 354.4 mV, 6 samples | model | met |
 
-`signoff run signoff/core.toml` gives SIGNOFF PASS on the drawn core alone: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.79 mV at tt on the extracted netlist (218.8 by 439.56 um).
+The four planted faults each fail their row in that run: the logic's rising-edge DROP_HI sampling (logic_bench), the comparator's threshold resistor of four units (comparator_threshold), the divider's top string shared among seven gaps instead of eight units (model_sweep_least, where the model's least final drop falls to 147.8 to 164.5 mV at the three corners), and, in `signoff/core.toml`, the layout fault that LVS catches.
+
+`signoff run signoff/core.toml` gives SIGNOFF PASS on the drawn core alone: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.75 mV at tt on the extracted netlist (205.9 by 440.26 um).
 
 ![Core layout](doc/core_layout.png)
 
-The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot with 3.0 V, and passives opposite to the transistors) were run once on the schematic with `make crossings`. Every row holds there except the comparator filter's time constant, 17.8 and 34.8 us at the two passive cases, which stays open; the table is in `doc/design_notes.md`.
+The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot with 3.0 V, and passives opposite to the transistors) were run once on the schematic with `make crossings`. Every row holds there. The comparator filter's time constant, 17.8 and 34.8 us at the two passive cases with MIM capacitors, is 19.8 and 31.3 us with the gate capacitors that replaced them (comparator bench, the four crossings, on the commit that draws them); the table is in `doc/design_notes.md`.
 
-`.ci/run` on a clean clone of commit e6cc8a6 took 52 minutes (3125 s) on 8 cores, against a budget of 30, and ended in SIGNOFF FAIL for one reason only: a pending row of the amplifier's offset under mismatch that the sign-off, which runs mismatch samples at tt, no longer needed. The row was replaced by a project row for the ff_hot samples; that change has not had its own whole CI run. One search run with the extracted core takes 325 s of CPU and 262 s of wall time (the tt, 3.65 V deck as `signoff sim` writes it, run alone in ngspice with its Icarus co-simulation). The quiescent bench's one run takes about 30 minutes on one thread.
+`.ci/run` on a clean clone of commit 30bb205 took 34 minutes (2056 s) on 8 cores, short because its quiescent run stopped at 0.86 ms. The last CI run in which that bench ran whole, on commit e6cc8a6, took 52 minutes, against a budget of 30. One search run with the extracted core takes 325 s of CPU and 262 s of wall time, one model run about 100 s, and the quiescent bench's one run about 30 minutes on one thread.
 
-The Python model is not built yet. It will take its parameters from block simulations at each corner, replay the search over batteries from 3.0 to 5.0 V in 5 mV steps, and hold the least and greatest final drop to 200 to 400 mV. It will do the same with each mismatch sample's measured comparator threshold and tap voltages, because the two window-edge batteries of the mismatch row only test the window for taps that sit within a millivolt of nominal.
+## Model
+
+`model/` replays the search in Python from block simulations that its bench (`model/bench.py`, a command bench of `signoff/headroom.toml`) runs at the corner that signoff gives, with the corner's models and cells:
+
+- a ladder deck gives each code's tap ratio and the resistance that FB sees through the tap tree;
+- the comparator's own block bench gives its rising and falling thresholds and the time constants of its two filters;
+- a regulator deck, with the core as extracted, gives the amplifier's error at FB at codes 0, 21 and the code nearest the battery, its move with the pin, the dropout resistance, the supply current, and the 20 kHz ripple at the pin and the output.
+
+The search is then replayed in 0.25 us steps from reset release, with the logic's own timing, the output slewing down at 20 mA into 10 uF after each step while the pin rises by the source drop that the pass device no longer carries, each comparator input through its own first-order filter, DROP_HI through its two thresholds, and the two samples of each step. It runs at the bench's battery and over 3.0 to 5.0 V in 5 mV steps, and prints the final drop, its least and greatest over the sweep, and the output noise. The noise is `.noise` at the final state, 10 Hz to 100 kHz, with the divider and the tap tree replaced by the thermal noise of their port at FB, since the kit leaves the bodies of res_xhigh_po silent and gives fully-on NMOS switches negative noise. Against the transistors, the model's final drop agrees within 0.4 mV at all 16 points of the drop_typical and final_drop rows in that CI run (the sweep read at its nearest 5 mV step and moved along its slope of 1 mV per mV of battery). `make model` writes each corner's whole sweep and noise spectrum into build/model/, and `make plots` puts them on the datasheet's plot.
+
+The datasheet, `doc/datasheet.md`, gives the characteristics table that `make datasheet-table` types from a sign-off run, the search sequence, the curves and the application notes.
 
 ## Use
 
@@ -106,8 +122,10 @@ The project needs ngspice 45 (with d_cosim), Icarus Verilog, Yosys and `signoff`
 make sim     # the search at the typical corner, 3.6 V: final drop, code and search time
 make test    # builds everything, runs the unit tests and signoff on each configuration in signoff/
 make layout  # draws the core into build/layout/dh_core.gds (make layout-plot redraws doc/core_layout.png)
-make plots   # the datasheet's search plot, from a search run with the extracted core
+make model   # the model's battery sweep and noise spectrum at each corner, into build/model/
+make plots   # the datasheet's curves (needs make model and a whole sign-off run for the transistor points)
+make datasheet-table  # the datasheet's characteristics table from the last whole sign-off run
 make crossings  # each block's bench at the range crossings, once, outside CI
 ```
 
-`signoff run signoff/headroom.toml` judges the transistor-level benches in `benches/` against the locked rows of the specification over the typical, slow-cold and fast-hot corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists every row not met yet with its reason, and every part not built yet.
+`signoff run signoff/headroom.toml` judges the transistor-level benches in `benches/` and the model bench in `model/` against the locked rows of the specification over the typical, slow-cold and fast-hot corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists every row not met yet with its reason, and every part not built yet.

@@ -34,11 +34,58 @@ The regulator is a PMOS LDO of g5v0d10v5 devices. Its error amplifier, gate buff
 
 ## Electrical characteristics
 
-The table was typed out by `scripts/datasheet_table.py` (`make datasheet-table`) from the values that RUN_NAME left in `spec/values.csv`. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V) and ff_hot (ff, 125 C, 5.0 V). Min and max are over every corner, case and mismatch sample that the row runs, and typ is the tt run, or the range of the tt runs. Mismatch rows run six fixed-seed samples at tt.
+The table below was typed out by `scripts/datasheet_table.py` (`make datasheet-table`) from the `spec/values.csv` that the whole `signoff run signoff/headroom.toml` of the CI run on commit 30bb205 left. That run's quiescent simulation stopped with "timestep too small" at 0.86 ms, so the quiescent row was added to the values from the same deck with 10 pS shunts in place of 1 pS, run alone in ngspice, as the bench now runs it. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, resistors and capacitors high) and ff_hot (ff, 125 C, 5.0 V, resistors and capacitors low). The sources say which rows come from the model, which from schematics, and which from the whole circuit with the core extracted. Mismatch rows run six fixed-seed samples at tt.
 
-TABLE
+Electrical characteristics from the CI run on commit 30bb205 (2026-12-24), with the quiescent row from its deck run alone with 10 pS shunts. Min and max are over every corner, case and mismatch sample listed; typ is the tt run, or the range of the tt runs.
 
-The model's final drop at tt and 3.65 V is within MODEL_ERROR mV of the transistors' (the goal model_error_mv allows 30 mV). Its output noise is an estimate from `.noise` at the final state. The kit leaves the bodies of res_xhigh_po silent and gives the fully-on NMOS switches of the tap tree negative thermal noise, so the divider and the tree are left out of `.noise` and the thermal noise of the resistance that FB sees (4kTR, about 95 kohm) is added through the gain from FB to VOUT. That part is about 27 uVrms at tt, and the amplifier's and the bias's devices give the rest.
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Final drop after the search, typical corner alone, 3.65 V battery | tt; battery 3.65 V | 308.6 | 308.6 | 308.6 | mV | 200 to 400 mV | extracted core |
+| Final drop at 20 mA with ripple, untrimmed, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 258.9 | 258.9 to 300.3 | 348.1 | mV | 200 to 400 mV | extracted core |
+| Final drop under mismatch, batteries at the edge of the window | tt, 6 mismatch samples; battery 3.039, 3.041 V | 291.9 | 291.9 to 313.7 | 313.7 | mV | 200 to 400 mV | extracted core |
+| Search finished after reset release, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 0.6146 | 0.6146 to 3.514 | 3.514 | ms | at most 3.6 ms | extracted core |
+| Ripple rejection at 20 kHz, final state, 20 mA, 1 uF | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 32.78 | 38.12 to 50.99 | 51.07 | dB | at least 30 dB | extracted core |
+| Ripple rejection at 20 kHz, stretch | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 32.78 | 38.12 to 50.99 | 51.07 | dB | at least 40 dB (stretch) | extracted core |
+| Regulator loop phase margin, 0.1 to 20 mA, 1 to 10 uF, drop of 200 mV or more | tt, ss_cold, ff_hot; battery 3, 5 V; load 0.1, 2, 20 mA; COUT 1, 10 uF; drop 0.2, 2.3 V | 49.79 | 56.67 to 91.93 | 92.73 | deg | at least 45 deg | extracted core |
+| Output dip for a 1 to 20 mA step in 1 us, 1 uF, final state | tt, ss_cold, ff_hot; battery 3, 5 V; low load 1 mA; high load 20 mA; edge 1 us; COUT 1 uF; drop 0.2, 0.4 V | 6.621 | 7.963 to 14.62 | 22.69 | mV | at most 60 mV | extracted core |
+| Quiescent current, logic included, no load | tt | 114.9 | 114.9 | 114.9 | uA | at most 150 uA | extracted core |
+| Phase margin of the reference-to-current loop of the bias | tt, ss_cold, ff_hot | 85.37 | 86.18 | 86.87 | deg | at least 45 deg | schematic |
+| Bias current within 10% of final after the battery ramp ends, 0 if sooner | tt, ss_cold, ff_hot; battery ramp 0.01, 10 ms | 0 | 0 | 0 | us | at most 100 us | schematic |
+| Final drop from the model, typical corner, 3.65 V battery | tt; battery 3.65 V | 308.5 | 308.5 | 308.5 | mV | reported (stretch) | model |
+| Output noise from the model, 10 Hz to 100 kHz, final state, 20 mA | tt, ss_cold, ff_hot | 63.17 | 76.49 | 103.3 | uVrms | reported (stretch) | model |
+| Self-checking bench of the control logic, failed checks | tt | 0 | 0 | 0 |  | at most 0 | logic simulation |
+| Outputs left unknown after reset in Icarus | tt | 0 | 0 | 0 |  | at most 0 | logic simulation |
+| Routing and DRC violations of the control logic after the OpenROAD flow | tt | 0 | 0 | 0 |  | at most 0 | OpenROAD flow |
+| Worst setup slack at the slow and fast corners, 5% derate | tt | 9155 | 9155 | 9155 | ns | at least 0 ns | OpenROAD flow |
+| Worst hold slack at the slow and fast corners, 5% derate | tt | 0.2400 | 0.2400 | 0.2400 | ns | at least 0 ns | OpenROAD flow |
+| Smallest and largest output step between adjacent taps | tt, ss_cold, ff_hot | 99.39 | 99.73 | 99.73 | mV | at least 95 mV | schematic |
+| Largest output step between adjacent taps | tt, ss_cold, ff_hot | 99.89 | 99.89 | 99.95 | mV | at most 105 mV | schematic |
+| Smallest output step between adjacent taps under mismatch | tt, 6 mismatch samples | 97.98 | 97.98 to 98.98 | 98.98 | mV | at least 95 mV | schematic |
+| Pass gate with the amplifier at its low end, 20 mA, battery pin 40 mV under the corner supply | tt, ss_cold, ff_hot | 0.6151 | 0.6257 | 0.6560 | V | at most 1.45 V | schematic |
+| Gap from VIN to the pass gate with the amplifier 150 mV under VIN, 0.1 mA (the pass device alone carries 0.11 mA with its gate 0.48 V under VIN when hot) | tt, ss_cold, ff_hot | 0.1709 | 0.1759 | 0.1840 | V | at most 0.38 V | schematic |
+| Current the buffer pulls from the gate held 100 mV over its floor, amplifier at its low end | tt, ss_cold, ff_hot | 18.62 | 21.66 | 23.15 | uA | at least 10 uA | schematic |
+| Current the buffer pushes into the gate held at its floor, amplifier in the middle of its swing | tt, ss_cold, ff_hot | 21.25 | 23.93 | 29.71 | uA | at least 10 uA | schematic |
+| Current the buffer pushes into the gate held 100 mV under its top, amplifier 150 mV under VIN | tt, ss_cold, ff_hot | 15.82 | 16.35 | 16.64 | uA | at least 10 uA | schematic |
+| Current the buffer pulls from the gate held at its top, amplifier in the middle of its swing | tt, ss_cold, ff_hot | 32.00 | 33.79 | 36.75 | uA | at least 10 uA | schematic |
+| Time for the pass gate to come within 10% of its move after the amplifier steps from its low end to the middle of its swing | tt, ss_cold, ff_hot | 0.7279 | 0.8567 | 1.107 | us | at most 5 us | schematic |
+| Time for the pass gate to come within 10% of its move after the amplifier steps from 150 mV under VIN to the middle of its swing | tt, ss_cold, ff_hot | 0.3133 | 0.4666 | 0.8360 | us | at most 5 us | schematic |
+| Low-frequency gain of the error amplifier into the gate buffer | tt, ss_cold, ff_hot | 34.92 | 36.66 | 36.66 | dB | 34 to 40 dB | schematic |
+| Amplifier input error at a 200 mV drop and 20 mA, referred to VOUT through the divider ratio of that output | tt, ss_cold, ff_hot | -4.293 | 2.125 | 18.78 | mV | -20 to 20 mV | schematic |
+| Amplifier input error referred to VOUT, as above, under mismatch | tt, 6 mismatch samples | -9.680 | -9.680 to 15.37 | 15.37 | mV | -20 to 20 mV | schematic |
+| Pin drop at which DROP_HI switches, mean of rising and falling | tt, ss_cold, ff_hot | 249.6 | 249.6 | 249.8 | mV | 245 to 255 mV | schematic |
+| Comparator threshold under mismatch | tt, 6 mismatch samples | 242.6 | 242.6 to 251.8 | 251.8 | mV | 235 to 265 mV | schematic |
+| Time constant of the comparator's input filter | tt, ss_cold, ff_hot | 23.42 | 24.88 | 26.48 | us | 18 to 32 us | schematic |
+| DROP_HI with VREF absent | tt, ss_cold, ff_hot | 0.002738 | 0.004524 | 0.007370 | V | at most 0.3 V | schematic |
+| Final drop when VREF rises 0.75 ms after reset release, typical corner | tt; battery 3.65 V; VREF at 1 ms | 308.5 | 308.5 | 308.5 | mV | 200 to 400 mV | extracted core |
+| Final code less the code due from the settled pin and the nominal taps, 3.04 V battery | tt, ss_cold, ff_hot; battery 3.04 V | 0 | 0 | 0 |  | 0 | extracted core |
+| Final code less the code due, typical corner, 3.65 V battery | tt; battery 3.65 V | 0 | 0 | 0 |  | 0 | extracted core |
+| Final code less the code due when VREF rises 0.75 ms after reset release, typical corner | tt; battery 3.65 V; VREF at 1 ms | 0 | 0 | 0 |  | 0 | extracted core |
+| Least final drop from the model over batteries of 3.0 to 5.0 V in 5 mV steps, 20 mA, 10 uF | tt, ss_cold, ff_hot | 240.2 | 243.8 | 245.2 | mV | at least 200 mV | model |
+| Greatest final drop from the model over batteries of 3.0 to 5.0 V in 5 mV steps, 20 mA, 10 uF | tt, ss_cold, ff_hot | 352.4 | 353.5 | 353.9 | mV | at most 400 mV | model |
+| Least final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 233.6 | 233.6 to 243.0 | 243.0 | mV | at least 200 mV | model |
+| Greatest final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 345.3 | 345.3 to 354.4 | 354.4 | mV | at most 400 mV | model |
+
+The model's final drop at tt and 3.65 V is within 0.03 mV of the transistors' (the goal model_error_mv allows 30 mV). Its output noise is an estimate from `.noise` at the final state. The kit leaves the bodies of res_xhigh_po silent and gives the fully-on NMOS switches of the tap tree negative thermal noise, so the divider and the tree are left out of `.noise` and the thermal noise of the resistance that FB sees (4kTR, about 95 kohm) is added through the gain from FB to VOUT. That part is about 27 uVrms at tt, and the amplifier's and the bias's devices give the rest.
 
 ## Search
 
@@ -56,11 +103,11 @@ The search at the typical corner is shown below (search bench at tt, 27 C, 3.65 
 
 ## Final drop over the battery
 
-The final drop falls by 100 mV when the battery crosses each tap's threshold and then grows with the battery until the next tap is reached, so it saws between about 250 and 350 mV. The ripple decides the code near each threshold. When a code leaves within about 15 mV of 250 mV, the filtered ripple's crest at one of the two samples of its step can stop the search there, or let it go on to the next code. The plot shows the model's sweep at each corner (`make model`, 401 batteries from 3.0 to 5.0 V) with the transistor runs of the final_drop and drop_typical rows on it (RUN_NAME, core extracted).
+The final drop falls by 100 mV when the battery crosses each tap's threshold and then grows with the battery until the next tap is reached, so it saws between about 250 and 350 mV. The ripple decides the code near each threshold. When a code leaves within about 15 mV of 250 mV, the filtered ripple's crest at one of the two samples of its step can stop the search there, or let it go on to the next code. The plot shows the model's sweep at each corner (`make model`, 401 batteries from 3.0 to 5.0 V) with the transistor runs of the final_drop and drop_typical rows on it (the CI run on commit 30bb205, core extracted).
 
 ![Final drop against the battery](model_sweep.png)
 
-The model and the transistors agree within 1 mV at 14 of the 15 transistor points. At ff_hot with a 3.0 V battery, code 1 leaves about 248 mV, and the transistors go on to code 0 (348.1 mV) where the model stops at code 1 (247.9 mV). Both are inside 200 to 400 mV.
+The model and the transistors agree within 0.4 mV at all 16 transistor points (the sweep read at its nearest 5 mV step and moved along its slope of 1 mV per mV of battery), including ff_hot with a 3.0 V battery, where code 1 leaves about 248 mV, 2 mV under the threshold, and both go on to code 0 (348 mV).
 
 ## Ripple rejection
 
@@ -86,7 +133,7 @@ The control logic is placed and routed by the kit's stock OpenROAD flow (sky130_
 
 ## Layout
 
-The core is drawn by `scripts/core_layout.py` (218.8 by 439.56 um) with common-centroid input pairs and threshold resistors. It passes DRC in KLayout and Magic and LVS, and its comparator threshold on the extracted netlist is 249.79 mV at tt (`signoff run signoff/core.toml`).
+The core is drawn by `scripts/core_layout.py` (205.9 by 440.26 um) with common-centroid input pairs and threshold resistors, and NMOS gate capacitors for the comparator's input filters. It passes DRC in KLayout and Magic and LVS, and its comparator threshold on the extracted netlist is 249.75 mV at tt (`signoff run signoff/core.toml`).
 
 ![Core layout](core_layout.png)
 

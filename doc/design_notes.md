@@ -70,6 +70,7 @@ The quiescent bench runs the logic as sky130_fd_sc_hd cells at transistor level.
 - **The kit-cell logic miscounted or never counted, depending on the simulator's settings.** In a bench of the logic alone at 32.768 kHz with 0.5 us steps, LOAD_REQ rose at the right clock at the default reltol with 5 ns clock edges, never at reltol=1e-4, one clock early under Gear, and 2.5 clocks early with 20 ns edges at reltol=1e-4. With 1 ns edges it rose at the right clock at reltol=1e-4, and the bench first used those. Cause: the kit's cell netlists carry no diffusion geometry, so a flip-flop's latch node holds about 1 fC, under the truncation check's default charge tolerance (chgtol) of 10 fC. The check then accepted time steps across which a latch changed state with its clock steady. Fix: chgtol of 0.1 fC and steps of at most 0.1 us, with which the cells give the RTL's count with the search bench's 5 ns edges. The bench now stops when LOAD_REQ is not on the 11th clock after reset release or DONE is off the five-clock step grid (a tested script). In the bench of the logic alone the count was still wrong at reltol=1e-3 and with 20 ns edges, settings the bench does not use.
 - **With the extracted core the quiescent bench did not end within its 60 minutes** (tt), where the schematic core had taken about 30. In runs of the same deck on one thread, steps of up to 0.5 us saved only a fifth, since the truncation check holds the steps near 0.1 us anyway, and KLU in place of the default solver ran about 1.4 times as fast (1.70 against 1.20 ms of transient in the same 16.5 minutes) but alone stopped with "timestep too small" at a floating node of the tap tree at the first code step, 0.864 ms, as did KLU with Gear, with trtol=1 and with abstol=1e-13. KLU with 1 pS from every node to ground, and KLU with steps of at most 0.05 us, got through. Fix: KLU with the 1 pS shunts, which add 1 pA for each volt on each node, and a run of 4.5 ms in place of 5.2 ms. The deck as `signoff sim` writes it at tt, run alone on one thread with these options, took 30 minutes, ended with DONE at 2.85 ms and its window at 4.15 ms, and passed its sequence check.
 - **The first quiescent figure was 0 uA.** The logic as kit cells raised DONE at 3.06 ms, so the window from 1 ms after DONE lay after the end of the 3.2 ms run, and ngspice averaged an empty window to zero without an error. Fix: the run is 5.2 ms long, and the quiescent and search measurements now stop the run when their window ends after it (with a test for each).
+- **With the comparator's filter on gate capacitors the quiescent run stopped again with "timestep too small"** at 0.864 ms, at the body node of a tap-tree NMOS (xn38), in the CI run on commit 30bb205, where 1 pS shunts had carried the MIM version through. Fix: 10 pS shunts. A copy of that deck with 10 pS ran past 1.1 ms, while copies with Gear integration and with the default solver had not finished the same 1.1 ms after 12 minutes and were stopped. The whole run with 10 pS gives 114.85 uA, of which 0.11 uA from VDDL, and a sequence of 15 whole steps (the deck that signoff wrote in that CI run, with 10 pS, run alone in ngspice), against 114.80 uA with 1 pS and the MIM filter.
 
 ## Crossings
 
@@ -105,7 +106,7 @@ The least phase margin is at a 2.3 V drop, 20 mA and 1 uF in every case, and the
 - **The first model's final drop was 7.2 mV under the transistors** (301.4 against 308.6 mV, tt, 3.65 V). It took the amplifier's error as VOUT times the ladder deck's tap ratio, less VREF, from the regulator deck's operating point. That deck, like the psrr, loop and load_step benches, sets rshunt to 10 Gohm to keep res_xhigh_po off its false solutions, and the shunts at the hundred or so nodes of the ladder draw about 0.4 % of its current, so the ratio of FB to VOUT there is 0.2 % low. Fix: the error is FB less VREF, taken at FB itself, and the taps come from the ladder deck, which has no shunts. The model then gives 308.53 mV against 308.56 mV (signoff sim of the model bench, tt, 3.65 V).
 - **The output noise failed at tt, 3.6 V** with one generator that was not a number, the channel noise of the comparator's output pull-down (the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise). The model now leaves such a generator out only when the rest of its device's generators reach VOUT with less than 1 nV in all, and fails otherwise. The same rule could not serve the tap tree, whose switches sit in the feedback path, so the divider and the tree are left out of `.noise` as a whole and their port's Nyquist noise, 4kT times the resistance that FB sees, is added through the gain from FB to VOUT.
 - **With the planted top-string slip the regulator deck read a dropout resistance of 0.7 ohm and a line regulation of 110 mV/V.** Its cases set the battery from the nominal taps, so with every tap 7.7 % high the regulator was in dropout where the model expected regulation. Fix: each case sets its battery from the ladder deck's own tap. With the slip the deck then reads 2.54 ohm and 4.0 mV/V, and the model's least final drop falls to 159 mV (model bench, tt, on a patched copy).
-- **At ff_hot with a 3.0 V battery the model ends at code 1 (247.9 mV) where the transistors go on to code 0 (348.1 mV).** Code 1 leaves about 248 mV there, 2 mV under the threshold, so only the ripple's crest can stop the search. In the model the filtered crest crosses the threshold before a sample, and in the transistors it does not. The model has no comparator delay. At tt, 3.65 V its DROP_HI rises about 7 us before the transistor comparator's (trace of the model's search against the search bench's waveform). This case was left as it is, and the other 14 transistor points of the final_drop and drop_typical rows agree with the model within 1 mV (make model and the sign-off run of 7baafa4).
+- **At ff_hot with a 3.0 V battery the model ended at code 1 (247.9 mV) where the transistors go on to code 0 (348.1 mV).** Code 1 leaves about 248 mV there, 2 mV under the threshold, so only the ripple's crest can stop the search. With the MIM filter (20.7 us at ff_hot) the model's filtered crest crossed the threshold before a sample, and the transistors' did not. The model has no comparator delay, and at tt, 3.65 V its DROP_HI rises about 7 us before the transistor comparator's (trace of the model's search against the search bench's waveform). With the gate-capacitor filter (23.2 us at ff_hot) the crest is smaller, and the model ends at code 0 with 347.8 mV, as the transistors do (make model and the search bench at ff_hot, 3.0 V, on the commit that draws the gate capacitors).
 
 ## Core layout
 
