@@ -141,6 +141,6 @@ The core is drawn by `scripts/core_layout.py` (205.9 by 440.26 um) with common-c
 
 - **Output capacitor.** The loop is stable from 1 to 10 uF with about 10 mohm of ESR, from 0.1 to 20 mA, at any drop of 200 mV or more. The search is timed for 10 uF: the output falls 100 mV a step at 20 mA, which takes about 50 us into 10 uF, and the comparator's samples come 76 and 107 us after each step.
 - **Sequencing.** Release RST_N only once VIN and VREF have settled. The logic holds the top tap until BIAS_OK is high, but a search that starts while the battery is still rising ends at a code that is too low, because codes never rise during a search. A new search needs a new reset.
-- **Load during the search.** The amplifier must draw its full current while LOAD_REQ is high, since the comparator judges the drop at that current. A lighter load during the search leaves a larger drop at full current afterwards.
+- **Load during the search.** The amplifier must draw its full current while LOAD_REQ is high, since the comparator judges the drop at that current. With a lighter load the pin sits higher by the battery's source drop, the search can stop at a higher code, and the drop at full current afterwards can then fall short of 250 mV by up to that source drop (40 mV for 20 mA through 2 ohm).
 - **No current limit.** This version has none. At power-up the pass device charges the output capacitor from the battery, which in the search bench (10 uF) holds VIN at 2.53 V at 0.1 ms while the battery has reached 3.65 V, about 0.56 A through the battery's 2 ohm.
 - **Select levels.** The tap tree and its level shifters run from VOUT. VOUT must reach about 2 V before the select lines follow CODE, which the pass device ensures within the first 100 us of power-up.
