@@ -123,7 +123,7 @@ Loop gain and phase at the worst case of the phase_margin row, ss_cold with a 2.
 
 ## Load step
 
-VOUT for a load step from 1 to 20 mA in 1 us at tt, 1 uF, 200 mV drop, 3.0 V battery (code 2), with the core extracted (load_step bench, `make plots`). The output falls 9.3 mV, most of it the load regulation and the ripple on VOUT rather than a brief undershoot.
+VOUT for a load step from 1 to 20 mA in 1 us at tt, 1 uF, 200 mV drop, 3.0 V battery (code 2), with the core extracted (load_step bench, `make plots`). The output falls 9.3 mV, most of it the load regulation and the ripple on VOUT rather than a short undershoot.
 
 ![Load step](load_step_tt.png)
 
