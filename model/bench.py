@@ -11,8 +11,10 @@ from simulate import SimulationFailed, Simulator, require
 
 
 def nominal_code(battery):
+    """The code due at the battery with no supply current, kept off the two end codes that
+    the regulator deck measures anyway."""
     pin = battery - headroom.SOURCE_RESISTANCE * headroom.LOAD
-    return int(np.clip(np.ceil(round((pin - 2.6 - 0.25) / 0.1, 9)) - 1, 1, 20))
+    return int(np.clip(headroom.code_due_at(pin), 1, 20))
 
 
 def output_noise(simulator, design, ports, code, battery, temperature):

@@ -178,8 +178,11 @@ def extremes(batteries, drops):
     return drops[least], batteries[least], drops[greatest], batteries[greatest]
 
 
-def due_code(design, battery):
+def code_due_at(pin):
     """The code that the search bench calls due: the highest whose nominal tap leaves
     more than 250 mV under the settled pin."""
-    pin = design.pin(battery, LOAD)
-    return np.clip(np.ceil(np.round((pin - 2.6 - 0.25) / 0.1, 9)) - 1, 0, 21).astype(int)
+    return np.clip(np.ceil(np.round((np.asarray(pin) - 2.6 - 0.25) / 0.1, 9)) - 1, 0, 21).astype(int)
+
+
+def due_code(design, battery):
+    return code_due_at(design.pin(battery, LOAD))
