@@ -65,6 +65,9 @@ echo "drop_mv = $&drop_mv"
 
 alter @vfbg[acmag] = 1
 ac lin 1 100 100
+let gain_low_db = db(v(outg)/v(fbg))
+echo "gain_low_db = $&gain_low_db"
+ac lin 1 400k 400k
 let gain_db = db(v(outg)/v(fbg))
 echo "gain_db = $&gain_db"
 

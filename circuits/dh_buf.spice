@@ -9,8 +9,8 @@ xmpb PB PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=
 * The diode matches the follower and carries the same current from the same source node,
 * so the gate sits at IN with no Vgs lost. A lone native follower stops 0.7 V under VIN
 * when hot, where the pass device still conducts.
-xmf VIN IN SENSE VSS sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61 ps=122
-xmd GATE GATE SENSE VSS sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61 ps=122
+xmf VIN IN SENSE VSS sky130_fd_pr__nfet_05v0_nvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmd GATE GATE SENSE VSS sky130_fd_pr__nfet_05v0_nvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * PULL-UP AND SINK
 * 4 IB into the gate and 10 IB out of SENSE. The follower's extra 2 IB keeps 10 uA of
