@@ -31,7 +31,19 @@ Each entry is a design failure met on the way, with its cause and the fix. Figur
   2. Input pair at twice the length and width (160/1): typical 17.9 mV, samples 3.9 to 30.7 mV.
   3. Load mirror at twice the length and width (64/4): typical 19.5 mV, samples 4.5 to 35.0 mV.
 
-  No one group sets the spread, and sample 6 stays high in all three, so the spread lies in several devices at once, and the typical error at ff_hot is most of the limit. A rest that tracks the pass device's gate over corners, with the sinks in strong inversion, is the next step. It changes the drawn amplifier. The sign-off row runs its samples at tt, where they give -9.7 to 15.4 mV, so the ff_hot figure of 35.9 mV stays on the project's pending list.
+  No one group sets the spread, and sample 6 stays high in all three, so the spread lies in several devices at once, and the typical error at ff_hot is most of the limit. A rest that tracks the pass device's gate over corners, with the sinks in strong inversion, is the next step. It changes the drawn amplifier. The sign-off row runs its samples at tt, where they give -9.7 to 15.4 mV, so the ff_hot figure of 35.9 mV was listed as pending until the fourth attempt.
+
+  4. A rest that tracks the pass device and strongly inverted sinks, with the lag doublet of the next section. The load now rests at the Vgs of a 0.5/0.5 PMOS replica under VIN, carried at 2.5 uA, in place of the IB/4 sink through the load resistor. The replica's Vgs is 1.136, 1.307 and 0.920 V at tt, ss_cold and ff_hot, where the 12 mm pass device needs 1.143, 1.297 and 0.944 V at 20 mA and a 200 mV drop (DC sweeps of the two devices alone). The folding sinks and their bias diode are W/L 1 at 0.3 V of overdrive, and the gain below the doublet is 41.7 to 43.2 dB. The typical error is -0.3 to -0.4 mV at the three corners, and the six samples at ff_hot give -11.4 to 13.1 mV (ea bench, schematic). The project row amplifier_offset_mismatch_ff_hot now holds it.
+
+## Ripple rejection and loop margin
+
+Ripple rejection at 20 kHz was 32.8 dB at ff_hot, code 21 and a 200 mV drop, and 38.1 dB at tt (psrr bench, extracted core), against the 40 dB stretch row. At that drop and 20 mA the pass device is in triode when hot, so the loop must move the gate 1.30 times the pin ripple (the bench's gate share), where the amplifier's output follows the pin by 0.985 only. The worst loop had 49.8 degrees (ss_cold, 2.3 V drop, 20 mA, 1 uF, extracted core). Splitting that loop's phase at its 1.29 MHz crossover on the schematic gave 36 degrees of lag at the amplifier's output (a pole near 1.8 MHz), 12 at the gate and 8 of lead from the divider's feedforward capacitor. Each attempt below ran the psrr and loop benches at the worst cases on the schematic.
+
+- **A wider pass device alone cost 10 degrees.** At 15 mm the gate share at ff_hot fell to 1.17 and the rejection rose from 32.9 to 37.2 dB, but the worst loop fell from 56.1 to 46.1 degrees, because both the crossover and the gate pole moved.
+- **A lag doublet alone fell short.** The load was split into 1 Mohm and 3 Mohm in series, with 2.6 pF from their joint to VIN, so the gain rises by up to 12 dB below about 20 kHz and the crossover is left alone. Rejection at ff_hot rose to 39.5 dB and the worst loop lost 1.4 degrees. A larger back resistor (ratio 6) gained only 1.3 dB more, because the load mirror's own output resistance caps the gain below the doublet.
+- **A larger feedforward capacitor lost phase.** 1 pF from VOUT to FB in place of 0.5 pF raised the crossover at code 0 and took the worst loop from 58.9 to 56.0 degrees. 0.35 pF gave the same margin as 0.5 pF, which was kept.
+- **Twice the amplifier's current at the same gain bought 12 degrees.** With the tail, sinks and mirror doubled and the load halved to 0.5 Mohm (with 1.5 Mohm and 5.2 pF behind it), the amplifier's output pole moved up and the worst loop went from 54.7 to 66.6 degrees; 1.5 times gave 63.6. Halving the native follower and its lifting diode to 30/1 bought 2 degrees more, since the follower's gate loads that node.
+- **The product** combines the doublet, twice the current, the smaller follower and a 12 mm pass device, which brings the gate share at ff_hot to 1.23. On the schematic the least rejection is 41.7 dB (ff_hot, code 21, 200 mV drop) and the least phase margin 63.1 degrees (ss_cold, 2.3 V drop, 20 mA, 1 uF), over every case of both rows at every corner, and the load-step dip is at most 15.4 mV (psrr, loop and load_step benches, schematic). The amplifier's gain at 400 kHz, which sets the crossover, is 34.9 to 36.3 dB, and 41.7 to 43.2 dB at 100 Hz (ea bench, schematic). The doublet costs about 3 degrees at the crossover and up to 30 degrees where a 10 uF loop crosses near 20 to 80 kHz, which had 90 degrees before. The amplifier draws about 21 uA more than before.
 
 ## Leaving dropout
 
