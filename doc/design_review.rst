@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by hand and reported only faults they could show. A second reading
 of the plan added the cases marked S1 and S2. Nothing in either reading was simulated.
 A later reading of the first whole circuit, its netlists and its waveforms, added L1 to L5,
-each of which was run once as a failing case.
+each of which was run once as a failing case. A reading of the plan for margin, run time and
+the drop-target register, against the circuits as built and their measured results, added
+B1 to B6.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +184,52 @@ each of which was run once as a failing case.
        The bench sets chgtol to 0.1 fC and the time step to at most 0.1 us, and stops when
        LOAD_REQ is off the 11th clock after reset release or DONE is off the five-clock grid.
      - ``quiescent`` with 5 ns clock edges and its sequence check, with known-answer tests
+   * - B1
+     - A lag doublet that adds 10 dB below 50 kHz costs 5.2 degrees at the worst loop's
+       1.18 MHz crossover (ss_cold, 2.3 V drop, 20 mA, 1 uF), which had 49.8 degrees, and a
+       wider pass device lowers the gate pole and also takes phase.
+     - serious
+     - The worst loop was raised first: twice the amplifier's current at the same gain moved
+       its output pole up. The doublet's pole sits near 20 kHz and its zero near 80 kHz, and
+       the pass device grew only to 12 mm. Each attempt's phase cost is in the design notes.
+     - ``phase_margin``, all 72 cases, and ``ripple_rejection_stretch`` with the project row
+       ``ripple_rejection_held`` at every corner, in the same run
+   * - B2
+     - A soft start that limits the inrush to 40 mA brings 10 uF to 3.4 V only after the first
+       decision, so the search ends at code 21 in dropout.
+     - serious
+     - The soft start's done flag must join BIAS_OK, so the logic holds the top tap until VOUT
+       is up. No current limit is built yet, and the datasheet states so.
+     - not built: a search at 3.5 V with 10 uF at every corner ending at the code due, when
+       the current limit is built
+   * - B3
+     - Measuring the quiescent current after a whole search with the logic as kit cells runs
+       4.5 ms of transient at 0.1 us steps beside the extracted core, about 30 CPU minutes.
+     - serious
+     - The analog part comes from a final-state deck with no load at the code and battery
+       that the tt search reaches at 3.6 V, and the logic's own current from a deck of the
+       cells alone, driven through the search's sequence to DONE with its sequence check.
+     - ``quiescent``, with its parts printed and its CPU time recorded in the README
+   * - B4
+     - Drawing the ladder from one unit resistor gave steps of 83 to 116 mV with about 150
+       devices, and needed 350 or more for 95 to 105 mV.
+     - serious
+     - When the ladder is drawn, it is drawn as built: one width, each segment its own
+       length, dummies at the string ends.
+     - not built: ``divider_steps`` and ``divider_steps_mismatch`` on the extracted ladder,
+       when it is drawn
+   * - B5
+     - Scaling the comparator's current to set a threshold of 350 mV moves both inputs to
+       1.17 V at a 2.92 V pin, under the 1.7 V that the gate-capacitor filters rely on.
+     - minor
+     - The threshold is set by the number of units in the VOUT-side string, so both inputs
+       trip at VIN - 1.25 V at every setting.
+     - not built: the comparator's threshold at each setting at every corner and under
+       mismatch, with the drop-target register
+   * - B6
+     - The quiescent sum can drop the analog blocks' small current from VDDL (level-shifter
+       inputs, the comparator's load, the bias flag).
+     - minor
+     - The final-state deck measures VDDL as well as VIN, and the cells' deck adds the logic's
+       own VDDL current.
+     - ``quiescent``, which prints each part and their sum
