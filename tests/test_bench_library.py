@@ -42,8 +42,8 @@ def test_final_state_sets_the_pin_drop():
     figures = run_case("final_state_known", {"CODE_CHOICE": CODE_CHOICE, "FINAL_STATE": FINAL_STATE})
     assert figures["code"] == 2
     assert figures["drop_mv"] == pytest.approx(200.0, abs=0.01)
-    # 3.3 V out, 0.2 V drop, 2 ohm carrying 20 mA plus 3.5 mA into the 1 kohm drain
-    assert figures["battery_v"] == pytest.approx(3.5 + 2 * (0.02 + 3.5e-3), abs=1e-4)
+    # 2.8 V out at its tap, 0.2 V drop, 2 ohm carrying 20 mA plus 3.0 mA into the 1 kohm drain
+    assert figures["battery_v"] == pytest.approx(3.0 + 2 * (0.02 + 3.0e-3), abs=1e-4)
 
 
 def test_final_state_without_a_valid_code_fails():
@@ -80,7 +80,7 @@ def test_loop_gain_without_the_probe_fails():
 
 def test_final_state_refuses_a_collapsed_output():
     with pytest.raises(DeckFailed):
-        run_case("final_state_known", {"CODE_CHOICE": CODE_CHOICE, "FINAL_STATE": FINAL_STATE, "vout vout 0 3.3": "vout vout 0 -16"})
+        run_case("final_state_known", {"CODE_CHOICE": CODE_CHOICE, "FINAL_STATE": FINAL_STATE, "vout vout 0 2.8": "vout vout 0 -16"})
 
 
 def test_final_state_takes_no_step_from_a_pin_above_the_battery():
@@ -88,3 +88,10 @@ def test_final_state_takes_no_step_from_a_pin_above_the_battery():
     with pytest.raises(DeckFailed):
         run_case("final_state_known", {"CODE_CHOICE": CODE_CHOICE, "FINAL_STATE": FINAL_STATE,
                                         "rdrain vin 0 1k": "ipush 0 vin 0.05"})
+
+
+def test_final_state_refuses_an_output_far_from_its_tap():
+    # code 2 puts the tap at 2.8 V; an output at 3.3 V is 0.5 V from it, a false point
+    with pytest.raises(DeckFailed):
+        run_case("final_state_known", {"CODE_CHOICE": CODE_CHOICE, "FINAL_STATE": FINAL_STATE,
+                                        "vout vout 0 2.8": "vout vout 0 3.3"})

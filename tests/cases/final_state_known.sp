@@ -5,7 +5,7 @@ final state trim around an ideal output
 vbat battery 0 {battery}
 rbat battery vin 2
 rdrain vin 0 1k
-vout vout 0 3.3
+vout vout 0 2.8
 iload vin vout 0.02
 .control
 source FINAL_STATE
