@@ -181,8 +181,11 @@ def buses(c, pins, levels):
         else:
             c.box("met1", x - 0.145, level - 0.16, x + 0.145, y)
         via1(c, x, level)
-        found[net] = min(found.get(net, x), x)
-    return [(net, levels[net], left - 0.16) for net, left in found.items()]
+        low, high = found.get(net, (x, x))
+        found[net] = (min(low, x), max(high, x))
+    for net, (low, high) in found.items():
+        c.box("met2", low - 0.16, levels[net] - 0.15, high + 0.16, levels[net] + 0.15)
+    return [(net, levels[net], low - 0.16) for net, (low, _high) in found.items()]
 
 
 def stack_levels(nets, start, step):
@@ -202,19 +205,24 @@ class Column:
         self.y = top + ITEM_GAP
         self.exits += exits
 
-    def channel(self, order, extend=(), last=()):
-        """Draw the trunks; nets in extend reach up to the column's top, and nets in last lie
-        rightmost, where nothing crosses them. Returns {net: (x, bottom, top)}."""
+    def channel(self, order, extend=(), last=(), skip=()):
+        """Draw the trunks; nets in extend reach up to the column's top, nets in last lie
+        rightmost, where nothing crosses them, and nets in skip get no trunk. Returns
+        {net: (x, bottom, top)}."""
         c = self.c
         start = self.right + 2.0
-        nets = list(dict.fromkeys(list(order) + [exit[0] for exit in self.exits]))
+        exits = [exit for exit in self.exits if exit[0] not in skip]
+        nets = list(dict.fromkeys(list(order) + [exit[0] for exit in exits]))
         nets = [net for net in nets if net not in last] + list(last)
         places = {net: snap(start + index * TRUNK_PITCH) for index, net in enumerate(nets)}
         spans = {}
-        for net, y, left, _layer in self.exits:
+        for net, y, left, layer in exits:
             x = places[net]
-            c.box("met2", left, y - 0.15, x + 0.2, y + 0.15)
-            via2(c, x, y)
+            if layer == "met3":
+                c.box("met3", left, y - 0.5, x + 0.2, y + 0.5)
+            else:
+                c.box("met2", left, y - 0.15, x + 0.2, y + 0.15)
+                via2(c, x, y)
             spans.setdefault(net, []).append(y)
         top = self.y
         trunks = {}
@@ -275,7 +283,8 @@ def group(col, rows, ring_net, tap_type):
 
 def resistor_array(col, units, l, outside):
     """Resistors side by side, each unit (bottom net, top net, length or None for l). Heads of
-    one net are joined on met2 tracks above and below; nets in outside also run to the channel."""
+    one net are joined on met2 tracks above and below; nets in outside also run to the channel.
+    Returns the bottom of the bodies and {(side, net): (track y, left x, right x)}."""
     c = col.c
     pitch = 1.2
     tracks = max(5, len(units) // 6)
@@ -290,7 +299,7 @@ def resistor_array(col, units, l, outside):
         heads["top"].append((top_net, x, high, "up"))
         top_end = max(top_end, high)
     right = x0 + (len(units) - 1) * pitch
-    exits = []
+    exits, tracks_found = [], {}
     for side, first, step in (("bottom", body - 2.06 - 1.0, -BUS_PITCH), ("top", top_end + 1.0, BUS_PITCH)):
         spans = {}
         for net, x, _y, _side in heads[side]:
@@ -303,6 +312,7 @@ def resistor_array(col, units, l, outside):
             track = next((n for n, end in enumerate(ends) if end + 0.8 < low), len(ends))
             ends[track:track + 1] = [high]
             levels[net] = snap(first + track * step)
+            tracks_found[side, net] = (levels[net], low, high)
         if len(ends) > tracks:
             raise ValueError(f"{len(ends)} tracks needed on the {side}")
         for net, level, left in buses(c, heads[side], levels):
@@ -316,6 +326,26 @@ def resistor_array(col, units, l, outside):
     via1(c, tie_x, tie_y)
     exits.append(("VSS", tie_y, tie_x - 0.16, "met2"))
     col.add(x2 + 1.0 - col.x, y2 + 1.0, exits)
+    return body, tracks_found
+
+
+def mim(c, x1, y1, x2, y2):
+    """MIM capacitor with capm over (x1, y1, x2, y2): met3 bottom plate, met4 top plate on a
+    sparse grid of via3. Returns the bottom plate's box."""
+    c.box("capm", x1, y1, x2, y2)
+    c.cuts("via3", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5, 0.2, 1.8)
+    c.box("met4", x1, y1, x2, y2)
+    plate = (x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+    c.box("met3", *plate)
+    return plate
+
+
+def via2_via3(c, x, y):
+    """met2 to met4 at (x, y), with the via3 beside the via2 rather than stacked on it."""
+    via2(c, x, y)
+    c.box("met3", x - 0.3, y - 0.3, x + 1.0, y + 0.3)
+    c.box("via3", x + 0.5, y - 0.1, x + 0.7, y + 0.1)
+    c.box("met4", x + 0.3, y - 0.3, x + 0.9, y + 0.3)
 
 
 def chain(nets, length=None):
@@ -394,25 +424,41 @@ def comparator(c, x, y):
 def amplifier(c, x, y):
     col = Column(c, x, y)
 
-    # sinks, bias, cascodes and output rest
+    # bias, folding sinks interleaved, cascodes on top
     group(col, [
-        [Mos("nhv", 10, 2, ["NB"], ["NB", "VSS"]), Mos("nhv", 5, 2, ["NB"], ["BP", "VSS"])],
-        [Mos("nhv", 10, 2, ["NB"] * 4, ["F1", "VSS", "F2", "VSS", "F1"])],
-        [Mos("nhv", 10, 0.5, ["IB"], ["OUT", "F1"]), Mos("nhv", 10, 0.5, ["IB"], ["X1", "F2"]),
-         Mos("nhv", 2.5, 2, ["NB"], ["OUT", "VSS"])],
+        [Mos("nhv", 4, 4, ["NB"], ["NB", "VSS"]), Mos("nhv", 2, 4, ["NB"], ["BP", "VSS"]),
+         Mos("nhv", 2, 4, ["NB"], ["REST", "VSS"])],
+        [Mos("nhv", 4, 4, ["NB"] * 4, ["F1", "VSS", "F2", "VSS", "F1"])],
+        [Mos("nhv", 4, 4, ["NB"] * 4, ["F2", "VSS", "F1", "VSS", "F2"])],
+        [Mos("nhv", 10, 0.5, ["IB"], ["OUT", "F1"]), Mos("nhv", 10, 0.5, ["IB"], ["X1", "F2"])],
     ], "VSS", "p")
 
-    # mirror load, tail
+    # mirror load, tail, replica rest
+    # The tail's fingers are as wide as its diode's, since the kit's models are binned by
+    # finger width. With 8 um fingers the rejection at ff_hot fell by 1 dB.
     group(col, [
-        [Mos("phv", 8, 2, ["X1"] * 8, ["X1", "VIN", "OUT", "VIN", "X1", "VIN", "OUT", "VIN", "X1"])],
-        [Mos("phv", 4, 2, ["BP"], ["BP", "VIN"]), Mos("phv", 4, 2, ["BP"] * 4, ["TAIL", "VIN", "TAIL", "VIN", "TAIL"])],
+        [Mos("phv", 16, 2, ["X1"] * 8, ["X1", "VIN", "OUT", "VIN", "X1", "VIN", "OUT", "VIN", "X1"])],
+        [Mos("phv", 4, 2, ["BP"], ["BP", "VIN"]), Mos("phv", 4, 2, ["BP"] * 8, ["TAIL", "VIN"] * 4 + ["TAIL"]),
+         Mos("phv", 0.5, 0.5, ["REST"], ["REST", "VIN"])],
     ], "VIN", "n")
 
-    # load resistor and bias resistor, OUT nearest the load
+    # bias resistor, then the lag doublet with OUT rightmost, nearest the channel
     dummy = ("VSS", "VSS", None)
-    units = [dummy] + chain(["OUT"] + [f"rl{n}" for n in range(1, 10)] + ["VIN"]) + [dummy]
-    units += [("NB", "IB", 60), ("VSS", "VSS", 60)]
-    resistor_array(col, units, 100, {"VIN", "OUT", "NB", "IB", "VSS"})
+    doublet = chain(["REST"] + [f"rm{n}" for n in range(14, 0, -1)] + ["M"] + [f"rl{n}" for n in range(4, 0, -1)] + ["OUT"])
+    units = [("VSS", "VSS", 80), ("NB", "IB", 80), dummy] + doublet + [dummy]
+    body, tracks = resistor_array(col, units, 100, {"NB", "IB", "REST", "OUT", "VSS"})
+
+    # doublet capacitor over the resistor bodies, one plate of 2601 um2
+    # Its bottom plate joins the VIN trunk on met3, and M rises to met4 at its joint.
+    left = x + 1.0
+    height = snap(2601 / 32.0)
+    bottom = snap(body + (100 - height) / 2)
+    plate = mim(c, left, bottom, left + 32.0, bottom + height)
+    col.exits.append(("VIN", (plate[1] + plate[3]) / 2, plate[2] - 0.1, "met3"))
+    level, low, high = tracks["top", "M"]
+    joint = snap((low + high) / 2)
+    via2_via3(c, joint, level)
+    c.box("met4", joint + 0.3, bottom + height - 1.0, joint + 0.9, level)
 
     # input pair in its own well on TAIL, cross-coupled
     quad_a = ["VREF", "FB", "FB", "VREF"] * 2
@@ -432,7 +478,7 @@ def buffer(c, x, y):
     # sink and follower pair
     group(col, [
         [Mos("nhv", 10, 2, ["IB"] * 12, ["PB"] + ["VSS", "SENSE"] * 5 + ["VSS", "IB"])],  # reference, sink, bias
-        [Mos("nnat", 15, 1, ["IN", "GATE", "GATE", "IN"] * 2, ["VIN", "SENSE", "GATE", "SENSE"] * 2 + ["VIN"])],
+        [Mos("nnat", 15, 1, ["IN", "GATE", "GATE", "IN"], ["VIN", "SENSE", "GATE", "SENSE", "VIN"])],
     ], "VSS", "p")
 
     # pull-up with its reference in the middle
@@ -460,14 +506,17 @@ EDGE = "GATE"              # pinned on the right edge beside the buffer, not ove
 
 
 def link(c, placed, net, source, target):
-    """Join the source block's rightmost trunk to the target block's gate bus of that net, at
-    the bus's height, straight across the gap between the blocks."""
+    """Join the source block's trunk to the target block's gate bus of that net, at the bus's
+    height, on met2 across the rest of the channel and the gap between the blocks."""
     col, ports = placed[source]
     local = next(name for name, core_net in ports.items() if core_net == net)
     x, low, high = col.trunks[local]
-    col, ports = placed[target]
-    local = next(name for name, core_net in ports.items() if core_net == net)
-    y, left = next((y, left) for name, y, left, _layer in col.exits if name == local)
+    target_col, target_ports = placed[target]
+    target_local = next(name for name, core_net in target_ports.items() if core_net == net)
+    y, left = next((y, left) for name, y, left, _layer in target_col.exits if name == target_local)
+    for name, exit_y, _left, layer in col.exits:
+        if name != local and layer == "met2" and abs(exit_y - y) < 0.6 and col.trunks[name][0] > x:
+            raise ValueError(f"the {net} link at {y} would cross the exit of {name}")
     c.box("met3", x - 0.2, min(low, y) - 0.2, x + 0.2, max(high, y) + 0.2)
     via2(c, x, y)
     c.box("met2", x, y - 0.15, left + 0.3, y + 0.15)
@@ -478,10 +527,16 @@ def core(name="dh_core"):
     x, placed = 0.0, []
     for index, (draw, ports) in enumerate(BLOCKS):
         col = draw(c, x, 0.0)
-        outside = [local for local, net in ports.items() if net != LINK[0]]
+        linked = [local for local, net in ports.items() if net == LINK[0]]
+        outside = [local for local in ports if local not in linked]
         extend = [local for local in outside if ports[local] != EDGE]
-        last = [local for local, net in ports.items() if (net == LINK[0] and index == LINK[1]) or net == EDGE]
-        col.trunks = col.channel(outside, extend=extend, last=last)
+        last = [local for local in ports if ports[local] == EDGE]
+        # The amplifier's output trunk lies first, so its exits stay short and only the link
+        # crosses the channel. The follower's gate bus is reached by the link alone.
+        if index == LINK[1]:
+            col.trunks = col.channel(linked + outside, extend=extend, last=last)
+        else:
+            col.trunks = col.channel(outside, extend=extend, last=last, skip=linked)
         placed.append((col, ports))
         x = col.x + col.width + ITEM_GAP
     link(c, placed, *LINK)
