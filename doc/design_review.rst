@@ -192,8 +192,9 @@ B1 to B6.
      - The worst loop was raised first: twice the amplifier's current at the same gain moved
        its output pole up. The doublet's pole sits near 20 kHz and its zero near 80 kHz, and
        the pass device grew only to 12 mm. Each attempt's phase cost is in the design notes.
-     - ``phase_margin``, all 72 cases, and ``ripple_rejection_stretch`` with the project row
-       ``ripple_rejection_held`` at every corner, in the same run
+     - ``phase_margin`` with the project row ``phase_margin_held`` (50 degrees), all 72
+       cases, and ``ripple_rejection_stretch`` with the project row ``ripple_rejection_held``
+       at every corner, in the same run, with the core extracted
    * - B2
      - A soft start that limits the inrush to 40 mA brings 10 uF to 3.4 V only after the first
        decision, so the search ends at code 21 in dropout.
