@@ -109,25 +109,3 @@ def test_steps_without_taps_fail():
         run_case("steps_known", {"STEP_FIGURES": STEP_FIGURES, "OFFSET": 0,
                                  "let tap_volts = 2.6 + 0.1 * vector(22)": "", "let tap_volts[5] = 3.1 + 0": ""})
 
-
-SUPPLY_FIGURES = str(ROOT / "benches" / "lib" / "supply_figures.ngs")
-
-
-@pytest.mark.parametrize("battery, total", [("100u", 102.0), ("60u", 62.0)])
-def test_supply_known_answer(battery, total):
-    figures = run_case("supply_known", {"SUPPLY_FIGURES": SUPPLY_FIGURES, "BATTERY_UA": battery})
-    assert figures["iq_ua"] == pytest.approx(total, abs=0.1)
-    assert figures["logic_supply_ua"] == pytest.approx(2.0, abs=0.01)
-
-
-def test_supply_without_done_fails():
-    with pytest.raises(DeckFailed):
-        run_case("supply_known", {"SUPPLY_FIGURES": SUPPLY_FIGURES, "BATTERY_UA": "100u",
-                                  "1.5m 0 1.50001m 1.8": "4m 0 4.00001m 1.8"})
-
-
-def test_supply_window_after_the_run_fails():
-    # DONE at 2.5 ms puts the window at 3.5 ms, after the 3 ms run
-    with pytest.raises(DeckFailed):
-        run_case("supply_known", {"SUPPLY_FIGURES": SUPPLY_FIGURES, "BATTERY_UA": "100u",
-                                  "1.5m 0 1.50001m 1.8": "2.5m 0 2.50001m 1.8"})

@@ -13,12 +13,12 @@ def edge(clock):
     return FIRST_EDGE + (first_after_release + clock - 1) * PERIOD
 
 
-def sequence(load_clock, steps):
+def sequence(load_clock, steps, period=PERIOD):
     load_at = edge(load_clock)
     done_at = load_at + steps * 5 * PERIOD
     return run_case("sequence_known", {
         "SEQUENCE_CHECK": SEQUENCE_CHECK, "LOAD_AT": load_at, "LOAD_RISE": load_at + 10e-9,
-        "DONE_AT": done_at, "DONE_RISE": done_at + 10e-9})
+        "DONE_AT": done_at, "DONE_RISE": done_at + 10e-9, "CLOCK_PERIOD": period})
 
 
 def test_sequence_known_answer():
@@ -44,3 +44,16 @@ def test_garbled_sequence_fails():
     with pytest.raises(DeckFailed):
         run_case("sequence_known", {"SEQUENCE_CHECK": SEQUENCE_CHECK, "LOAD_AT": "x", "LOAD_RISE": "y",
                                     "DONE_AT": 1e-3, "DONE_RISE": 1.00001e-3})
+
+
+def test_steps_counted_in_the_given_period():
+    # 7 steps of the real clock are 3.5 steps of a clock twice as long, not a whole number
+    with pytest.raises(DeckFailed):
+        sequence(11, 7, period=2 * PERIOD)
+    # and 8 steps of it are 4
+    assert sequence(11, 8, period=2 * PERIOD)["sequence_steps"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_missing_period_fails():
+    with pytest.raises(DeckFailed):
+        sequence(11, 7, period="x")

@@ -8,6 +8,7 @@ vdone done 0 pwl(0 0 DONE_AT 0 DONE_RISE 1.8)
 .control
 tran 0.1u 2m 0 0.1u
 let half = 0.9
+let clock_period = CLOCK_PERIOD
 meas tran release_s when v(rst_n)=0.9 rise=1
 meas tran done_s when v(done)=0.9 rise=1 td=$&release_s
 source SEQUENCE_CHECK
