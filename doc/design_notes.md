@@ -65,7 +65,7 @@ Ripple rejection at 20 kHz was 32.8 dB at ff_hot, code 21 and a 200 mV drop, and
 - **d_cosim stopped with "time reversal in Icarus Shim VPI"** 1.47 ms into the search. The analog side rejected a step after Icarus had already run past it. Fix: 100 ns output delay on the d_cosim model, which gives the analog side room to back up.
 - **The search's first operating point put VOUT at -10 V.** res_xhigh_po converged to a false point with every supply at 0 V. Fix: the search starts from the zero state (`uic`), which is the true state at power-up.
 - **Final-state operating points failed or landed on false points** ("out of range for ^", singular matrices in the ladder, once VIN above the battery and VOUT above VIN). Fix: nodesets on VOUT and VIN, a battery trim that stops as soon as the drop is within 0.05 mV, and checks that fail the run when the output is above the pin, below 2.4 V, or the drop is more than 1 mV off. The load-step transient starts at the trimmed high-current state for the same reason.
-- **The battery trim took a step from a false point.** At tt, a 2.3 V drop and 20 mA, an operating point with the battery at 4.94872 V put VIN at 5.23 V, above the battery, which no load can do (loop bench, extracted core). res_xhigh_po's model allows such points. Turning gmin stepping off removed that one but broke source stepping at ss_cold with a 0.2 V drop. Fix: a point with the pin above the battery gives no trim step, and the battery is nudged by 1 mV for another operating point, up to 12 times, after which the existing checks fail the run.
+- **The battery trim took a step from a false point.** At tt, a 2.3 V drop and 20 mA, an operating point with the battery at 4.94872 V put VIN at 5.23 V, above the battery, which no load can do (loop bench, extracted core). res_xhigh_po's model allows such points. Turning gmin stepping off removed that one but broke source stepping at ss_cold with a 0.2 V drop. Fix: a point with the pin above the battery gives no trim step, and the battery is nudged by 1 mV for another operating point, up to 12 times, after which the existing checks fail the run. A point with VOUT more than 0.2 V from its tap now counts as false too, and the nudge is 0.3 mV (under Core layout).
 - **One amplifier run took about ten minutes of CPU.** The simulator runs the kit in its HSPICE compatibility mode, and in that mode every point of the ea bench's DC sweeps (300 points) needed its own gmin stepping, about 2 s each; without the mode the same deck took 11 s. Fix: the feedback point is found by bisection with 19 single operating points, with the sources altered from vectors, because `$&` gives only six digits. The figures agree with the sweep's to 0.01 mV and the run takes 20 s (ea bench, tt).
 - **A global `rshunt=1e10` moved the comparator threshold from 249.6 to 257.4 mV** (comparator bench, tt). It had been added for the operating points above and was removed once the nodesets made it unnecessary. The shift shows that a comparator node is sensitive to well under a nanoampere, which junction leakage at 125 C can reach, so the comparator's hot-corner threshold needs watching.
 - **A `.control` section in an included file was dropped** when the deck had its own. Fix: shared control steps are ngspice scripts (`*ng_script`) that the decks `source`.
@@ -74,7 +74,11 @@ Ripple rejection at 20 kHz was 32.8 dB at ff_hot, code 21 and a 200 mV drop, and
 
 ## Quiescent bench
 
-The quiescent bench runs the logic as sky130_fd_sc_hd cells at transistor level. With the extracted core it gives 114.8 uA at tt and 3.6 V, of which 0.07 uA is drawn from VDDL, and the cells raise DONE 2.60 ms after reset release, as the RTL does at 3.65 V (the deck as `signoff sim` writes it at tt, with KLU and the shunts below, run alone in ngspice). The first figure, 57.3 uA with the first buffer, came with DONE 2.81 ms after reset release, which was read then as the cell netlist running its sequence differently from the RTL under d_cosim (1.29 ms at 3.65 V). The 1.29 ms was the fault (the search bench's bridge, under Benches): the RTL takes 2.60 ms at 3.65 V and steps every five clocks. The cells' own sequence is now checked in every run (below). What was found on the way:
+The quiescent bench runs two decks (the design review's B3 and B6). The regulator deck holds the regulator at the code that the tt search reaches with a 3.6 V battery (code 7: 261.64 mV and DONE 2.598 ms after reset release, search bench at tt and 3.6 V, extracted core, commit 82aa83b), with no load and the battery's ripple, from its operating point through 1 ms of transient, and averages the battery's and VDDL's currents over the last ten ripple periods. The logic deck runs the control logic as sky130_fd_sc_hd cells alone, driven through the search's sequence to DONE with the sequence check, and averages its VDDL current over four clocks after DONE. The bench prints each part and their sum. At tt it gives 132.90 uA: 132.89 uA from the battery, 0.0013 uA from VDDL into the analog blocks and 0.0084 uA into the logic, in 286 s of CPU (signoff sim of the quiescent bench at tt, extracted core, on the commit that adds it; the logic deck takes all but about 8 s).
+
+The whole-circuit bench it replaces gave 114.85 uA. The new bench on the circuits of that time (commit 89714d9, extracted core) gives 112.10 uA, so the present design draws 20.8 uA more, the amplifier's doubled tail and folding sinks (under Ripple rejection and loop margin). The 2.75 uA between the two benches on the same circuits is explained below.
+
+What was found on the way, earlier with the whole-circuit bench:
 
 - **The time step collapsed near 14 us into power-up** ("timestep too small", at a body node of a tap-tree NMOS) while the cells were half powered and drove the level shifters directly.
 - **With 10 Gohm shunts on every node the bench started in a false state**, VOUT near 6 V and VIN above the battery. Both went away once the code lines reach the level shifters through 1 kohm, as in the search bench.
@@ -83,6 +87,13 @@ The quiescent bench runs the logic as sky130_fd_sc_hd cells at transistor level.
 - **With the extracted core the quiescent bench did not end within its 60 minutes** (tt), where the schematic core had taken about 30. In runs of the same deck on one thread, steps of up to 0.5 us saved only a fifth, since the truncation check holds the steps near 0.1 us anyway, and KLU in place of the default solver ran about 1.4 times as fast (1.70 against 1.20 ms of transient in the same 16.5 minutes) but alone stopped with "timestep too small" at a floating node of the tap tree at the first code step, 0.864 ms, as did KLU with Gear, with trtol=1 and with abstol=1e-13. KLU with 1 pS from every node to ground, and KLU with steps of at most 0.05 us, got through. Fix: KLU with the 1 pS shunts, which add 1 pA for each volt on each node, and a run of 4.5 ms in place of 5.2 ms. The deck as `signoff sim` writes it at tt, run alone on one thread with these options, took 30 minutes, ended with DONE at 2.85 ms and its window at 4.15 ms, and passed its sequence check.
 - **The first quiescent figure was 0 uA.** The logic as kit cells raised DONE at 3.06 ms, so the window from 1 ms after DONE lay after the end of the 3.2 ms run, and ngspice averaged an empty window to zero without an error. Fix: the run is 5.2 ms long, and the quiescent and search measurements now stop the run when their window ends after it (with a test for each).
 - **With the comparator's filter on gate capacitors the quiescent run stopped again with "timestep too small"** at 0.864 ms, at the body node of a tap-tree NMOS (xn38), in the CI run on commit 30bb205, where 1 pS shunts had carried the MIM version through. Fix: 10 pS shunts. A copy of that deck with 10 pS ran past 1.1 ms, while copies with Gear integration and with the default solver had not finished the same 1.1 ms after 12 minutes and were stopped. The whole run with 10 pS gives 114.85 uA, of which 0.11 uA from VDDL, and a sequence of 15 whole steps (the deck that signoff wrote in that CI run, with 10 pS, run alone in ngspice), against 114.80 uA with 1 pS and the MIM filter.
+
+Then, with the bench split in two decks (each run below is the logic deck at tt, alone in ngspice on one thread, with the reported count and CPU time; several ran side by side on the 8 cores):
+
+- **The logic deck alone took 370 s** with the search at the real clock (3.02 ms at steps of at most 0.1 us, five level shifters as loads). Of its 59,160 time points, half were 0.1 us steps between edges and half lay within 0.3 us of a clock edge, among them 17,400 steps under 10 ps, mostly inside the 5 ns rising ramp of the clock, where the cells switch. The cost is in the edges, about 1.3 s each.
+- **Longer steps or looser tolerances miscounted.** With steps of at most 1 us the run took 266 s and DONE rose 14.8 steps after LOAD_REQ, one clock early, which the sequence check stopped; with 0.2 us the logic ended at code 9. reltol=1e-3 with 1 us steps ended at code 0, and chgtol=1e-15 with 1 us steps at 14.8 steps. The bench keeps chgtol=1e-16, reltol=1e-4 and 0.1 us.
+- **A faster search clock saved less than its length.** With the search on a clock eight times the real one and the real clock taking over after DONE, the run is 0.74 ms long but took 326 s, 12 % less, because the number of edges stays. The count and the figure stayed: 15 steps and 0.00846 uA.
+- **The last savings.** A window of four clocks in place of ten gives the same mean (0.008467 against 0.008463 uA) and 15 s less. The five level shifters as their 15 fF input capacitance, since their own current is counted in the regulator deck, took about a fifth off (273 s) and left the figure within 0.01 nA. With those, 1 ns clock edges in place of 5 ns gave 241 s, and a search clock sixteen times the real one 253 s, each counting 15 steps. The bench uses both: 286 s for the whole bench at tt, of which the regulator deck takes about 8 s. The logic's current with the search at the real clock was 0.00884 uA and is now 0.00838 uA, 0.5 nA apart, 4 parts in a million of the sum.
 
 ## Crossings
 
@@ -122,10 +133,13 @@ The least phase margin is at a 2.3 V drop, 20 mA and 1 uF in every case, and the
 
 ## Core layout
 
-The core is drawn by `scripts/core_layout.py` in three columns (comparator, amplifier, buffer), 218.8 by 439.56 um with the redesigned buffer and the amplifier's rest. `signoff run signoff/core.toml` gives SIGNOFF PASS: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.79 mV at tt on the extracted netlist. The planted layout fault (one unit of the comparator's cross-coupled input quad with its gate on the other input) is caught by LVS.
+The core is drawn by `scripts/core_layout.py` in three columns (comparator, amplifier, buffer), 214.5 by 440.26 um with the amplifier of the lag doublet. `signoff run signoff/core.toml` gives SIGNOFF PASS: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.80 mV at tt on the extracted netlist (run on commit da5a7f0). The planted layout fault (one unit of the comparator's cross-coupled input quad with its gate on the other input) is caught by LVS.
 
 - **Tap-ring contacts broke the metal 1 enclosure rule** (KLayout m1.4, Magic met1.4). The cuts started 0.1 um from the ring ends where the metal started 0.085 um in. Fix: the cuts start 0.2 um in.
 - **Magic reported latch-up spacing (LU.2)** on the 82 um sink rows, which had taps only in the ring around the group. Fix: a tap strip between every pair of rows, joined to the ring.
 - **The amplifier's output net ran over the core and back**, 156 fF of wiring, and the loop at ss_cold, a 2.3 V drop, 20 mA and 1 uF had -11.9 degrees of phase margin with the extracted core. Fix: the net crosses straight to the follower and is the last trunk, about 40 fF, which gave 31.9 degrees with the first buffer (36.3 degrees on the schematic without wire loads). With the redesigned buffer the gate net carries 38.8 fF of wiring and the drive net 42.9 fF, and that case gives 49.8 degrees (loop bench, ss_cold, extracted core).
 - **A trunk with a single via broke the metal 3 minimum area** (m3.6). Fix: every trunk is at least 0.8 um long.
 - **The first drawing of the redesigned buffer failed LVS.** Its pull-up was wired as the mirror image of the schematic's net list. Fix: the drawing follows the schematic's connections, and LVS matches.
+- **The amplifier of the lag doublet drawn.** The folding sinks are two rows of four 4 by 4 um fingers with their drains interleaved, the tail eight 4 um fingers beside its diode, and the replica rest a 0.5 by 0.5 um diode with a 2 by 4 um sink. The doublet's resistors are 100 um units in the load's array, five from OUT to M and fifteen from M to the rest, and its capacitor is one MIM plate of 2601 um2 over their bodies, its bottom plate on VIN. The follower is one quad of 15 by 1 um native devices. With the tail's fingers at 8 um, unlike its diode's 4 um, the rejection at ff_hot fell by 1 dB, since the kit's models are binned by finger width; the fingers are now as wide as the diode's.
+- **With the new core extracted, four loop cases gave no figure** (ff_hot, 2.3 V drop, 20 mA, both capacitors and batteries). The battery trim of the final state stopped with the pin drop 2.6 mV off: the operating point at the trimmed battery, 4.94662 V, put VOUT at 4.893 V, while 1 mV to either side gave VOUT at its 2.606 V tap, and the trim went round between the two. Fix (in the bench library): a point with VOUT more than 0.2 V from its tap counts as false, like one with the pin above the battery, and the battery is nudged by 0.3 mV past it. All 72 cases then give a figure.
+- **Extracted figures.** The least phase margin is 58.2 degrees (ss_cold, 2.3 V drop, 20 mA, 1 uF), against 63.1 on the schematic, and the least ripple rejection 41.49 dB (ff_hot, code 21, 200 mV drop), against 41.7 on the schematic (signoff sim of the psrr and loop benches at every corner, extracted core, commit da5a7f0). The extraction costs 4.9 degrees at the worst loop, against 6.3 with the amplifier before.
