@@ -1,4 +1,5 @@
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -68,6 +69,9 @@ def main():
     for name, value in parts.items():
         print(f"{name} = {value:.6g}")
     print(f"iq_ua = {sum(parts[name] for name in SUPPLIES):.6g}")
+    # CPU seconds of both ngspice runs, the bench's own cost on this machine
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0
 
 

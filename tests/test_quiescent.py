@@ -140,6 +140,7 @@ def test_bench_known_sum(monkeypatch, capsys):
     assert printed["analog_vddl_ua"] == 0.5
     assert printed["logic_vddl_ua"] == 0.25
     assert printed["code"] == 7
+    assert printed["ngspice_cpu_s"] >= 0
 
 
 def test_bench_missing_figure_fails(monkeypatch, capsys):

@@ -47,60 +47,65 @@ RST_N must be released only once VIN and VREF have settled. The logic also waits
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/headroom.toml` of the CI run on commit 30bb205 (2026-12-24), except the quiescent current, whose run there stopped with "timestep too small" and which comes from the quiescent deck that signoff wrote in that CI run, with the 10 pS shunts of the next commit, run alone in ngspice on one thread (30 minutes). Whole-circuit benches (search, psrr, loop, load_step, quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The model bench runs its own decks at each corner, with the core extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt. Rows marked open stand in `signoff/pending` with their reasons. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell the extracted core from a schematic; the sources here are read from the decks.
+Every figure below comes from the whole `signoff run signoff/headroom.toml` on commit b5d3e5c (2026-12-25), which gave SIGNOFF PASS. Whole-circuit benches (search, psrr, loop, load_step, and the regulator deck of quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The model bench runs its own decks at each corner, with the core extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. Rows marked open stand in `signoff/pending` with their reasons. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell the extracted core from a schematic; the sources here are read from the decks.
 
 | Row | Limit | Result over tt, ss_cold and ff_hot | Worst case | Source | State |
 |---|---|---|---|---|---|
-| drop_typical | 200 to 400 mV | 308.6 mV | tt, 3.65 V, code 7 | extracted | met |
-| final_drop | 200 to 400 mV | 258.9 to 348.1 mV | 258.9 at tt, 3.0 V; 348.1 at ff_hot, 3.0 V | extracted | met |
-| final_drop_mismatch | 200 to 400 mV | 291.9 to 313.7 mV, 6 samples at 3.039 and 3.041 V | tt, 3.039 V | extracted | met |
-| search_time | at most 3.6 ms | 0.61 to 3.51 ms | 3.0 V, every corner | extracted | met |
-| ripple_rejection | at least 30 dB | 32.8 to 51.1 dB | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
-| ripple_rejection_stretch | at least 40 dB | 32.8 dB at ff_hot, 38.1 dB at tt | ff_hot, 5.0 V, 0.2 V drop | extracted | stretch, not met |
-| phase_margin | at least 45 deg | 49.8 to 92.7 deg, all 72 cases | ss_cold, 2.3 V drop, 20 mA, 1 uF (tt 56.7) | extracted | met |
-| load_step_dip | at most 60 mV | 6.6 to 22.7 mV | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
-| quiescent | at most 150 uA | 114.85 uA, of which 0.11 uA on VDDL | tt, 3.6 V, logic as kit cells | extracted | met |
+| drop_typical | 200 to 400 mV | 311.6 mV | tt, 3.65 V, code 7 | extracted | met |
+| final_drop | 200 to 400 mV | 259.1 to 306.2 mV | 259.1 at ff_hot, 3.0 V; 306.2 at ss_cold, 4.941 V | extracted | met |
+| final_drop_mismatch | 200 to 400 mV | 293.4 to 312.7 mV, 6 samples at 3.039 and 3.041 V | tt, 3.039 V | extracted | met |
+| search_time | at most 3.6 ms | 0.61 to 3.51 ms | 3.041 V, every corner | extracted | met |
+| ripple_rejection | at least 30 dB | 41.5 to 58.7 dB | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
+| ripple_rejection_stretch | at least 40 dB | least 41.5 dB at ff_hot, 46.4 at tt, 48.6 at ss_cold | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
+| phase_margin | at least 45 deg | 58.2 to 89.7 deg, all 72 cases | ss_cold, 2.3 V drop, 20 mA, 1 uF (tt 62.6, ff_hot 68.3) | extracted | met |
+| load_step_dip | at most 60 mV | 5.8 to 15.8 mV | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
+| quiescent | at most 150 uA | 132.90 uA: 132.89 from the battery, 0.0013 from VDDL into the analog blocks, 0.0084 into the logic | tt, 3.6 V, code 7, logic as kit cells | extracted | met |
 | bias_phase_margin | at least 45 deg | 85.4 to 86.9 deg | ff_hot | schematic | met |
 | bias_startup | at most 100 us | 0 us | every ramp | schematic | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | Icarus | RTL | met |
 | flow_violations | 0 | 0 | OpenROAD, sky130hd | gate level | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 9154.8 and 0.240 ns | slow and fast Liberty, each with the kit's minimum and maximum wiring, 5 % derate | gate level | met |
-| model_drop_typical | reported | 308.53 mV | tt, 3.65 V | model | reported |
-| goal model_error_mv | at most 30 mV | 0.03 mV | tt, 3.65 V | model and extracted | met |
-| output_noise | reported | 63.2 to 103.3 uVrms (76.5 at tt) | ff_hot | model | reported |
+| model_drop_typical | reported | 311.57 mV | tt, 3.65 V | model | reported |
+| goal model_error_mv | at most 30 mV | 0.016 mV | tt, 3.65 V | model and extracted | met |
+| output_noise | reported | 41.8 to 71.9 uVrms (52.6 at tt) | ff_hot | model | reported |
 
 The project adds its own rows for the blocks, the search and the model:
 
 | Row | Limit | Result over tt, ss_cold and ff_hot | Source | State |
 |---|---|---|---|---|
-| divider_steps, divider_steps_top | 95 to 105 mV | 99.4 to 99.9 mV | schematic | met |
+| divider_steps, divider_steps_top | 95 to 105 mV | 99.39 to 99.95 mV | schematic | met |
 | divider_steps_mismatch | at least 95 mV | 98.0 mV, 6 samples | schematic | met |
-| buffer_gate_low | at most 1.45 V | 0.615 to 0.656 V | schematic | met |
-| buffer_gate_high (VIN less gate) | at most 0.38 V | 0.171 to 0.184 V | schematic | met |
-| buffer sink and source, both ends | at least 10 uA | 15.8 to 36.8 uA | schematic | met |
-| buffer return, both ends | at most 5 us | 0.31 to 1.11 us | schematic | met |
-| amplifier_gain | 34 to 40 dB | 34.9 to 36.7 dB | schematic | met |
-| amplifier_offset (referred to VOUT, 20 mA, 200 mV drop) | -20 to 20 mV | -4.3 to 18.8 mV | schematic | met |
-| amplifier_offset_mismatch (samples at tt, as the sign-off runs it) | -20 to 20 mV | -9.7 to 15.4 mV, 6 samples | schematic | met |
-| the same samples at ss_cold and ff_hot | -20 to 20 mV | -15.3 to 35.9 mV (ea bench, signoff sim on 07a96b3) | schematic | open (project list) |
+| buffer_gate_low | at most 1.45 V | 0.615 to 0.658 V | schematic | met |
+| buffer_gate_high (VIN less gate) | at most 0.38 V | 0.174 to 0.189 V | schematic | met |
+| buffer sink and source, both ends | at least 10 uA | 15.7 to 36.5 uA | schematic | met |
+| buffer return, both ends | at most 5 us | 0.37 to 1.33 us | schematic | met |
+| amplifier_gain (at 400 kHz, above the lag doublet) | 34 to 40 dB | 34.9 to 36.3 dB | schematic | met |
+| amplifier_gain_low (at 100 Hz) | at least 40 dB | 41.7 to 43.2 dB | schematic | met |
+| amplifier_offset (referred to VOUT, 20 mA, 200 mV drop) | -20 to 20 mV | -0.42 to -0.32 mV | schematic | met |
+| amplifier_offset_mismatch (samples at tt) | -20 to 20 mV | -7.5 to 9.5 mV, 6 samples | schematic | met |
+| amplifier_offset_mismatch_ff_hot | -20 to 20 mV | -11.4 to 13.1 mV, 6 samples | schematic | met |
+| ripple_rejection_held (every case of ripple_rejection) | at least 40 dB | 41.5 to 58.7 dB | extracted | met |
+| phase_margin_held (all 72 cases of phase_margin) | at least 50 deg | 58.2 to 89.7 deg | extracted | met |
 | comparator_threshold | 245 to 255 mV | 249.6 to 249.8 mV | schematic | met |
 | comparator_threshold_mismatch | 235 to 265 mV | 242.6 to 251.8 mV, 6 samples | schematic | met |
 | comparator_filter | 18 to 32 us | 23.4 to 26.5 us | schematic | met |
 | comparator_unbiased (DROP_HI with no VREF) | at most 0.3 V | 2.7 to 7.4 mV | schematic | met |
-| search_late_reference (VREF 0.75 ms after reset release) | 200 to 400 mV | 308.5 mV | extracted | met |
+| search_late_reference (VREF 0.75 ms after reset release) | 200 to 400 mV | 311.5 mV | extracted | met |
 | search_code (3.04 V), search_code_typical and search_code_late_reference (3.65 V) | final code equal to the code due | equal at every corner | extracted | met |
-| model_sweep_least, model_sweep_greatest (3.0 to 5.0 V in 5 mV steps) | 200 to 400 mV | 240.2 to 353.9 mV | model | met |
-| model_mismatch_sweep_least, model_mismatch_sweep_greatest (each sample's own threshold and taps) | 200 to 400 mV | 233.6 to 354.4 mV, 6 samples | model | met |
+| model_sweep_least, model_sweep_greatest (3.0 to 5.0 V in 5 mV steps) | 200 to 400 mV | 239.4 to 350.8 mV | model | met |
+| model_mismatch_sweep_least, model_mismatch_sweep_greatest (each sample's own threshold and taps) | 200 to 400 mV | 236.3 to 354.4 mV, 6 samples | model | met |
 
-The four planted faults each fail their row in that run: the logic's rising-edge DROP_HI sampling (logic_bench), the comparator's threshold resistor of four units (comparator_threshold), the divider's top string shared among seven gaps instead of eight units (model_sweep_least, where the model's least final drop falls to 147.8 to 164.5 mV at the three corners), and, in `signoff/core.toml`, the layout fault that LVS catches.
+The three planted faults of this configuration each fail their row in that run: the logic's rising-edge DROP_HI sampling (logic_bench, 32 failed checks), the comparator's threshold resistor of four units (comparator_threshold, 199.7 to 199.9 mV), and the divider's top string shared among seven gaps instead of eight units (model_sweep_least, where the model's least final drop falls to 158.6 to 161.0 mV at the three corners). In `signoff/core.toml`, the layout fault is caught by LVS.
 
-`signoff run signoff/core.toml` gives SIGNOFF PASS on the drawn core alone: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.75 mV at tt on the extracted netlist (205.9 by 440.26 um).
+`signoff run signoff/core.toml` gives SIGNOFF PASS on the drawn core alone: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.80 mV at tt on the extracted netlist (214.5 by 440.26 um, commit b5d3e5c).
 
 ![Core layout](doc/core_layout.png)
 
-The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot with 3.0 V, and passives opposite to the transistors) were run once on the schematic with `make crossings`. Every row holds there. The comparator filter's time constant, 17.8 and 34.8 us at the two passive cases with MIM capacitors, is 19.8 and 31.3 us with the gate capacitors that replaced them (comparator bench, the four crossings, on the commit that draws them); the table is in `doc/design_notes.md`.
+The quiescent bench runs the regulator at the tt search's final code (code 7 at 3.6 V) from its operating point with no load, and the control logic as kit cells in a deck of its own, driven through the search to DONE on a clock sixteen times the real one and then measured on its own 32.768 kHz clock. The whole-circuit bench it replaced gave 114.85 uA on the circuits before the lag doublet; the present bench gives 112.10 uA on those circuits (the old bench measured 1 ms after DONE, while the pass device was still charging the 1 uF and the load still decaying), and the doubled amplifier of the present design adds 20.8 uA (`doc/design_notes.md`, Quiescent bench).
 
-`.ci/run` on a clean clone of commit 30bb205 took 34 minutes (2056 s) on 8 cores, short because its quiescent run stopped at 0.86 ms. The last CI run in which that bench ran whole, on commit e6cc8a6, took 52 minutes, against a budget of 30. One search run with the extracted core takes 325 s of CPU and 262 s of wall time, one model run about 100 s, and the quiescent bench's one run about 30 minutes on one thread.
+The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot with 3.0 V, and passives opposite to the transistors) were run once on the schematic with `make crossings` on commit b5d3e5c. Every row holds there; the least ripple rejection is 40.8 dB (fast and hot with passives high) and the least phase margin 63.1 degrees (slow and cold with a 5.0 V battery). The table is in `doc/design_notes.md`.
+
+The whole `signoff run signoff/headroom.toml` on commit b5d3e5c took 912 s of wall time and 5104 s of CPU on 8 cores. The quiescent bench, once the longest, took 286 s of CPU in its one run at tt (signoff sim of that bench alone; about 8 s of it the regulator deck), and one search run with the extracted core about 70 s (signoff sim of the search bench at tt and 3.6 V, two runs in 139 s).
 
 ## Model
 

@@ -34,25 +34,25 @@ The regulator is a PMOS LDO of g5v0d10v5 devices. Its error amplifier, gate buff
 
 ## Electrical characteristics
 
-The table below was typed out by `scripts/datasheet_table.py` (`make datasheet-table`) from the `spec/values.csv` that the whole `signoff run signoff/headroom.toml` of the CI run on commit 30bb205 left. That run's quiescent simulation stopped with "timestep too small" at 0.86 ms, so the quiescent row was added to the values from the same deck with 10 pS shunts in place of 1 pS, run alone in ngspice, as the bench now runs it. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, resistors and capacitors high) and ff_hot (ff, 125 C, 5.0 V, resistors and capacitors low). The sources say which rows come from the model, which from schematics, and which from the whole circuit with the core extracted. Mismatch rows run six fixed-seed samples at tt.
+The table below was typed out by `scripts/datasheet_table.py` (`make datasheet-table`) from the `spec/values.csv` that the whole `signoff run signoff/headroom.toml` on commit b5d3e5c left (2026-12-25, SIGNOFF PASS). The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, resistors and capacitors high) and ff_hot (ff, 125 C, 5.0 V, resistors and capacitors low). The sources say which rows come from the model, which from schematics, and which from the whole circuit with the core extracted. Mismatch rows run six fixed-seed samples at tt, and one row runs them at ff_hot.
 
-Electrical characteristics from the CI run on commit 30bb205 (2026-12-24), with the quiescent row from its deck run alone with 10 pS shunts. Min and max are over every corner, case and mismatch sample listed; typ is the tt run, or the range of the tt runs.
+Electrical characteristics from the whole signoff run of signoff/headroom.toml on commit b5d3e5c (2026-12-25). Min and max are over every corner, case and mismatch sample listed; typ is the tt run, or the range of the tt runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Final drop after the search, typical corner alone, 3.65 V battery | tt; battery 3.65 V | 308.6 | 308.6 | 308.6 | mV | 200 to 400 mV | extracted core |
-| Final drop at 20 mA with ripple, untrimmed, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 258.9 | 258.9 to 300.3 | 348.1 | mV | 200 to 400 mV | extracted core |
-| Final drop under mismatch, batteries at the edge of the window | tt, 6 mismatch samples; battery 3.039, 3.041 V | 291.9 | 291.9 to 313.7 | 313.7 | mV | 200 to 400 mV | extracted core |
+| Final drop after the search, typical corner alone, 3.65 V battery | tt; battery 3.65 V | 311.6 | 311.6 | 311.6 | mV | 200 to 400 mV | extracted core |
+| Final drop at 20 mA with ripple, untrimmed, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 259.1 | 261.0 to 305.5 | 306.2 | mV | 200 to 400 mV | extracted core |
+| Final drop under mismatch, batteries at the edge of the window | tt, 6 mismatch samples; battery 3.039, 3.041 V | 293.4 | 293.4 to 312.7 | 312.7 | mV | 200 to 400 mV | extracted core |
 | Search finished after reset release, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 0.6146 | 0.6146 to 3.514 | 3.514 | ms | at most 3.6 ms | extracted core |
-| Ripple rejection at 20 kHz, final state, 20 mA, 1 uF | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 32.78 | 38.12 to 50.99 | 51.07 | dB | at least 30 dB | extracted core |
-| Ripple rejection at 20 kHz, stretch | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 32.78 | 38.12 to 50.99 | 51.07 | dB | at least 40 dB (stretch) | extracted core |
-| Regulator loop phase margin, 0.1 to 20 mA, 1 to 10 uF, drop of 200 mV or more | tt, ss_cold, ff_hot; battery 3, 5 V; load 0.1, 2, 20 mA; COUT 1, 10 uF; drop 0.2, 2.3 V | 49.79 | 56.67 to 91.93 | 92.73 | deg | at least 45 deg | extracted core |
-| Output dip for a 1 to 20 mA step in 1 us, 1 uF, final state | tt, ss_cold, ff_hot; battery 3, 5 V; low load 1 mA; high load 20 mA; edge 1 us; COUT 1 uF; drop 0.2, 0.4 V | 6.621 | 7.963 to 14.62 | 22.69 | mV | at most 60 mV | extracted core |
-| Quiescent current, logic included, no load | tt | 114.9 | 114.9 | 114.9 | uA | at most 150 uA | extracted core |
+| Ripple rejection at 20 kHz, final state, 20 mA, 1 uF | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.49 | 46.45 to 58.70 | 58.70 | dB | at least 30 dB | extracted core |
+| Ripple rejection at 20 kHz, stretch | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.49 | 46.45 to 58.70 | 58.70 | dB | at least 40 dB (stretch) | extracted core |
+| Regulator loop phase margin, 0.1 to 20 mA, 1 to 10 uF, drop of 200 mV or more | tt, ss_cold, ff_hot; battery 3, 5 V; load 0.1, 2, 20 mA; COUT 1, 10 uF; drop 0.2, 2.3 V | 58.21 | 62.64 to 89.15 | 89.74 | deg | at least 45 deg | extracted core |
+| Output dip for a 1 to 20 mA step in 1 us, 1 uF, final state | tt, ss_cold, ff_hot; battery 3, 5 V; low load 1 mA; high load 20 mA; edge 1 us; COUT 1 uF; drop 0.2, 0.4 V | 5.843 | 6.944 to 10.89 | 15.80 | mV | at most 60 mV | extracted core |
+| Quiescent current, logic included, no load | tt | 132.9 | 132.9 | 132.9 | uA | at most 150 uA | extracted core |
 | Phase margin of the reference-to-current loop of the bias | tt, ss_cold, ff_hot | 85.37 | 86.18 | 86.87 | deg | at least 45 deg | schematic |
 | Bias current within 10% of final after the battery ramp ends, 0 if sooner | tt, ss_cold, ff_hot; battery ramp 0.01, 10 ms | 0 | 0 | 0 | us | at most 100 us | schematic |
-| Final drop from the model, typical corner, 3.65 V battery | tt; battery 3.65 V | 308.5 | 308.5 | 308.5 | mV | reported (stretch) | model |
-| Output noise from the model, 10 Hz to 100 kHz, final state, 20 mA | tt, ss_cold, ff_hot | 63.17 | 76.49 | 103.3 | uVrms | reported (stretch) | model |
+| Final drop from the model, typical corner, 3.65 V battery | tt; battery 3.65 V | 311.6 | 311.6 | 311.6 | mV | reported (stretch) | model |
+| Output noise from the model, 10 Hz to 100 kHz, final state, 20 mA | tt, ss_cold, ff_hot | 41.81 | 52.60 | 71.94 | uVrms | reported (stretch) | model |
 | Self-checking bench of the control logic, failed checks | tt | 0 | 0 | 0 |  | at most 0 | logic simulation |
 | Outputs left unknown after reset in Icarus | tt | 0 | 0 | 0 |  | at most 0 | logic simulation |
 | Routing and DRC violations of the control logic after the OpenROAD flow | tt | 0 | 0 | 0 |  | at most 0 | OpenROAD flow |
@@ -61,31 +61,35 @@ Electrical characteristics from the CI run on commit 30bb205 (2026-12-24), with 
 | Smallest and largest output step between adjacent taps | tt, ss_cold, ff_hot | 99.39 | 99.73 | 99.73 | mV | at least 95 mV | schematic |
 | Largest output step between adjacent taps | tt, ss_cold, ff_hot | 99.89 | 99.89 | 99.95 | mV | at most 105 mV | schematic |
 | Smallest output step between adjacent taps under mismatch | tt, 6 mismatch samples | 97.98 | 97.98 to 98.98 | 98.98 | mV | at least 95 mV | schematic |
-| Pass gate with the amplifier at its low end, 20 mA, battery pin 40 mV under the corner supply | tt, ss_cold, ff_hot | 0.6151 | 0.6257 | 0.6560 | V | at most 1.45 V | schematic |
-| Gap from VIN to the pass gate with the amplifier 150 mV under VIN, 0.1 mA (the pass device alone carries 0.11 mA with its gate 0.48 V under VIN when hot) | tt, ss_cold, ff_hot | 0.1709 | 0.1759 | 0.1840 | V | at most 0.38 V | schematic |
-| Current the buffer pulls from the gate held 100 mV over its floor, amplifier at its low end | tt, ss_cold, ff_hot | 18.62 | 21.66 | 23.15 | uA | at least 10 uA | schematic |
-| Current the buffer pushes into the gate held at its floor, amplifier in the middle of its swing | tt, ss_cold, ff_hot | 21.25 | 23.93 | 29.71 | uA | at least 10 uA | schematic |
-| Current the buffer pushes into the gate held 100 mV under its top, amplifier 150 mV under VIN | tt, ss_cold, ff_hot | 15.82 | 16.35 | 16.64 | uA | at least 10 uA | schematic |
-| Current the buffer pulls from the gate held at its top, amplifier in the middle of its swing | tt, ss_cold, ff_hot | 32.00 | 33.79 | 36.75 | uA | at least 10 uA | schematic |
-| Time for the pass gate to come within 10% of its move after the amplifier steps from its low end to the middle of its swing | tt, ss_cold, ff_hot | 0.7279 | 0.8567 | 1.107 | us | at most 5 us | schematic |
-| Time for the pass gate to come within 10% of its move after the amplifier steps from 150 mV under VIN to the middle of its swing | tt, ss_cold, ff_hot | 0.3133 | 0.4666 | 0.8360 | us | at most 5 us | schematic |
-| Low-frequency gain of the error amplifier into the gate buffer | tt, ss_cold, ff_hot | 34.92 | 36.66 | 36.66 | dB | 34 to 40 dB | schematic |
-| Amplifier input error at a 200 mV drop and 20 mA, referred to VOUT through the divider ratio of that output | tt, ss_cold, ff_hot | -4.293 | 2.125 | 18.78 | mV | -20 to 20 mV | schematic |
-| Amplifier input error referred to VOUT, as above, under mismatch | tt, 6 mismatch samples | -9.680 | -9.680 to 15.37 | 15.37 | mV | -20 to 20 mV | schematic |
+| Pass gate with the amplifier at its low end, 20 mA, battery pin 40 mV under the corner supply | tt, ss_cold, ff_hot | 0.6146 | 0.6257 | 0.6577 | V | at most 1.45 V | schematic |
+| Gap from VIN to the pass gate with the amplifier 150 mV under VIN, 0.1 mA (the pass device alone carries 0.11 mA with its gate 0.48 V under VIN when hot) | tt, ss_cold, ff_hot | 0.1742 | 0.1798 | 0.1887 | V | at most 0.38 V | schematic |
+| Current the buffer pulls from the gate held 100 mV over its floor, amplifier at its low end | tt, ss_cold, ff_hot | 17.46 | 20.59 | 22.40 | uA | at least 10 uA | schematic |
+| Current the buffer pushes into the gate held at its floor, amplifier in the middle of its swing | tt, ss_cold, ff_hot | 21.25 | 23.92 | 29.05 | uA | at least 10 uA | schematic |
+| Current the buffer pushes into the gate held 100 mV under its top, amplifier 150 mV under VIN | tt, ss_cold, ff_hot | 15.66 | 16.00 | 16.00 | uA | at least 10 uA | schematic |
+| Current the buffer pulls from the gate held at its top, amplifier in the middle of its swing | tt, ss_cold, ff_hot | 31.95 | 33.71 | 36.53 | uA | at least 10 uA | schematic |
+| Time for the pass gate to come within 10% of its move after the amplifier steps from its low end to the middle of its swing | tt, ss_cold, ff_hot | 0.8698 | 1.024 | 1.327 | us | at most 5 us | schematic |
+| Time for the pass gate to come within 10% of its move after the amplifier steps from 150 mV under VIN to the middle of its swing | tt, ss_cold, ff_hot | 0.3709 | 0.5544 | 0.9959 | us | at most 5 us | schematic |
+| Gain of the error amplifier into the gate buffer at 400 kHz, above its lag doublet, where it sets the loop's crossover | tt, ss_cold, ff_hot | 34.91 | 36.25 | 36.25 | dB | 34 to 40 dB | schematic |
+| Ripple rejection at 20 kHz in every case of the ripple rejection row, at every corner, with the core extracted | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.49 | 46.45 to 58.70 | 58.70 | dB | at least 40 dB | extracted core |
+| Regulator loop phase margin in all 72 cases of the phase margin row, with the core extracted | tt, ss_cold, ff_hot; battery 3, 5 V; load 0.1, 2, 20 mA; COUT 1, 10 uF; drop 0.2, 2.3 V | 58.21 | 62.64 to 89.15 | 89.74 | deg | at least 50 deg | extracted core |
+| Gain of the error amplifier at 100 Hz, below its lag doublet, which carries the ripple rejection and the input error | tt, ss_cold, ff_hot | 41.68 | 43.17 | 43.17 | dB | at least 40 dB | schematic |
+| Amplifier input error at a 200 mV drop and 20 mA, referred to VOUT through the divider ratio of that output | tt, ss_cold, ff_hot | -0.4158 | -0.3245 | -0.3245 | mV | -20 to 20 mV | schematic |
+| Amplifier input error referred to VOUT, as above, under mismatch | tt, 6 mismatch samples | -7.482 | -7.482 to 9.495 | 9.495 | mV | -20 to 20 mV | schematic |
+| Amplifier input error referred to VOUT under mismatch at the fast, hot corner, where the gain is lowest | ff_hot, 6 mismatch samples | -11.43 |  | 13.06 | mV | -20 to 20 mV | schematic |
 | Pin drop at which DROP_HI switches, mean of rising and falling | tt, ss_cold, ff_hot | 249.6 | 249.6 | 249.8 | mV | 245 to 255 mV | schematic |
 | Comparator threshold under mismatch | tt, 6 mismatch samples | 242.6 | 242.6 to 251.8 | 251.8 | mV | 235 to 265 mV | schematic |
 | Time constant of the comparator's input filter | tt, ss_cold, ff_hot | 23.42 | 24.88 | 26.48 | us | 18 to 32 us | schematic |
 | DROP_HI with VREF absent | tt, ss_cold, ff_hot | 0.002738 | 0.004524 | 0.007370 | V | at most 0.3 V | schematic |
-| Final drop when VREF rises 0.75 ms after reset release, typical corner | tt; battery 3.65 V; VREF at 1 ms | 308.5 | 308.5 | 308.5 | mV | 200 to 400 mV | extracted core |
+| Final drop when VREF rises 0.75 ms after reset release, typical corner | tt; battery 3.65 V; VREF at 1 ms | 311.5 | 311.5 | 311.5 | mV | 200 to 400 mV | extracted core |
 | Final code less the code due from the settled pin and the nominal taps, 3.04 V battery | tt, ss_cold, ff_hot; battery 3.04 V | 0 | 0 | 0 |  | 0 | extracted core |
 | Final code less the code due, typical corner, 3.65 V battery | tt; battery 3.65 V | 0 | 0 | 0 |  | 0 | extracted core |
 | Final code less the code due when VREF rises 0.75 ms after reset release, typical corner | tt; battery 3.65 V; VREF at 1 ms | 0 | 0 | 0 |  | 0 | extracted core |
-| Least final drop from the model over batteries of 3.0 to 5.0 V in 5 mV steps, 20 mA, 10 uF | tt, ss_cold, ff_hot | 240.2 | 243.8 | 245.2 | mV | at least 200 mV | model |
-| Greatest final drop from the model over batteries of 3.0 to 5.0 V in 5 mV steps, 20 mA, 10 uF | tt, ss_cold, ff_hot | 352.4 | 353.5 | 353.9 | mV | at most 400 mV | model |
-| Least final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 233.6 | 233.6 to 243.0 | 243.0 | mV | at least 200 mV | model |
-| Greatest final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 345.3 | 345.3 to 354.4 | 354.4 | mV | at most 400 mV | model |
+| Least final drop from the model over batteries of 3.0 to 5.0 V in 5 mV steps, 20 mA, 10 uF | tt, ss_cold, ff_hot | 239.4 | 241.7 | 241.7 | mV | at least 200 mV | model |
+| Greatest final drop from the model over batteries of 3.0 to 5.0 V in 5 mV steps, 20 mA, 10 uF | tt, ss_cold, ff_hot | 348.7 | 350.8 | 350.8 | mV | at most 400 mV | model |
+| Least final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 236.3 | 236.3 to 243.9 | 243.9 | mV | at least 200 mV | model |
+| Greatest final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 344.5 | 344.5 to 354.4 | 354.4 | mV | at most 400 mV | model |
 
-The model's final drop at tt and 3.65 V is within 0.03 mV of the transistors' (the goal model_error_mv allows 30 mV). Its output noise is an estimate from `.noise` at the final state. The kit leaves the bodies of res_xhigh_po silent and gives the fully-on NMOS switches of the tap tree negative thermal noise, so the divider and the tree are left out of `.noise` and the thermal noise of the resistance that FB sees (4kTR, about 95 kohm) is added through the gain from FB to VOUT. That part is about 27 uVrms at tt, and the amplifier's and the bias's devices give the rest.
+The model's final drop at tt and 3.65 V is within 0.02 mV of the transistors' (the goal model_error_mv allows 30 mV). Its output noise is an estimate from `.noise` at the final state. The kit leaves the bodies of res_xhigh_po silent and gives the fully-on NMOS switches of the tap tree negative thermal noise, so the divider and the tree are left out of `.noise` and the thermal noise of the resistance that FB sees (4kTR, about 95 kohm) is added through the gain from FB to VOUT. That part is about 33 uVrms at tt, and the amplifier's and the bias's devices give 41 uVrms (`make model` at tt on commit b5d3e5c).
 
 ## Search
 
@@ -97,33 +101,33 @@ The logic resets to code 21 with LOAD_REQ and DONE low. RST_N is released throug
 | first decision | 16 | 0.49 ms |
 | DONE at code 1 or 0, longest search | 116 | 3.51 ms |
 
-The search at the typical corner is shown below (search bench at tt, 27 C, 3.65 V battery through 2 ohm with 80 mVpp of 20 kHz ripple, 20 mA, 10 uF, core extracted, `make plots`). RST_N is released at 0.25 ms. DROP_HI rises once the drop passes 250 mV at code 7, and DONE follows at the next decision, 2.60 ms after reset release, with a final drop of 308.6 mV.
+The search at the typical corner is shown below (search bench at tt, 27 C, 3.65 V battery through 2 ohm with 80 mVpp of 20 kHz ripple, 20 mA, 10 uF, core extracted, `make plots`). RST_N is released at 0.25 ms. DROP_HI rises once the drop passes 250 mV at code 7, and DONE follows at the next decision, 2.60 ms after reset release, with a final drop of 311.6 mV (commit b5d3e5c).
 
 ![Search at the typical corner](search_tt.png)
 
 ## Final drop over the battery
 
-The final drop falls by 100 mV when the battery crosses each tap's threshold and then grows with the battery until the next tap is reached, so it saws between about 250 and 350 mV. The ripple decides the code near each threshold. When a code leaves within about 15 mV of 250 mV, the filtered ripple's crest at one of the two samples of its step can stop the search there, or let it go on to the next code. The plot shows the model's sweep at each corner (`make model`, 401 batteries from 3.0 to 5.0 V) with the transistor runs of the final_drop and drop_typical rows on it (the CI run on commit 30bb205, core extracted).
+The final drop falls by 100 mV when the battery crosses each tap's threshold and then grows with the battery until the next tap is reached, so it saws between about 250 and 350 mV. The ripple decides the code near each threshold. When a code leaves within about 15 mV of 250 mV, the filtered ripple's crest at one of the two samples of its step can stop the search there, or let it go on to the next code. The plot shows the model's sweep at each corner (`make model` on commit b5d3e5c, 401 batteries from 3.0 to 5.0 V) with the transistor runs of the final_drop and drop_typical rows on it (the signoff run on commit b5d3e5c, core extracted).
 
 ![Final drop against the battery](model_sweep.png)
 
-The model and the transistors agree within 0.4 mV at all 16 transistor points (the sweep read at its nearest 5 mV step and moved along its slope of 1 mV per mV of battery), including ff_hot with a 3.0 V battery, where code 1 leaves about 248 mV, 2 mV under the threshold, and both go on to code 0 (348 mV).
+The model and the transistors agree within 0.35 mV at all 16 transistor points (the sweep read at its nearest 5 mV step and moved along its slope of 1 mV per mV of battery), the model always the lower. At ff_hot with a 3.0 V battery, where the earlier amplifier's error at VOUT (up to 18.8 mV over the corners) left code 1 about 2 mV under the threshold, the present amplifier's error of under 0.5 mV leaves 259 mV, and both stop at code 1.
 
 ## Ripple rejection
 
-Ripple rejection from the VIN pin to VOUT at tt, 20 mA and 1 uF, at code 0 (3.046 V battery, 400 mV drop) and code 21 (4.952 V battery, 200 mV drop), from the psrr bench with the core extracted (`make plots`). At 20 kHz it is 51.0 and 38.1 dB. The worst case over the corners is 32.8 dB at ff_hot, code 21, 200 mV drop, so the stretch row of 40 dB is not met.
+Ripple rejection from the VIN pin to VOUT at tt, 20 mA and 1 uF, at code 0 (3.044 V battery, 400 mV drop) and code 21 (4.947 V battery, 200 mV drop), from the psrr bench with the core extracted (`make plots` on commit b5d3e5c). At 20 kHz it is 58.7 and 46.4 dB. The amplifier's lag doublet lifts its gain below about 20 kHz (43.2 dB at 100 Hz against 36.3 dB at 400 kHz, ea bench at tt), and the 12 mm pass device lets the gate move less for the same ripple. The worst case of each corner is 41.5 dB at ff_hot, 46.4 dB at tt and 48.6 dB at ss_cold, each at code 21 with a 200 mV drop (signoff run on commit b5d3e5c), so the stretch row of 40 dB is met at every corner, and the project row ripple_rejection_held keeps it.
 
 ![Ripple rejection](psrr_tt.png)
 
 ## Loop stability
 
-Loop gain and phase at the worst case of the phase_margin row, ss_cold with a 2.3 V drop, 20 mA and 1 uF (code 0, 4.944 V battery), by double injection at FB with the core extracted (loop bench, `make plots`). The phase margin is 49.8 degrees at 1.18 MHz.
+Loop gain and phase at the worst case of the phase_margin row, ss_cold with a 2.3 V drop, 20 mA and 1 uF (code 0, 4.946 V battery), by double injection at FB with the core extracted (loop bench, `make plots` on commit b5d3e5c). The phase margin is 58.2 degrees at 1.41 MHz. The least margin of each corner is 58.2 degrees at ss_cold, 62.6 at tt and 68.3 at ff_hot, all with a 2.3 V drop, 20 mA and 1 uF (signoff run on commit b5d3e5c), and the project row phase_margin_held keeps 50 degrees in all 72 cases. The lag doublet's dip in phase lies between about 20 and 80 kHz, far under this crossover; it costs most where a 10 uF loop crosses there, and those cases keep 68.7 degrees or more.
 
 ![Loop gain and phase](loop_ss_cold.png)
 
 ## Load step
 
-VOUT for a load step from 1 to 20 mA in 1 us at tt, 1 uF, 200 mV drop, 3.0 V battery (code 2), with the core extracted (load_step bench, `make plots`). The output falls 9.3 mV, most of it the load regulation and the ripple on VOUT rather than a short undershoot.
+VOUT for a load step from 1 to 20 mA in 1 us at tt, 1 uF, 200 mV drop, 3.0 V battery (code 2), with the core extracted (load_step bench, `make plots` on commit b5d3e5c). The output falls 7.6 mV at its lowest, about 1 us after the step, and is back within about 4 mV of its level before the step some 5 us later; those 4 mV are the load regulation, with the ripple on VOUT on top.
 
 ![Load step](load_step_tt.png)
 
@@ -133,7 +137,7 @@ The control logic is placed and routed by the kit's stock OpenROAD flow (sky130_
 
 ## Layout
 
-The core is drawn by `scripts/core_layout.py` (205.9 by 440.26 um) with common-centroid input pairs and threshold resistors, and NMOS gate capacitors for the comparator's input filters. It passes DRC in KLayout and Magic and LVS, and its comparator threshold on the extracted netlist is 249.75 mV at tt (`signoff run signoff/core.toml`).
+The core is drawn by `scripts/core_layout.py` (214.5 by 440.26 um) with common-centroid input pairs and threshold resistors, NMOS gate capacitors for the comparator's input filters, and the amplifier's lag doublet as resistors under one MIM capacitor. It passes DRC in KLayout and Magic and LVS, and its comparator threshold on the extracted netlist is 249.80 mV at tt (`signoff run signoff/core.toml` on commit b5d3e5c).
 
 ![Core layout](core_layout.png)
 
@@ -142,5 +146,5 @@ The core is drawn by `scripts/core_layout.py` (205.9 by 440.26 um) with common-c
 - **Output capacitor.** The loop is stable from 1 to 10 uF with about 10 mohm of ESR, from 0.1 to 20 mA, at any drop of 200 mV or more. The search is timed for 10 uF: the output falls 100 mV a step at 20 mA, which takes about 50 us into 10 uF, and the comparator's samples come 76 and 107 us after each step.
 - **Sequencing.** Release RST_N only once VIN and VREF have settled. The logic holds the top tap until BIAS_OK is high, but a search that starts while the battery is still rising ends at a code that is too low, because codes never rise during a search. A new search needs a new reset.
 - **Load during the search.** The amplifier must draw its full current while LOAD_REQ is high, since the comparator judges the drop at that current. With a lighter load the pin sits higher by the battery's source drop, the search can stop at a higher code, and the drop at full current afterwards can then fall short of 250 mV by up to that source drop (40 mV for 20 mA through 2 ohm).
-- **No current limit.** This version has none. At power-up the pass device charges the output capacitor from the battery, which in the search bench (10 uF) holds VIN at 2.53 V at 0.1 ms while the battery has reached 3.65 V, about 0.56 A through the battery's 2 ohm.
+- **No current limit.** This version has none. At power-up the pass device charges the output capacitor from the battery, which in the search bench (10 uF) holds VIN at 2.49 V at 0.1 ms while the battery has reached 3.65 V, about 0.58 A through the battery's 2 ohm (`make plots` on commit b5d3e5c).
 - **Select levels.** The tap tree and its level shifters run from VOUT. VOUT must reach about 2 V before the select lines follow CODE, which the pass device ensures within the first 100 us of power-up.

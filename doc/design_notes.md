@@ -43,7 +43,7 @@ Ripple rejection at 20 kHz was 32.8 dB at ff_hot, code 21 and a 200 mV drop, and
 - **A lag doublet alone fell short.** The load was split into 1 Mohm and 3 Mohm in series, with 2.6 pF from their joint to VIN, so the gain rises by up to 12 dB below about 20 kHz and the crossover is left alone. Rejection at ff_hot rose to 39.5 dB and the worst loop lost 1.4 degrees. A larger back resistor (ratio 6) gained only 1.3 dB more, because the load mirror's own output resistance caps the gain below the doublet.
 - **A larger feedforward capacitor lost phase.** 1 pF from VOUT to FB in place of 0.5 pF raised the crossover at code 0 and took the worst loop from 58.9 to 56.0 degrees. 0.35 pF gave the same margin as 0.5 pF, which was kept.
 - **Twice the amplifier's current at the same gain bought 12 degrees.** With the tail, sinks and mirror doubled and the load halved to 0.5 Mohm (with 1.5 Mohm and 5.2 pF behind it), the amplifier's output pole moved up and the worst loop went from 54.7 to 66.6 degrees; 1.5 times gave 63.6. Halving the native follower and its lifting diode to 30/1 bought 2 degrees more, since the follower's gate loads that node.
-- **The product** combines the doublet, twice the current, the smaller follower and a 12 mm pass device, which brings the gate share at ff_hot to 1.23. On the schematic the least rejection is 41.7 dB (ff_hot, code 21, 200 mV drop) and the least phase margin 63.1 degrees (ss_cold, 2.3 V drop, 20 mA, 1 uF), over every case of both rows at every corner, and the load-step dip is at most 15.4 mV (psrr, loop and load_step benches, schematic). The amplifier's gain at 400 kHz, which sets the crossover, is 34.9 to 36.3 dB, and 41.7 to 43.2 dB at 100 Hz (ea bench, schematic). The doublet costs about 3 degrees at the crossover and up to 30 degrees where a 10 uF loop crosses near 20 to 80 kHz, which had 90 degrees before. The amplifier draws about 21 uA more than before.
+- **The product** combines the doublet, twice the current, the smaller follower and a 12 mm pass device, which brings the gate share at ff_hot to 1.23. On the schematic the least rejection is 41.7 dB (ff_hot, code 21, 200 mV drop) and the least phase margin 63.1 degrees (ss_cold, 2.3 V drop, 20 mA, 1 uF), over every case of both rows at every corner, and the load-step dip is at most 15.4 mV (psrr, loop and load_step benches, schematic). The amplifier's gain at 400 kHz, which sets the crossover, is 34.9 to 36.3 dB, and 41.7 to 43.2 dB at 100 Hz (ea bench, schematic). The doublet costs about 3 degrees at the crossover and up to 30 degrees where a 10 uF loop crosses near 20 to 80 kHz, which had 90 degrees before. The amplifier draws about 21 uA more than before. With the core drawn and extracted, the least rejection is 41.49 dB and the least phase margin 58.2 degrees (under Core layout).
 
 ## Leaving dropout
 
@@ -76,7 +76,7 @@ Ripple rejection at 20 kHz was 32.8 dB at ff_hot, code 21 and a 200 mV drop, and
 
 The quiescent bench runs two decks (the design review's B3 and B6). The regulator deck holds the regulator at the code that the tt search reaches with a 3.6 V battery (code 7: 261.64 mV and DONE 2.598 ms after reset release, search bench at tt and 3.6 V, extracted core, commit 82aa83b), with no load and the battery's ripple, from its operating point through 1 ms of transient, and averages the battery's and VDDL's currents over the last ten ripple periods. The logic deck runs the control logic as sky130_fd_sc_hd cells alone, driven through the search's sequence to DONE with the sequence check, and averages its VDDL current over four clocks after DONE. The bench prints each part and their sum. At tt it gives 132.90 uA: 132.89 uA from the battery, 0.0013 uA from VDDL into the analog blocks and 0.0084 uA into the logic, in 286 s of CPU (signoff sim of the quiescent bench at tt, extracted core, on the commit that adds it; the logic deck takes all but about 8 s).
 
-The whole-circuit bench it replaces gave 114.85 uA. The new bench on the circuits of that time (commit 89714d9, extracted core) gives 112.10 uA, so the present design draws 20.8 uA more, the amplifier's doubled tail and folding sinks (under Ripple rejection and loop margin). The 2.75 uA between the two benches on the same circuits is explained below.
+The whole-circuit bench it replaces gave 114.85 uA. The new bench on the circuits of that time (commit 89714d9, extracted core) gives 112.10 uA, so the present design draws 20.8 uA more, the amplifier's doubled tail and folding sinks (under Ripple rejection and loop margin). The 2.75 uA between the two benches on the same circuits is explained below: the old bench measured while VOUT was still settling after the search.
 
 What was found on the way, earlier with the whole-circuit bench:
 
@@ -90,6 +90,7 @@ What was found on the way, earlier with the whole-circuit bench:
 
 Then, with the bench split in two decks (each run below is the logic deck at tt, alone in ngspice on one thread, with the reported count and CPU time; several ran side by side on the 8 cores):
 
+- **The 2.75 uA between the old and the new bench, on the circuits of commit 89714d9.** The old deck, run again alone in ngspice with VOUT, VIN and the battery's current saved, gave its 114.85 uA with the window at 3.85 to 4.15 ms, 1.0 to 1.3 ms after DONE. VOUT was still rising there, at 2.25 mV/ms from 3.3190 to 3.3197 V, towards the 3.3214 V of the operating point, so the pass device was still charging the 1 uF by about 2.25 uA; the amplifier's load, which decays with 100 us after LOAD_REQ falls, still drew 0.28 uA on average over the window; the old deck's gmin and shunts drew 0.07 uA (the regulator deck with them added, at code 7); and the logic's VDDL current was 0.11 uA against 0.01 uA now. Together 2.70 uA. The battery's current in the old deck fell to 112.34 uA by 4.5 ms. The new bench measures the settled state that the old one was still moving towards.
 - **The logic deck alone took 370 s** with the search at the real clock (3.02 ms at steps of at most 0.1 us, five level shifters as loads). Of its 59,160 time points, half were 0.1 us steps between edges and half lay within 0.3 us of a clock edge, among them 17,400 steps under 10 ps, mostly inside the 5 ns rising ramp of the clock, where the cells switch. The cost is in the edges, about 1.3 s each.
 - **Longer steps or looser tolerances miscounted.** With steps of at most 1 us the run took 266 s and DONE rose 14.8 steps after LOAD_REQ, one clock early, which the sequence check stopped; with 0.2 us the logic ended at code 9. reltol=1e-3 with 1 us steps ended at code 0, and chgtol=1e-15 with 1 us steps at 14.8 steps. The bench keeps chgtol=1e-16, reltol=1e-4 and 0.1 us.
 - **A faster search clock saved less than its length.** With the search on a clock eight times the real one and the real clock taking over after DONE, the run is 0.74 ms long but took 326 s, 12 % less, because the number of edges stays. The count and the figure stayed: 15 steps and 0.00846 uA.
@@ -97,26 +98,26 @@ Then, with the bench split in two decks (each run below is the logic deck at tt,
 
 ## Crossings
 
-The specification's ranges also allow the slow process with a 5.0 V battery, the fast process hot with a 3.0 V battery, and passives at the end opposite to the transistors. Each block's bench ran once at these four cases on the schematic (`make crossings`, which runs `signoff sim benches/crossings.toml`; run of 2026-12-24 at the commit that adds it). The cases are ss_cold_high_battery (ss, -40 C, 5.0 V, VDDL 1.62 V), ff_hot_low_battery (ff, 125 C, 3.0 V, VDDL 1.98 V), ss_cold_passives_low (ss, -40 C, 3.0 V, resistors and capacitors low) and ff_hot_passives_high (ff, 125 C, 5.0 V, resistors and capacitors high). Each row repeats the limit of its sign-off row; the search runs at the case's own battery.
+The specification's ranges also allow the slow process with a 5.0 V battery, the fast process hot with a 3.0 V battery, and passives at the end opposite to the transistors. Each block's bench ran once at these four cases on the schematic (`make crossings`, which runs `signoff sim benches/crossings.toml`). The cases are ss_cold_high_battery (ss, -40 C, 5.0 V, VDDL 1.62 V), ff_hot_low_battery (ff, 125 C, 3.0 V, VDDL 1.98 V), ss_cold_passives_low (ss, -40 C, 3.0 V, resistors and capacitors low) and ff_hot_passives_high (ff, 125 C, 5.0 V, resistors and capacitors high). Each row repeats the limit of its sign-off row; the search runs at the case's own battery. The table is the run on commit b5d3e5c, with the amplifier of the lag doublet and the 12 mm pass device (2026-12-25, schematic, 685 s of CPU), except the MIM filter row, which is from the first run of 2026-12-24, before the gate capacitors.
 
 | Row | Limit | ss_cold_high_battery | ff_hot_low_battery | ss_cold_passives_low | ff_hot_passives_high | Outcome |
 |---|---|---|---|---|---|---|
 | bias_phase_margin | at least 45 deg | 86.8 | 85.4 | 85.7 | 86.7 | met |
 | bias_startup (10 us and 10 ms ramps) | at most 100 us | 0 | 0 | 0 | 0 | met |
-| amplifier_gain | 34 to 40 dB | 38.2 | 34.5 | 36.6 | 35.0 | met |
-| buffer_gate_low | at most 1.45 V | 0.641 | 0.621 | 0.615 | 0.657 | met |
-| buffer_gate_high (VIN less gate) | at most 0.38 V | 0.171 | 0.184 | 0.172 | 0.181 | met |
+| amplifier_gain (400 kHz) | 34 to 40 dB | 37.8 | 34.2 | 36.2 | 34.9 | met |
+| buffer_gate_low | at most 1.45 V | 0.642 | 0.621 | 0.614 | 0.658 | met |
+| buffer_gate_high (VIN less gate) | at most 0.38 V | 0.174 | 0.189 | 0.177 | 0.185 | met |
 | comparator_threshold | 245 to 255 mV | 250.5 | 249.2 | 249.7 | 249.9 | met |
-| comparator_filter, MIM filter capacitors | 18 to 32 us | 29.8 | 20.8 | 17.8 | 34.8 | missed at both passive cases |
+| comparator_filter, MIM filter capacitors (first run) | 18 to 32 us | 29.8 | 20.8 | 17.8 | 34.8 | missed at both passive cases |
 | comparator_filter, NMOS gate filter capacitors | 18 to 32 us | 27.0 | 22.9 | 19.8 | 31.3 | met |
 | comparator_unbiased | at most 0.3 V | 0.003 | 0.007 | 0.003 | 0.007 | met |
-| divider_steps, divider_steps_top | 95 to 105 mV | 99.6 to 99.9 | 99.4 to 99.9 | 99.7 to 99.9 | 99.3 to 100.0 | met |
-| phase_margin, least of 12 cases | at least 45 deg | 56.1 | 73.0 | 66.8 | 63.6 | met |
-| ripple_rejection, least of 2 cases | at least 30 dB | 41.2 | 36.9 | 44.2 | 33.0 | met |
-| final_drop (code) | 200 to 400 mV | 269.5 (21) | 348.5 (0) | 264.4 (1) | 246.9 (21) | met |
+| divider_steps, divider_steps_top | 95 to 105 mV | 99.6 to 99.9 | 99.4 to 100.0 | 99.7 to 99.9 | 99.3 to 100.0 | met |
+| phase_margin, least of 12 cases | at least 45 deg | 63.1 | 69.1 | 71.2 | 65.6 | met |
+| ripple_rejection, least of 2 cases | at least 30 dB | 48.7 | 45.2 | 51.9 | 40.8 | met, and over the 40 dB stretch |
+| final_drop (code) | 200 to 400 mV | 265.7 (21) | 259.2 (1) | 260.6 (1) | 266.4 (21) | met |
 | search_time | at most 3.6 ms | 0.46 | 3.51 | 3.51 | 0.46 | met |
 
-The least phase margin is at a 2.3 V drop, 20 mA and 1 uF in every case, and the least rejection at a 0.2 V drop.
+The least phase margin is at a 2.3 V drop, 20 mA and 1 uF in three cases, and at ff_hot_low_battery with a 0.2 V drop, 20 mA and 10 uF, where the lag doublet's dip in phase meets the crossover; the least rejection is at a 0.2 V drop in every case. These are schematic figures: with the core extracted the sign-off corners lost about 5 degrees at the worst loop and 0.2 dB at the worst rejection, so ff_hot_passives_high, at 40.8 dB here, is the case nearest the 40 dB row.
 
 - **The filter's time constant spans 17.8 to 34.8 us at the passive crossings**, outside the 18 to 32 us that the final-drop budget assumes. It is the product of a res_high_po string and MIM capacitors, whose corners move together here, and the ratio of 1.96 between the two cases is wider than the 1.78 of the window, so no centring fits both. The search was run at the two passive cases with batteries of 3.039 and 3.041 V and of 4.939 and 4.941 V, the window's edges for codes 2 and 21 (search bench, crossings, schematic). Every one of the eight runs ended at the code due: code 1 with 287.4 to 305.3 mV, and code 20 with 285.2 to 308.9 mV. 
 - **Attempts on the filter's spread** (comparator bench on a copy of the schematic, `signoff sim benches/crossings.toml comparator` at the two passive cases). The kit moves res_high_po's sheet resistance by +13.8 and -14.8 % and the MIM capacitance by about +11 and -11 % at its passive corners, a ratio of 1.67 in the product, and the time constant rises a further 17 % from -40 to 125 C. The passive cases pair cold with low passives and hot with high ones, so the two add up to the 1.96 measured.
