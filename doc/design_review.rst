@@ -98,13 +98,14 @@ B1 to B6.
        res_xhigh_po may be silent in ``.noise``.
      - minor
      - The model adds their 4kTR from their resistance.
-     - ``output_noise`` (the model bench, not built yet, stands in the pending list)
+     - ``output_noise`` (the model bench)
    * - R12
      - Under d_cosim the logic draws no current, and after the load is removed VOUT coasts
        for milliseconds.
      - minor
-     - The quiescent bench runs the logic as sky130_fd_sc_hd cells at transistor level
-       and averages over ten clocks once VOUT has settled.
+     - The quiescent bench runs the logic as sky130_fd_sc_hd cells at transistor level in
+       a deck of its own and averages over four clocks after DONE, and takes the
+       regulator's current at its settled final state.
      - ``quiescent``
    * - R13
      - A fault judged by the final drop would add 15 search runs to CI.
@@ -115,7 +116,8 @@ B1 to B6.
      - ngspice drops the temperature coefficient of res_xhigh_po.
      - minor
      - Only ladder ratios are relied on.
-     - the ladder's taps at -40 and 125 C in the model bench (not built yet, pending)
+     - the ladder's taps at -40 and 125 C in the model bench's ladder deck (ss_cold and
+       ff_hot)
    * - S1
      - A reset released while the battery still rises steps the code down under a forced-low
        DROP_HI and can end at code 0 with a 2.36 V drop, because codes never rise.
@@ -130,7 +132,7 @@ B1 to B6.
      - serious
      - Each mismatch sample's measured threshold and taps go through the model's battery
        sweep, with its least and greatest final drop held to 200 to 400 mV.
-     - the model's mismatch sweep row (not built yet, pending with the model)
+     - project rows ``model_mismatch_sweep_least`` and ``model_mismatch_sweep_greatest``
    * - L1
      - The search bench's bridge into the logic had two thresholds. Between them it gives
        UNKNOWN, and Icarus took each clock edge twice, so the logic stepped every 2.5 clocks

@@ -34,7 +34,7 @@ The regulator is a PMOS LDO of g5v0d10v5 devices. Its error amplifier, gate buff
 
 ## Electrical characteristics
 
-The table below was typed out by `scripts/datasheet_table.py` (`make datasheet-table`) from the `spec/values.csv` that the whole `signoff run signoff/headroom.toml` on commit b5d3e5c left (2026-12-25, SIGNOFF PASS). The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, resistors and capacitors high) and ff_hot (ff, 125 C, 5.0 V, resistors and capacitors low). The sources say which rows come from the model, which from schematics, and which from the whole circuit with the core extracted. Mismatch rows run six fixed-seed samples at tt, and one row runs them at ff_hot.
+The table below was typed out by `scripts/datasheet_table.py` (`make datasheet-table`) from the `spec/values.csv` that the whole `signoff run signoff/headroom.toml` on commit b5d3e5c left (2026-12-25, SIGNOFF PASS). The CI run on a clean clone of commit a7986f8 left the same values.csv to the digit. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, resistors and capacitors high) and ff_hot (ff, 125 C, 5.0 V, resistors and capacitors low). The sources say which rows come from the model, which from schematics, and which from the whole circuit with the core extracted. Mismatch rows run six fixed-seed samples at tt, and one row runs them at ff_hot.
 
 Electrical characteristics from the whole signoff run of signoff/headroom.toml on commit b5d3e5c (2026-12-25). Min and max are over every corner, case and mismatch sample listed; typ is the tt run, or the range of the tt runs.
 
@@ -115,13 +115,13 @@ The model and the transistors agree within 0.35 mV at all 16 transistor points (
 
 ## Ripple rejection
 
-Ripple rejection from the VIN pin to VOUT at tt, 20 mA and 1 uF, at code 0 (3.044 V battery, 400 mV drop) and code 21 (4.947 V battery, 200 mV drop), from the psrr bench with the core extracted (`make plots` on commit b5d3e5c). At 20 kHz it is 58.7 and 46.4 dB. The amplifier's lag doublet lifts its gain below about 20 kHz (43.2 dB at 100 Hz against 36.3 dB at 400 kHz, ea bench at tt), and the 12 mm pass device lets the gate move less for the same ripple. The worst case of each corner is 41.5 dB at ff_hot, 46.4 dB at tt and 48.6 dB at ss_cold, each at code 21 with a 200 mV drop (signoff run on commit b5d3e5c), so the stretch row of 40 dB is met at every corner, and the project row ripple_rejection_held keeps it.
+Ripple rejection from the VIN pin to VOUT at tt, 20 mA and 1 uF, at code 0 (3.044 V battery, 400 mV drop) and code 21 (4.947 V battery, 200 mV drop), from the psrr bench with the core extracted (`make plots` on commit b5d3e5c). At 20 kHz it is 58.7 and 46.4 dB. The amplifier's lag doublet lifts its gain below about 20 kHz (43.2 dB at 100 Hz against 36.3 dB at 400 kHz, ea bench at tt), and the 12 mm pass device lets the gate move less for the same ripple. The worst case of each corner is 41.5 dB at ff_hot, 46.4 dB at tt and 48.6 dB at ss_cold, each at code 21 with a 200 mV drop (signoff run on commit b5d3e5c), so the stretch row of 40 dB is met at every corner, and the project row ripple_rejection_held keeps it. The CI run on a clean clone of commit a7986f8 gives the same figures for every case.
 
 ![Ripple rejection](psrr_tt.png)
 
 ## Loop stability
 
-Loop gain and phase at the worst case of the phase_margin row, ss_cold with a 2.3 V drop, 20 mA and 1 uF (code 0, 4.946 V battery), by double injection at FB with the core extracted (loop bench, `make plots` on commit b5d3e5c). The phase margin is 58.2 degrees at 1.41 MHz. The least margin of each corner is 58.2 degrees at ss_cold, 62.6 at tt and 68.3 at ff_hot, all with a 2.3 V drop, 20 mA and 1 uF (signoff run on commit b5d3e5c), and the project row phase_margin_held keeps 50 degrees in all 72 cases. The lag doublet's dip in phase lies between about 20 and 80 kHz, far under this crossover; it costs most where a 10 uF loop crosses there, and those cases keep 68.7 degrees or more.
+Loop gain and phase at the worst case of the phase_margin row, ss_cold with a 2.3 V drop, 20 mA and 1 uF (code 0, 4.946 V battery), by double injection at FB with the core extracted (loop bench, `make plots` on commit b5d3e5c). The phase margin is 58.2 degrees at 1.41 MHz. The least margin of each corner is 58.2 degrees at ss_cold, 62.6 at tt and 68.3 at ff_hot, all with a 2.3 V drop, 20 mA and 1 uF (signoff run on commit b5d3e5c), and the project row phase_margin_held keeps 50 degrees in all 72 cases. The CI run on a clean clone of commit a7986f8 gives the same figures for every case. The lag doublet's dip in phase lies between about 20 and 80 kHz, far under this crossover; it costs most where a 10 uF loop crosses there, and those cases keep 68.7 degrees or more.
 
 ![Loop gain and phase](loop_ss_cold.png)
 
