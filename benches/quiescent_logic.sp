@@ -11,7 +11,7 @@ quiescent logic: the control logic as kit cells, driven through the search to DO
 * after the edge that raises DONE. The cells' own delays are a few nanoseconds, and the
 * sequence check below stops a run that miscounts. The run's time goes mostly into the
 * clock edges, where the cells switch in steps of a few picoseconds, so the faster search
-* clock saved about a third rather than four fifths (see the design notes).
+* clock saved far less than the run's length (see the design notes).
 .param search_period={period/16}
 .param release={first_edge + search_period/3}
 * The code reaches code on clock 11 + 5 (21 - code) after release, and DONE rises one step

@@ -32,16 +32,7 @@ vrefsrc refsrc 0 1.2
 rref refsrc vref 1k
 
 * CODE BITS FROM THE LOGIC
-vc0 c0src 0 {bit0*vddl}
-vc1 c1src 0 {bit1*vddl}
-vc2 c2src 0 {bit2*vddl}
-vc3 c3src 0 {bit3*vddl}
-vc4 c4src 0 {bit4*vddl}
-rc0 c0src code0 1k
-rc1 c1src code1 1k
-rc2 c2src code2 1k
-rc3 c3src code3 1k
-rc4 c4src code4 1k
+.include $ROOT/benches/lib/code_lines.inc
 
 * REGULATOR
 xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi dh_ldo
