@@ -47,7 +47,7 @@ RST_N must be released only once VIN and VREF have settled. The logic also waits
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/headroom.toml` on commit b5d3e5c (2026-12-25), which gave SIGNOFF PASS; the CI run (`.ci/run` on a clean clone) of commit a7986f8, which changed only documents, plots and the quiescent bench's CPU printout, gave the same values.csv to the digit and SIGNOFF PASS on both configurations. Whole-circuit benches (search, psrr, loop, load_step, and the regulator deck of quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The model bench runs its own decks at each corner, with the core extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row is open, and `signoff/pending` is empty. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell the extracted core from a schematic; the sources here are read from the decks.
+Every figure below comes from the whole `signoff run signoff/headroom.toml` on commit b5d3e5c (2026-12-25), which gave SIGNOFF PASS; the CI run (`.ci/run` on a clean clone) of commit a7986f8, which changed only documents, plots and the quiescent bench's CPU printout, gave the same values.csv to the digit and SIGNOFF PASS on both configurations. Whole-circuit benches (search, psrr, loop, load_step, and the regulator deck of quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The model bench runs its own decks at each corner, with the core extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row is open. `signoff/pending` lists only the drop-target register, which the specification names as later work and which is not built yet. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell the extracted core from a schematic; the sources here are read from the decks.
 
 | Row | Limit | Result over tt, ss_cold and ff_hot | Worst case | Source | State |
 |---|---|---|---|---|---|
