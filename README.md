@@ -47,7 +47,7 @@ RST_N must be released only once VIN and VREF have settled. The logic also waits
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/headroom.toml` on commit b5d3e5c (2026-12-25), which gave SIGNOFF PASS; the CI run (`.ci/run` on a clean clone) of commit a7986f8, which changed only documents, plots and the quiescent bench's CPU printout, gave the same values.csv to the digit and SIGNOFF PASS on both configurations. Whole-circuit benches (search, psrr, loop, load_step, and the regulator deck of quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The model bench runs its own decks at each corner, with the core extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row is open. `signoff/pending` lists only the drop-target register, which the specification names as later work and which is not built yet. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell the extracted core from a schematic; the sources here are read from the decks.
+Every figure below comes from the whole `signoff run signoff/headroom.toml` on commit b5d3e5c (2026-12-25), which gave SIGNOFF PASS; the CI run (`.ci/run` on a clean clone) of commit a7986f8, which changed only documents, plots and the quiescent bench's CPU printout, gave the same values.csv to the digit and SIGNOFF PASS on both configurations. Whole-circuit benches (search, psrr, loop, load_step, and the regulator deck of quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The model bench runs its own decks at each corner, with the core extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row of the specification is open. `signoff/pending` lists the quiescent bench's CPU time, a budget of ours, and the drop-target register, which the specification names as later work and which is not built yet. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell the extracted core from a schematic; the sources here are read from the decks.
 
 | Row | Limit | Result over tt, ss_cold and ff_hot | Worst case | Source | State |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The quiescent bench runs the regulator at the tt search's final code (code 7 at 
 
 The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot with 3.0 V, and passives opposite to the transistors) were run once on the schematic with `make crossings` on commit b5d3e5c. Every row holds there; the least ripple rejection is 40.8 dB (fast and hot with passives high) and the least phase margin 63.1 degrees (slow and cold with a 5.0 V battery). The table is in `doc/design_notes.md`.
 
-`.ci/run` on a clean clone of commit a7986f8 took 770 s (12.8 minutes) of wall time and 4584 s of CPU on 8 cores, against a budget of 30 minutes. Its longest single run, the quiescent bench at tt, took 289.2 s of CPU (the bench's own count of its two ngspice runs), against 5 minutes. The whole `signoff run signoff/headroom.toml` on commit b5d3e5c took 912 s of wall time and 5104 s of CPU. The quiescent bench, once the longest, took 286 s of CPU in its one run at tt (signoff sim of that bench alone; about 8 s of it the regulator deck), and one search run with the extracted core about 70 s (signoff sim of the search bench at tt and 3.6 V, two runs in 139 s).
+`.ci/run` on a clean clone of commit a7986f8 took 770 s (12.8 minutes) of wall time and 4584 s of CPU on 8 cores, against a budget of 30 minutes. Its longest single run, the quiescent bench at tt, took 289.2 s of CPU (the bench's own count of its two ngspice runs), against 5 minutes. The same bench took 281.5 s in the CI run of commit 3dcdbf4 and 335.9 s in the CI run of commit f2cd26b (845 s of wall time), so it does not keep within 5 minutes in every run while the other benches share the cores, and it stands in `signoff/pending`. The whole `signoff run signoff/headroom.toml` on commit b5d3e5c took 912 s of wall time and 5104 s of CPU. The quiescent bench, once the longest, took 286 s of CPU in its one run at tt (signoff sim of that bench alone; about 8 s of it the regulator deck), and one search run with the extracted core about 70 s (signoff sim of the search bench at tt and 3.6 V, two runs in 139 s).
 
 ## Model
 

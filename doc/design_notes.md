@@ -74,7 +74,7 @@ Ripple rejection at 20 kHz was 32.8 dB at ff_hot, code 21 and a 200 mV drop, and
 
 ## Quiescent bench
 
-The quiescent bench runs two decks (the design review's B3 and B6). The regulator deck holds the regulator at the code that the tt search reaches with a 3.6 V battery (code 7: 261.64 mV and DONE 2.598 ms after reset release, search bench at tt and 3.6 V, extracted core, commit 82aa83b), with no load and the battery's ripple, from its operating point through 1 ms of transient, and averages the battery's and VDDL's currents over the last ten ripple periods. The logic deck runs the control logic as sky130_fd_sc_hd cells alone, driven through the search's sequence to DONE with the sequence check, and averages its VDDL current over four clocks after DONE. The bench prints each part and their sum. At tt it gives 132.90 uA: 132.89 uA from the battery, 0.0013 uA from VDDL into the analog blocks and 0.0084 uA into the logic, in 286 s of CPU (signoff sim of the quiescent bench at tt, extracted core, on the commit that adds it; the logic deck takes all but about 8 s), and in 289.2 s in the CI run on a clean clone of commit a7986f8, by the bench's own count.
+The quiescent bench runs two decks (the design review's B3 and B6). The regulator deck holds the regulator at the code that the tt search reaches with a 3.6 V battery (code 7: 261.64 mV and DONE 2.598 ms after reset release, search bench at tt and 3.6 V, extracted core, commit 82aa83b), with no load and the battery's ripple, from its operating point through 1 ms of transient, and averages the battery's and VDDL's currents over the last ten ripple periods. The logic deck runs the control logic as sky130_fd_sc_hd cells alone, driven through the search's sequence to DONE with the sequence check, and averages its VDDL current over four clocks after DONE. The bench prints each part and their sum. At tt it gives 132.90 uA: 132.89 uA from the battery, 0.0013 uA from VDDL into the analog blocks and 0.0084 uA into the logic, in 286 s of CPU (signoff sim of the quiescent bench at tt, extracted core, on the commit that adds it; the logic deck takes all but about 8 s), and in 289.2 s in the CI run on a clean clone of commit a7986f8, by the bench's own count. Three CI runs on clean clones gave 281.5, 289.2 and 335.9 s (commits 3dcdbf4, a7986f8 and f2cd26b), so with every core busy the bench can pass the 5 minutes, and the budget stays on the pending list.
 
 The whole-circuit bench it replaces gave 114.85 uA. The new bench on the circuits of that time (commit 89714d9, extracted core) gives 112.10 uA, so the present design draws 20.8 uA more, the amplifier's doubled tail and folding sinks (under Ripple rejection and loop margin). The 2.75 uA between the two benches on the same circuits is explained below: the old bench measured while VOUT was still settling after the search.
 
