@@ -18,7 +18,7 @@ iprobe 0 loop_b dc 0 ac 0
 * LOADS
 xea ib_ea ib_ea 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmp VIN VOUT 0 VDDL ib_cmp BIAS_OK DROP_HI dh_cmp
+xcmp VIN VOUT 0 VDDL ib_cmp BIAS_OK DROP_HI 0 VOUT 0 VOUT dh_cmp
 vout VOUT 0 dc {vdd-0.3}
 
 .control

@@ -1,5 +1,6 @@
 dropout comparator with its bias: threshold, input filter, supply current
 .param ripple=0
+.param dsel=0
 
 * SUPPLIES
 vbat bat0 0 pwl(0 {vdd} 0.7m {vdd} 0.701m {vdd+0.05} 1.0m {vdd+0.05} 1.001m {vdd})
@@ -13,13 +14,23 @@ vref vref_src 0 dc 1.2
 rref vref_src VREF 1k
 
 * OUTPUT UNDER TEST
-* drop 0.6 V, step to 0.55 V, then 0.15 V and a slow ramp to 0.35 V and back
-vout vout_src 0 pwl(0 {vdd-0.6} 0.4m {vdd-0.6} 0.401m {vdd-0.55} 1.0m {vdd-0.55} 1.3m {vdd-0.15} 1.5m {vdd-0.15} 9.5m {vdd-0.35} 17.5m {vdd-0.15})
+* drop 0.6 V, step to 0.55 V, then 100 mV under the setting's threshold and a slow ramp
+* to 100 mV over it and back
+.param target={dsel > 2.5 ? 0.35 : dsel > 1.5 ? 0.3 : dsel > 0.5 ? 0.2 : 0.25}
+vout vout_src 0 pwl(0 {vdd-0.6} 0.4m {vdd-0.6} 0.401m {vdd-0.55} 1.0m {vdd-0.55} 1.3m {vdd-target+0.1}
++ 1.5m {vdd-target+0.1} 9.5m {vdd-target-0.1} 17.5m {vdd-target+0.1})
 rout vout_src VOUT 10
+
+* SETTING
+* TSEL from dsel, shifted to VOUT as in the regulator
+vtsel0 tsel0 0 {vddl * (dsel - 2 * floor(dsel / 2))}
+vtsel1 tsel1 0 {vddl * floor(dsel / 2)}
+xshift0 VOUT VDDL 0 tsel0 sel0 selb0 dh_lvlshift
+xshift1 VOUT VDDL 0 tsel1 sel1 selb1 dh_lvlshift
 
 * DEVICES
 xbias vin_bias 0 VDDL VREF ib_ea ib_buf IB_CMP BIAS_OK dh_bias
-xcmp vin_cmp VOUT 0 VDDL IB_CMP BIAS_OK DROP_HI dh_cmp
+xcmp vin_cmp VOUT 0 VDDL IB_CMP BIAS_OK DROP_HI sel0 selb0 sel1 selb1 dh_cmp
 vea ib_ea ea_diode 0
 xea ea_diode ea_diode 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vbuf ib_buf buf_diode 0

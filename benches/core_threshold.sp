@@ -18,7 +18,7 @@ rout vout_src VOUT 10
 
 * DEVICES
 xbias VIN 0 VDDL VREF IB_EA IB_BUF IB_CMP BIAS_OK dh_bias
-xcore VIN VOUT 0 VDDL VREF FB GATE IB_EA IB_BUF IB_CMP BIAS_OK DROP_HI dh_core
+xcore VIN VOUT 0 VDDL VREF FB GATE IB_EA IB_BUF IB_CMP BIAS_OK DROP_HI 0 VOUT 0 VOUT dh_core
 cdrop DROP_HI 0 10f
 cgate GATE 0 1p
 

@@ -6,7 +6,7 @@ psrr: ripple rejection at 20 kHz in the final state
 .include $ROOT/circuits/dh_ldo.spice
 .param waveform=0
 
-xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi dh_ldo
+xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi 0 0 dh_ldo
 * logic inputs
 cbias_ok bias_ok 0 5f
 cdrop_hi drop_hi 0 5f

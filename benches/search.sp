@@ -53,7 +53,7 @@ vwaveform waveform_flag 0 {waveform}
 rwaveform waveform_flag 0 1meg
 
 * REGULATOR
-xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi dh_ldo
+xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi 0 0 dh_ldo
 
 * AMPLIFIER LOAD
 * Idle until LOAD_REQ, then full current, held after DONE while it transmits.

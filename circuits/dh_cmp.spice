@@ -1,4 +1,4 @@
-.subckt dh_cmp VIN VOUT VSS VDDL IB BIAS_OK DROP_HI
+.subckt dh_cmp VIN VOUT VSS VDDL IB BIAS_OK DROP_HI SEL0 SELB0 SEL1 SELB1
 
 * BIAS DIODE
 * three stacks of the sink unit take IB, so each sink carries IB/3
@@ -77,6 +77,8 @@ xca7 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=17.6 l=20 ad=5.10 as=5.10 pd=3
 xca8 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=17.6 l=20 ad=5.10 as=5.10 pd=35.78 ps=35.78
 
 * LEVEL SHIFT, VOUT SIDE
+* n of the 21 units stay in series, for a threshold of 50 mV (25 - n): 20 at TSEL 00,
+* 21 at 01, 19 at 10 and 18 at 11.
 xrsb1 VOUT rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
 xrsb2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
 xrsb3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
@@ -96,7 +98,21 @@ xrsb16 rb15 rb16 VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
 xrsb17 rb16 rb17 VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
 xrsb18 rb17 rb18 VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
 xrsb19 rb18 rb19 VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
-xrsb20 rb19 B VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
+xrsb20 rb19 rb20 VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
+xrsb21 rb20 B VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
+
+* SETTING SWITCHES
+* SEL and SELB are TSEL shifted to VOUT. Units 1 and 2 are shorted at TSEL 1x, unit 3
+* where both bits are equal, through two switches in series. The switched units sit at
+* the top of the string, because at its foot a switch has only 1.4 V of gate drive at a
+* 2.4 V output, less its body effect, and was near off at ss, -40 C.
+xmsw2 VOUT SELB1 rb2 VOUT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmswh1 rb2 SELB1 swh VOUT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmswh0 swh SELB0 rb3 VOUT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmswl1 rb2 SEL1 swl VOUT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmswl0 swl SEL0 rb3 VOUT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* SINK AND FILTER, VOUT SIDE
 xmsb1 B IB sb1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsb2 sb1 IB sb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsb3 sb2 IB sb3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,6 +1,6 @@
-.subckt dh_ldo VIN VOUT VSS VDDL VREF CODE0 CODE1 CODE2 CODE3 CODE4 BIAS_OK DROP_HI
+.subckt dh_ldo VIN VOUT VSS VDDL VREF CODE0 CODE1 CODE2 CODE3 CODE4 BIAS_OK DROP_HI TSEL0 TSEL1
 xbias VIN VSS VDDL VREF ib_ea ib_buf ib_cmp BIAS_OK dh_bias
-xcore VIN VOUT VSS VDDL VREF fb gate ib_ea ib_buf ib_cmp BIAS_OK DROP_HI dh_core
+xcore VIN VOUT VSS VDDL VREF fb gate ib_ea ib_buf ib_cmp BIAS_OK DROP_HI ts0 tsb0 ts1 tsb1 dh_core
 xpass VIN gate VOUT dh_pass
 
 * DIVIDER AND TAP SELECT
@@ -13,6 +13,10 @@ xlevel1 VOUT VDDL VSS CODE1 s1 sb1 dh_lvlshift
 xlevel2 VOUT VDDL VSS CODE2 s2 sb2 dh_lvlshift
 xlevel3 VOUT VDDL VSS CODE3 s3 sb3 dh_lvlshift
 xlevel4 VOUT VDDL VSS CODE4 s4 sb4 dh_lvlshift
+
+* DROP TARGET
+xtarget0 VOUT VDDL VSS TSEL0 ts0 tsb0 dh_lvlshift
+xtarget1 VOUT VDDL VSS TSEL1 ts1 tsb1 dh_lvlshift
 
 * WIRE LOADS
 * The gate net runs from the core to the pass array.

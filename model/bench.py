@@ -10,11 +10,22 @@ import noise
 from simulate import SimulationFailed, Simulator, require
 
 
-def nominal_code(battery):
+def nominal_code(battery, threshold):
     """The code due at the battery with no supply current, kept off the two end codes that
     the regulator deck measures anyway."""
     pin = battery - headroom.SOURCE_RESISTANCE * headroom.LOAD
-    return int(np.clip(headroom.code_due_at(pin), 1, 20))
+    return int(np.clip(headroom.code_due_at(pin, threshold), 1, 20))
+
+
+def drop_setting(text):
+    """DSEL from signoff's dsel parameter, 0 to 3."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = -1.0
+    if value not in headroom.THRESHOLDS:
+        raise ValueError(f"dsel must be 0, 1, 2 or 3, not {text}")
+    return int(value)
 
 
 def output_noise(simulator, design, ports, code, battery, temperature):
@@ -27,10 +38,10 @@ def output_noise(simulator, design, ports, code, battery, temperature):
     return device, added, replaced, left_out
 
 
-def records(folder, design, sweep, codes, drops):
+def records(folder, design, sweep, codes, drops, threshold):
     with open(folder / "model_sweep.csv", "w") as out:
         out.write("battery_v,code,due_code,final_drop_mv\n")
-        due = headroom.due_code(design, sweep)
+        due = headroom.due_code(design, sweep, threshold)
         for battery, code, due_code, drop in zip(sweep, codes, due, drops):
             out.write(f"{battery:.3f},{code},{due_code},{1e3 * drop:.3f}\n")
 
@@ -42,12 +53,18 @@ def main():
     except (KeyError, ValueError):
         print("model: SIGNOFF_VDD and SIGNOFF_TEMP must be set to numbers", file=sys.stderr)
         return 1
+    try:
+        setting = drop_setting(os.environ.get("SIGNOFF_DSEL", "0"))
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    threshold = headroom.THRESHOLDS[setting]
 
     try:
         simulator = Simulator.from_environment()
         ratios, _, ports = blocks.ladder(simulator)
-        comparator = blocks.comparator(simulator)
-        regulator = blocks.regulator(simulator, ratios, nominal_code(battery))
+        comparator = blocks.comparator(simulator, setting)
+        regulator = blocks.regulator(simulator, ratios, nominal_code(battery, threshold))
         design = headroom.Design(ratios, comparator, regulator)
 
         code = int(headroom.search(design, [battery])[0])
@@ -63,7 +80,7 @@ def main():
 
     # records=1 (signoff sim --at records=1) keeps the whole sweep beside the noise spectrum
     if os.environ.get("SIGNOFF_RECORDS", "0") not in ("0", "0.0"):
-        records(simulator.folder, design, sweep, codes, drops)
+        records(simulator.folder, design, sweep, codes, drops, threshold)
 
     print("# figures from the model; block simulations on the corner's own netlists")
     print(f"threshold_mv = {1e3 * comparator.threshold:.3f}")
@@ -81,7 +98,7 @@ def main():
     print(f"drop_min_battery_v = {least_battery:.3f}")
     print(f"drop_max_mv = {1e3 * greatest:.3f}")
     print(f"drop_max_battery_v = {greatest_battery:.3f}")
-    print(f"code_misses = {int(np.sum(codes != headroom.due_code(design, sweep)))}")
+    print(f"code_misses = {int(np.sum(codes != headroom.due_code(design, sweep, threshold)))}")
     print(f"# noise at code {code}: {replaced} generators of the divider and tap tree left out of .noise "
           f"(silent res_xhigh_po bodies, negative NMOS switch noise); their port's 4kTR added instead; "
           f"{left_out} unusable generators of devices that do not reach the output left out")

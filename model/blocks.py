@@ -20,9 +20,10 @@ def ladder(simulator):
     return ratios, currents, ports
 
 
-def comparator(simulator):
-    """The comparator's own block bench, whose threshold and filter figures the model takes."""
-    figures, _ = simulator.run("benches/comparator.sp", "comparator")
+def comparator(simulator, setting=0):
+    """The comparator's own block bench at a DSEL setting, whose threshold and filter
+    figures the model takes."""
+    figures, _ = simulator.run("benches/comparator.sp", "comparator", {".param dsel=0": f".param dsel={setting}"})
     rise, fall, tau_output, tau_pin = require(
         figures, ["threshold_rise_mv", "threshold_fall_mv", "tau_us", "tau_in_us"], "comparator")
     if not (0 < fall <= rise) or tau_output <= 0 or tau_pin <= 0:

@@ -26,6 +26,10 @@ STEP_CLOCKS = 5
 # decision ORs the last two such samples.
 SAMPLE_LAGS = (2.5, 1.5)
 
+# DROP TARGET
+# the comparator's threshold for each DSEL setting
+THRESHOLDS = {0: 0.25, 1: 0.20, 2: 0.30, 3: 0.35}
+
 TIME_STEP = 0.25e-6
 SWEEP = np.round(np.arange(3.0, 5.0 + 1e-9, 0.005), 3)
 
@@ -178,11 +182,11 @@ def extremes(batteries, drops):
     return drops[least], batteries[least], drops[greatest], batteries[greatest]
 
 
-def code_due_at(pin):
+def code_due_at(pin, threshold=THRESHOLDS[0]):
     """The code that the search bench calls due: the highest whose nominal tap leaves
-    more than 250 mV under the settled pin."""
-    return np.clip(np.ceil(np.round((np.asarray(pin) - 2.6 - 0.25) / 0.1, 9)) - 1, 0, 21).astype(int)
+    more than the threshold under the settled pin."""
+    return np.clip(np.ceil(np.round((np.asarray(pin) - 2.6 - threshold) / 0.1, 9)) - 1, 0, 21).astype(int)
 
 
-def due_code(design, battery):
-    return code_due_at(design.pin(battery, LOAD))
+def due_code(design, battery, threshold=THRESHOLDS[0]):
+    return code_due_at(design.pin(battery, LOAD), threshold)

@@ -92,6 +92,8 @@ class Simulator:
         returns the figures it printed and its log."""
         lines = expand(ROOT / deck)
         for old, new in (replace or {}).items():
+            if not any(old in line for line in lines):
+                raise SimulationFailed(f"{name}: {old} is not in {deck}")
             lines = [line.replace(old, str(new)) for line in lines]
         text = "\n".join([lines[0], f'.include "{self.header}"', f'.include "{self.netlist}"']
                          + lines[1:]) + "\n"

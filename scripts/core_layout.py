@@ -372,7 +372,7 @@ def comparator(c, x, y):
     # level shift resistors, mirrored about the threshold units
     string_a = chain(["VIN"] + [f"rt{n}" for n in range(1, 5)] + ["P"] + [f"ra{n}" for n in range(1, 20)] + ["A"])
     threshold, shift_a = string_a[:5], string_a[5:]
-    shift_b = chain(["VOUT"] + [f"rb{n}" for n in range(1, 20)] + ["B"])
+    shift_b = chain(["VOUT"] + [f"rb{n}" for n in range(1, 21)] + ["B"])
     dummy = ("VSS", "VSS", None)
     order = [dummy]
     for n in range(10):
@@ -380,8 +380,8 @@ def comparator(c, x, y):
     order += threshold
     for n in range(10, 20):
         order += [shift_b[n], shift_a[n]]
-    order.append(dummy)
-    resistor_array(col, order, 119.5, {"VIN", "A", "VOUT", "B", "VSS"})
+    order += [shift_b[20], dummy]
+    resistor_array(col, order, 119.5, {"VIN", "A", "VOUT", "B", "VSS", "rb2", "rb3"})
 
     # matched sinks, each stack of eight as two rows of four mirrored about the middle
     halves = {
@@ -395,6 +395,13 @@ def comparator(c, x, y):
     rows = [[halves[key][0]] for key in sequence] + [[halves[key][1]] for key in reversed(sequence)]
     rows.append([series("nhv", 1.5, 20, 2, "TL", "VSS", "IB"), series("nhv", 1.5, 20, 2, "O2", "VSS", "IB")])
     group(col, rows, "VSS", "p")
+
+    # setting switches over the top units of the VOUT string
+    group(col, [[
+        Mos("phv", 20, 0.5, ["SELB1"], ["VOUT", "rb2"]),
+        Mos("phv", 20, 0.5, ["SELB1", "SELB0"], ["rb2", "swh", "rb3"]),
+        Mos("phv", 20, 0.5, ["SEL1", "SEL0"], ["rb2", "swl", "rb3"]),
+    ]], "VOUT", "n")
 
     # input pair, cross-coupled quads
     group(col, [
@@ -496,7 +503,8 @@ def buffer(c, x, y):
 
 BLOCKS = [  # drawing, {block port: core net}
     (comparator, {"VIN": "VIN", "VOUT": "VOUT", "VSS": "VSS", "VDDL": "VDDL", "IB": "IB_CMP",
-                  "BIAS_OK": "BIAS_OK", "DROP_HI": "DROP_HI"}),
+                  "BIAS_OK": "BIAS_OK", "DROP_HI": "DROP_HI", "SEL0": "SEL0", "SELB0": "SELB0",
+                  "SEL1": "SEL1", "SELB1": "SELB1"}),
     (amplifier, {"VIN": "VIN", "VSS": "VSS", "VREF": "VREF", "FB": "FB", "OUT": "drive", "IB": "IB_EA"}),
     (buffer, {"VIN": "VIN", "VSS": "VSS", "IN": "drive", "GATE": "GATE", "IB": "IB_BUF"}),
 ]

@@ -68,6 +68,23 @@ def test_due_code_matches_the_search_bench_rule():
     assert list(headroom.due_code(design, np.array([3.00, 3.70, 5.00]))) == [1, 8, 21]
 
 
+def test_due_code_follows_the_drop_target():
+    # a 3.96 V pin: 3.7 V (code 11) leaves 260 mV, 3.6 V (code 10) 360 mV
+    design = exact_design()
+    battery = np.array([4.0])
+    assert list(headroom.due_code(design, battery, headroom.THRESHOLDS[0])) == [11]
+    assert list(headroom.due_code(design, battery, headroom.THRESHOLDS[2])) == [10]
+    assert list(headroom.due_code(design, battery, headroom.THRESHOLDS[3])) == [10]
+    assert list(headroom.due_code(design, battery, headroom.THRESHOLDS[1])) == [11]
+
+
+def test_search_stops_at_each_setting_due_code():
+    for setting, threshold in headroom.THRESHOLDS.items():
+        design = exact_design(threshold=threshold)
+        batteries = np.array([3.02, 3.68, 4.33, 4.97])
+        assert list(headroom.search(design, batteries)) == list(headroom.due_code(design, batteries, threshold)), setting
+
+
 def test_dropout_limits_the_output():
     design = exact_design()
     # code 21 asks for 4.7 V from a 4.66 V pin
@@ -174,8 +191,10 @@ def test_a_missing_figure_fails():
 class FakeSimulator:
     def __init__(self, text):
         self.text = text
+        self.replaced = None
 
     def run(self, deck, name, replace=None):
+        self.replaced = replace
         return parse_figures(self.text), self.text
 
 
@@ -202,6 +221,33 @@ def test_comparator_thresholds_in_either_order():
     swapped = "threshold_rise_mv = 247\nthreshold_fall_mv = 252\ntau_us = 25\ntau_in_us = 24\n"
     with pytest.raises(SimulationFailed):
         blocks.comparator(FakeSimulator(swapped))
+
+
+def test_comparator_runs_at_its_setting():
+    simulator = FakeSimulator("threshold_rise_mv = 352\nthreshold_fall_mv = 347\ntau_us = 22\ntau_in_us = 24\n")
+    assert blocks.comparator(simulator, 3).threshold == pytest.approx(0.3495)
+    assert simulator.replaced == {".param dsel=0": ".param dsel=3"}
+
+
+def test_drop_setting_read_from_signoff():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    import bench
+    assert bench.drop_setting("2.0") == 2
+    assert bench.drop_setting("0") == 0
+    for garbled in ("4", "1.5", "-1", "low", ""):
+        with pytest.raises(ValueError):
+            bench.drop_setting(garbled)
+
+
+def test_replacing_text_that_is_not_in_the_deck_fails(tmp_path):
+    from simulate import Simulator
+    header = tmp_path / "header.inc"
+    netlist = tmp_path / "netlist.inc"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    simulator = Simulator(header, netlist, tmp_path / "run")
+    with pytest.raises(SimulationFailed):
+        simulator.run("benches/comparator.sp", "comparator", {".param dsel=9": ".param dsel=1"})
 
 
 def regulator_text(middle_error=0.002, dropout_output=3.28):

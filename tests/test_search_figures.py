@@ -6,9 +6,10 @@ SEARCH_FIGURES = str(ROOT / "benches" / "lib" / "search_figures.ngs")
 FIVE_CLOCKS = 5 / 32768
 
 
-def search(code, done_at=1.5e-3, load_at=None, step_at=None, first_code0=1.8):
+def search(code, done_at=1.5e-3, load_at=None, step_at=None, first_code0=1.8, threshold=0.25):
     """A search that ends at DONE_AT with CODE, LOAD_REQ five clocks before DONE unless
-    told otherwise, and code0 leaving FIRST_CODE0 at STEP_AT when one is given."""
+    told otherwise, and code0 leaving FIRST_CODE0 at STEP_AT when one is given. A threshold
+    of None leaves the comparator's threshold out."""
     if load_at is None:
         load_at = done_at - FIVE_CLOCKS
     if step_at is None:
@@ -17,7 +18,8 @@ def search(code, done_at=1.5e-3, load_at=None, step_at=None, first_code0=1.8):
     return run_case("search_known", {
         "SEARCH_FIGURES": SEARCH_FIGURES, "DONE_AT": done_at, "DONE_RISE": done_at + 10e-9,
         "LOAD_AT": load_at, "LOAD_RISE": load_at + 10e-9, "CODE0_FIRST": first_code0,
-        "STEP_AT": step_at, "STEP_END": step_at + 10e-9, **bits})
+        "STEP_AT": step_at, "STEP_END": step_at + 10e-9,
+        "THRESHOLD_LINE": "" if threshold is None else f"let search_threshold = {threshold}", **bits})
 
 
 def test_search_figures_known_answer():
@@ -40,6 +42,18 @@ def test_due_code_from_the_settled_pin():
     assert figures["code_offset"] == 0
     assert search(8)["code_offset"] == 1
     assert search(5)["code_offset"] == -2
+
+
+def test_due_code_follows_the_threshold():
+    # over a 3.6 V pin, 210 mV leaves code 7 (3.3 V) due and 350 mV code 6 (3.2 V)
+    assert search(7, threshold=0.21)["due_code"] == 7
+    assert search(7, threshold=0.35)["due_code"] == 6
+    assert search(7, threshold=0.35)["code_offset"] == 1
+
+
+def test_due_code_without_a_threshold_fails():
+    with pytest.raises(DeckFailed):
+        search(7, threshold=None)
 
 
 def test_first_step_read_from_code0_before_done():

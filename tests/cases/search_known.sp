@@ -16,6 +16,7 @@ vcode4 code4 0 BIT4
 rload0 code0 0 1k
 .control
 tran 0.2u 2.2m 0 0.2u
+THRESHOLD_LINE
 source SEARCH_FIGURES
 .endc
 .end
