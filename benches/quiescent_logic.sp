@@ -37,22 +37,30 @@ vbias_ok bias_ok_source 0 pwl(0 0 10u {vddl})
 rbias_ok bias_ok_source bias_ok 1k
 vdrop drop_source 0 pwl(0 0 {drop_at} 0 {drop_at+100n} {vddl})
 rdrop drop_source drop_hi 1k
+vdsel0 dsel0_source 0 0
+rdsel0 dsel0_source dsel0 1k
+vdsel1 dsel1_source 0 0
+rdsel1 dsel1_source dsel1 1k
 cclk clk 0 5f
 crst_n rst_n 0 5f
 cbias_ok bias_ok 0 5f
 cdrop_hi drop_hi 0 5f
+cdsel0 dsel0 0 5f
+cdsel1 dsel1 0 5f
 
 * CONTROL LOGIC
-xlogic clk rst_n drop_hi bias_ok code0 code1 code2 code3 code4 load_req done vddl 0 dh_ctrl_cells
+xlogic clk rst_n drop_hi bias_ok dsel0 dsel1 code0 code1 code2 code3 code4 load_req done
++ tsel0 tsel1 vddl 0 dh_ctrl_cells
 cload_req load_req 0 50f
 cdone done 0 50f
 
 * LEVEL SHIFTER LOADS
-* Each code line drives a level shifter through 1 kohm, as in the regulator. Here each
-* shifter is its input's gate capacitance, about 15 fF (a 1.8 V inverter of 1 and 0.5 um
-* and the 8 by 0.5 um thick-oxide pull-down), since after DONE the lines are still and the
-* shifters' own current is counted in the regulator deck. The shifters themselves cost a
-* fifth of the run's time and moved the logic's current by under 0.01 nA.
+* Each code line drives a level shifter through 1 kohm, as in the regulator, and each TSEL
+* line is loaded the same way for the comparator's shifters. Here each shifter is its
+* input's gate capacitance, about 15 fF (a 1.8 V inverter of 1 and 0.5 um and the 8 by
+* 0.5 um thick-oxide pull-down), since after DONE the lines are still and the shifters'
+* own current is counted in the regulator deck. The shifters themselves cost a fifth of
+* the run's time and moved the logic's current by under 0.01 nA.
 rcode0 code0 shift0 1k
 rcode1 code1 shift1 1k
 rcode2 code2 shift2 1k
@@ -63,6 +71,10 @@ cshift1 shift1 0 15f
 cshift2 shift2 0 15f
 cshift3 shift3 0 15f
 cshift4 shift4 0 15f
+rtsel0 tsel0 tsel_shift0 1k
+rtsel1 tsel1 tsel_shift1 1k
+ctsel_shift0 tsel_shift0 0 15f
+ctsel_shift1 tsel_shift1 0 15f
 
 * The kit's cell netlists carry no diffusion geometry, so a latch node holds about 1 fC.
 * With the default chgtol of 10 fC the truncation check accepted steps in which a

@@ -5,6 +5,7 @@ search: whole regulator from power-up through the adjustable-dropout search
 .param idle=0.1m
 .param release=250u
 .param reference_at=50u
+.param dsel=0
 .param waveform=0
 
 * BATTERY, LOGIC SUPPLY AND REFERENCE
@@ -25,11 +26,19 @@ cclk clk 0 5f
 crst_n rst_n 0 5f
 
 * CONTROL LOGIC
+* Drop target pins at the setting dsel (0 to 3)
+vdsel1 dsel1_source 0 {vddl * floor(dsel/2)}
+vdsel0 dsel0_source 0 {vddl * (dsel - 2*floor(dsel/2))}
+rdsel1 dsel1_source dsel1 1k
+rdsel0 dsel0_source dsel0 1k
+cdsel1 dsel1 0 5f
+cdsel0 dsel0 0 5f
 * d_cosim takes each vector most significant bit first
-aanalog_in [bias_ok drop_hi rst_n clk] [bias_ok_d drop_hi_d rst_n_d clk_d] logic_in
-acontrol [bias_ok_d drop_hi_d rst_n_d clk_d] [done_d load_req_d code4_d code3_d code2_d code1_d code0_d] control
-adigital_out [done_d load_req_d code4_d code3_d code2_d code1_d code0_d]
-+ [done_q load_req_q code4_q code3_q code2_q code1_q code0_q] logic_out
+aanalog_in [dsel1 dsel0 bias_ok drop_hi rst_n clk] [dsel1_d dsel0_d bias_ok_d drop_hi_d rst_n_d clk_d] logic_in
+acontrol [dsel1_d dsel0_d bias_ok_d drop_hi_d rst_n_d clk_d]
++ [tsel1_d tsel0_d done_d load_req_d code4_d code3_d code2_d code1_d code0_d] control
+adigital_out [tsel1_d tsel0_d done_d load_req_d code4_d code3_d code2_d code1_d code0_d]
++ [tsel1_q tsel0_q done_q load_req_q code4_q code3_q code2_q code1_q code0_q] logic_out
 * One threshold at half of VDDL. With an unknown band between two thresholds, Icarus
 * takes 0 to x and x to 1 as two rising edges and the logic runs at twice its clock.
 .model logic_in adc_bridge(in_low={vddl/2} in_high={vddl/2})
@@ -46,6 +55,11 @@ rload_req load_req_q load_req 1k
 rdone done_q done 1k
 cload_req load_req 0 50f
 cdone done 0 50f
+* TSEL is not wired to the regulator's comparator yet
+rtsel0 tsel0_q tsel0 1k
+rtsel1 tsel1_q tsel1 1k
+ctsel0 tsel0 0 50f
+ctsel1 tsel1 0 50f
 
 * WAVEFORM SWITCH
 * waveform=1 writes search_wave.txt for the datasheet plot
@@ -66,7 +80,7 @@ resr cesr 0 10m
 
 .control
 save v(vin) v(vout) v(rst_n) v(done) v(load_req) v(drop_hi) v(bias_ok) v(vddl)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(xldo.gate) v(waveform_flag)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(xldo.gate) v(waveform_flag) v(tsel0) v(tsel1)
 * Every supply starts at 0 V, so the zero initial state is the real one.
 tran 0.2u 4.2m 0 0.5u uic
 let waveform_on = v(waveform_flag)[length(v(waveform_flag)) - 1]

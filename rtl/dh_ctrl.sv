@@ -6,9 +6,11 @@ module dh_ctrl (
     input  logic       RST_N,
     input  logic       DROP_HI,
     input  logic       BIAS_OK,
+    input  logic [1:0] DSEL,
     output logic [4:0] CODE,
     output logic       LOAD_REQ,
-    output logic       DONE
+    output logic       DONE,
+    output logic [1:0] TSEL
 );
 
     localparam logic [4:0] CODE_TOP = 5'd21;
@@ -42,6 +44,13 @@ module dh_ctrl (
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) drop_sync <= 1'b0;
         else        drop_sync <= drop_meta;
+
+    // DROP-TARGET REGISTER
+    // DSEL is a strap and has no synchroniser, so it must be steady from RST_N
+    // rising until the synchronised reset releases.
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N)             TSEL <= 2'b00;
+        else if (!reset_sync_n) TSEL <= DSEL;
 
     // SEARCH STATE MACHINE
     logic       started;

@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module dh_ctrl_cosim (
-    input  logic [3:0] inputs,   // {BIAS_OK, DROP_HI, RST_N, CLK}
-    output logic [6:0] outputs   // {DONE, LOAD_REQ, CODE[4:0]}
+    input  logic [5:0] inputs,   // {DSEL[1:0], BIAS_OK, DROP_HI, RST_N, CLK}
+    output logic [8:0] outputs   // {TSEL[1:0], DONE, LOAD_REQ, CODE[4:0]}
 );
 
     dh_ctrl control (
@@ -11,9 +11,11 @@ module dh_ctrl_cosim (
         .RST_N    (inputs[1]),
         .DROP_HI  (inputs[2]),
         .BIAS_OK  (inputs[3]),
+        .DSEL     (inputs[5:4]),
         .CODE     (outputs[4:0]),
         .LOAD_REQ (outputs[5]),
-        .DONE     (outputs[6])
+        .DONE     (outputs[6]),
+        .TSEL     (outputs[8:7])
     );
 
 endmodule

@@ -9,22 +9,26 @@ module dh_ctrl_reset_tb;
     logic       rst_n = 1'bx;
     logic       drop_hi = 1'b0;
     logic       bias_ok = 1'b1;
+    logic [1:0] dsel = 2'b10;
     logic [4:0] code;
     logic       load_req;
     logic       done;
-    logic [6:0] outputs;
+    logic [1:0] tsel;
+    logic [8:0] outputs;
 
     dh_ctrl dut (
         .CLK      (clk),
         .RST_N    (rst_n),
         .DROP_HI  (drop_hi),
         .BIAS_OK  (bias_ok),
+        .DSEL     (dsel),
         .CODE     (code),
         .LOAD_REQ (load_req),
-        .DONE     (done)
+        .DONE     (done),
+        .TSEL     (tsel)
     );
 
-    assign outputs = {done, load_req, code};
+    assign outputs = {tsel, done, load_req, code};
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -45,7 +49,7 @@ module dh_ctrl_reset_tb;
             @(clk);
             #1;
             edges++;
-            for (int i = 0; i < 7; i++)
+            for (int i = 0; i < $bits(outputs); i++)
                 if ($isunknown(outputs[i]))
                     unknowns++;
         end

@@ -8,18 +8,22 @@ module dh_ctrl_tb;
     logic       rst_n = 1'b0;
     logic       drop_hi = 1'b0;
     logic       bias_ok = 1'b1;
+    logic [1:0] dsel = 2'b00;
     logic [4:0] code;
     logic       load_req;
     logic       done;
+    logic [1:0] tsel;
 
     dh_ctrl dut (
         .CLK      (clk),
         .RST_N    (rst_n),
         .DROP_HI  (drop_hi),
         .BIAS_OK  (bias_ok),
+        .DSEL     (dsel),
         .CODE     (code),
         .LOAD_REQ (load_req),
-        .DONE     (done)
+        .DONE     (done),
+        .TSEL     (tsel)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -28,7 +32,8 @@ module dh_ctrl_tb;
     // Edges are counted from the first rising clock after RST_N rises. The
     // bias flag seen at edge n was sampled at edge n - 2, and the comparator
     // samples used at a decision are those of the falling edges 1.5 and 2.5
-    // clocks earlier.
+    // clocks earlier. TSEL takes DSEL at edges 1 and 2, the second being the
+    // one where the synchronised reset releases.
     int edge_count;
     int start_edge;
     bit bias_at_rise [0:4095];
@@ -39,6 +44,7 @@ module dh_ctrl_tb;
     int load_edge;
     int first_decision_edge;
     int done_edge;
+    bit [1:0] model_tsel;
 
     task automatic model_reset();
         edge_count          = 0;
@@ -49,6 +55,7 @@ module dh_ctrl_tb;
         load_edge           = 0;
         first_decision_edge = 0;
         done_edge           = 0;
+        model_tsel          = 2'b00;
     endtask
 
     initial model_reset();
@@ -58,6 +65,9 @@ module dh_ctrl_tb;
     always @(posedge clk) if (rst_n) begin
         edge_count++;
         bias_at_rise[edge_count] = bias_ok;
+
+        if (edge_count <= 2)
+            model_tsel = dsel;
 
         if (start_edge == 0 && edge_count >= 3 && bias_at_rise[edge_count - 2])
             start_edge = edge_count;
@@ -93,12 +103,13 @@ module dh_ctrl_tb;
 
     task automatic compare(input string where);
         checks++;
-        if (code !== model_code[4:0] || load_req !== model_load || done !== model_done) begin
+        if (code !== model_code[4:0] || load_req !== model_load || done !== model_done
+                || tsel !== model_tsel) begin
             failures++;
             if (failures <= 20)
-                $display("mismatch %s at %0t: edge %0d code %0d/%0d load_req %b/%b done %b/%b",
+                $display("mismatch %s at %0t: edge %0d code %0d/%0d load_req %b/%b done %b/%b tsel %b/%b",
                          where, $time, edge_count, code, model_code, load_req, model_load,
-                         done, model_done);
+                         done, model_done, tsel, model_tsel);
         end
     endtask
 
@@ -263,6 +274,60 @@ module dh_ctrl_tb;
             expect_equal("load edge, phase", load_edge, 11);
             expect_equal("code, phase", code, 17);
         end
+
+        // Each drop target, with TSEL at 00 while RST_N is low
+        for (int setting = 0; setting < 4; setting++) begin
+            assert_reset();
+            dsel = 2'(setting);
+            #(PERIOD * 0.5);
+            expect_equal("tsel in reset", tsel, 0);
+            drop_hi = 1'b0;
+            release_reset(0.4);
+            wait_edge(130);
+            expect_equal("tsel, setting", tsel, setting);
+            expect_equal("done edge, setting", done_edge, 116);
+            expect_equal("final code, setting", code, 0);
+        end
+
+        // DSEL moving between RST_N and the synchronised release
+        assert_reset();
+        dsel = 2'b01;
+        release_reset(0.5);
+        @(posedge clk);
+        #(PERIOD * 0.5);
+        dsel = 2'b10;
+        wait_edge(10);
+        expect_equal("tsel, last load at release", tsel, 2);
+
+        // DSEL moving in mid-search
+        assert_reset();
+        dsel = 2'b10;
+        release_reset(0.3);
+        wait_edge(40);
+        dsel = 2'b01;
+        wait_edge(70);
+        dsel = 2'b11;
+        wait_edge(100);
+        dsel = 2'b00;
+        wait_edge(130);
+        expect_equal("tsel, pins moved in mid-search", tsel, 2);
+        expect_equal("done edge, pins moved in mid-search", done_edge, 116);
+        expect_equal("final code, pins moved in mid-search", code, 0);
+
+        // DSEL moving after DONE
+        dsel = 2'b01;
+        wait_edge(145);
+        expect_equal("tsel, pins moved after done", tsel, 2);
+        dsel = 2'b11;
+        wait_edge(160);
+        expect_equal("tsel, pins moved again after done", tsel, 2);
+
+        // A new reset takes the new pins
+        assert_reset();
+        expect_equal("tsel, reset after done", tsel, 0);
+        release_reset(0.7);
+        wait_edge(20);
+        expect_equal("tsel, new pins at release", tsel, 3);
 
         if (checks < 1000) begin
             failures++;
