@@ -77,14 +77,18 @@ crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
 
 # MODEL RECORDS
-# The model's whole battery sweep and its noise spectrum at each corner, for the datasheet.
-# Not part of the test, which runs the same bench without records.
+# The model's whole battery sweep and its noise spectrum at each corner and DSEL setting, for
+# the datasheet. Not part of the test, which runs the same bench without records.
 MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_SETTINGS := 0 1 2 3
+model_sweep = build/model/$(1)_dsel$(2)/spec/model/$(1)_dsel_$(2).0_records_1.0/model_sweep.csv
 
 model: all layout $(VENV)/bin/pytest
 	@for corner in $(MODEL_CORNERS); do \
-	  signoff sim signoff/headroom.toml model --corner $$corner --at records=1 --samples 0 \
-	    --out build/model/$$corner || exit 1; \
+	  for setting in $(MODEL_SETTINGS); do \
+	    signoff sim signoff/headroom.toml model --corner $$corner --at records=1 --at dsel=$$setting \
+	      --samples 0 --out build/model/$${corner}_dsel$$setting || exit 1; \
+	  done; \
 	done
 
 # DATASHEET PLOTS
@@ -98,8 +102,12 @@ PLOT_RUNS ?= model: make model; transistors: signoff run of headroom.toml
 plots: all layout-plot $(VENV)/bin/pytest
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements-plot.txt
 	$(VENV)/bin/python scripts/plot_model.py --values $(SIGNOFF_VALUES) --run "$(PLOT_RUNS)" \
-	  $(foreach corner,$(MODEL_CORNERS),--sweep $(corner)=build/model/$(corner)/spec/model/$(corner)_records_1.0/model_sweep.csv) \
+	  $(foreach corner,$(MODEL_CORNERS),--sweep $(corner)=$(call model_sweep,$(corner),0)) \
 	  doc/model_sweep.png
+	$(VENV)/bin/python scripts/plot_model.py --values $(SIGNOFF_VALUES) --run "$(PLOT_RUNS)" \
+	  $(foreach setting,$(MODEL_SETTINGS),$(foreach corner,$(MODEL_CORNERS),\
+	    --sweep $(setting):$(corner)=$(call model_sweep,$(corner),$(setting)))) \
+	  doc/drop_targets.png
 	signoff sim signoff/headroom.toml search --corner tt --at vdd=3.65 --at waveform=1 --samples 0
 	$(VENV)/bin/python scripts/plot_search.py build/signoff/headroom.sim.search/spec/search/tt_vdd_3.65_waveform_1.0/search_wave.txt \
 	  doc/search_tt.png "Search at tt, 27 C, 3.65 V battery, 20 mA, 10 uF (extracted core)"

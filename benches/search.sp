@@ -6,6 +6,8 @@ search: whole regulator from power-up through the adjustable-dropout search
 .param release=250u
 .param reference_at=50u
 .param dsel=0
+* the comparator's threshold at that setting, for the code due
+.param threshold={dsel > 2.5 ? 0.35 : dsel > 1.5 ? 0.3 : dsel > 0.5 ? 0.2 : 0.25}
 .param waveform=0
 
 * BATTERY, LOGIC SUPPLY AND REFERENCE
@@ -55,11 +57,14 @@ rload_req load_req_q load_req 1k
 rdone done_q done 1k
 cload_req load_req 0 50f
 cdone done 0 50f
-* TSEL is not wired to the regulator's comparator yet
 rtsel0 tsel0_q tsel0 1k
 rtsel1 tsel1_q tsel1 1k
 ctsel0 tsel0 0 50f
 ctsel1 tsel1 0 50f
+
+* THRESHOLD, READ BY THE FIGURES
+vthreshold threshold_level 0 {threshold}
+rthreshold threshold_level 0 1meg
 
 * WAVEFORM SWITCH
 * waveform=1 writes search_wave.txt for the datasheet plot
@@ -67,7 +72,7 @@ vwaveform waveform_flag 0 {waveform}
 rwaveform waveform_flag 0 1meg
 
 * REGULATOR
-xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi 0 0 dh_ldo
+xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi tsel0 tsel1 dh_ldo
 
 * AMPLIFIER LOAD
 * Idle until LOAD_REQ, then full current, held after DONE while it transmits.
@@ -86,7 +91,9 @@ tran 0.2u 4.2m 0 0.5u uic
 let waveform_on = v(waveform_flag)[length(v(waveform_flag)) - 1]
 if waveform_on gt 0.5
   wrdata search_wave.txt v(vin) v(vout) v(load_req) v(drop_hi) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(bias_ok) v(rst_n) v(xldo.gate)
++ v(tsel0) v(tsel1)
 end
+let search_threshold = @vthreshold[dc]
 source $ROOT/benches/lib/search_figures.ngs
 .endc
 .end

@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 SIGNALS = ["vin", "vout", "load_req", "drop_hi", "done", "code0", "code1", "code2", "code3", "code4",
-           "bias_ok", "rst_n", "gate"]
+           "bias_ok", "rst_n", "gate", "tsel0", "tsel1"]
 
 
 def read_wave(path):
@@ -36,7 +36,7 @@ def plot(wave, target, title):
     supply.set_title(title)
     code.step(wave["time_ms"], code_of(wave), where="post")
     code.set_ylabel("CODE")
-    for offset, name in enumerate(["rst_n", "bias_ok", "load_req", "drop_hi", "done"]):
+    for offset, name in enumerate(["rst_n", "tsel0", "tsel1", "bias_ok", "load_req", "drop_hi", "done"]):
         logic.plot(wave["time_ms"], wave[name] / 1.8 * 0.8 + 1.1 * offset, linewidth=0.8)
         logic.text(-0.05, 1.1 * offset + 0.3, name.upper(), ha="right", fontsize=7)
     logic.set_yticks([])
