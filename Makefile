@@ -79,6 +79,8 @@ crossings: all
 # MODEL RECORDS
 # The model's whole battery sweep and its noise spectrum at each corner and DSEL setting, for
 # the datasheet. Not part of the test, which runs the same bench without records.
+# signoff sim's exit status is not used: with dsel given, every setting's rows judge this one
+# run, so the other settings' window rows miss. The sweep file must be there instead.
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_SETTINGS := 0 1 2 3
 model_sweep = build/model/$(1)_dsel$(2)/spec/model/$(1)_dsel_$(2).0_records_1.0/model_sweep.csv
@@ -86,8 +88,11 @@ model_sweep = build/model/$(1)_dsel$(2)/spec/model/$(1)_dsel_$(2).0_records_1.0/
 model: all layout $(VENV)/bin/pytest
 	@for corner in $(MODEL_CORNERS); do \
 	  for setting in $(MODEL_SETTINGS); do \
+	    rm -rf build/model/$${corner}_dsel$$setting; \
 	    signoff sim signoff/headroom.toml model --corner $$corner --at records=1 --at dsel=$$setting \
-	      --samples 0 --out build/model/$${corner}_dsel$$setting || exit 1; \
+	      --samples 0 --out build/model/$${corner}_dsel$$setting; \
+	    test -s build/model/$${corner}_dsel$$setting/spec/model/$${corner}_dsel_$$setting.0_records_1.0/model_sweep.csv \
+	      || { echo "no model sweep at $$corner, setting $$setting" >&2; exit 1; }; \
 	  done; \
 	done
 

@@ -106,6 +106,10 @@ xrsb21 rb20 B VSS sky130_fd_pr__res_high_po w=0.35 l=119.5
 * where both bits are equal, through two switches in series. The switched units sit at
 * the top of the string, because at its foot a switch has only 1.4 V of gate drive at a
 * 2.4 V output, less its body effect, and was near off at ss, -40 C.
+* W/L 20/0.5: about 400 ohm on with 2.6 V of gate drive at every corner (op of one device
+* at tt, ss -40 C and ff 125 C), so two in series leave 0.7 % of a 120 kohm unit, 0.3 mV of
+* threshold. Off, with 100 mV across it at ff, 125 C, one leaks 63 pA, 0.015 % of the
+* string's 0.42 uA.
 xmsw2 VOUT SELB1 rb2 VOUT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmswh1 rb2 SELB1 swh VOUT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmswh0 swh SELB0 rb3 VOUT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
