@@ -7,7 +7,7 @@ of the plan added the cases marked S1 and S2. Nothing in either reading was simu
 A later reading of the first whole circuit, its netlists and its waveforms, added L1 to L5,
 each of which was run once as a failing case. A reading of the plan for margin, run time and
 the drop-target register, against the circuits as built and their measured results, added
-B1 to B6.
+B1 to B6. The register is now built, and B5's row names the rows that run it.
 
 .. list-table::
    :header-rows: 1
@@ -227,8 +227,12 @@ B1 to B6.
      - minor
      - The threshold is set by the number of units in the VOUT-side string, so both inputs
        trip at VIN - 1.25 V at every setting.
-     - not built: the comparator's threshold at each setting at every corner and under
-       mismatch, with the drop-target register
+     - ``comparator_threshold`` (DSEL 00) and ``comparator_threshold_200``, ``_300`` and
+       ``_350`` at every corner, each with its ``_mismatch`` row (6 samples); the search rows
+       ``search_drop_*`` and ``search_code_*`` at tt and 3.65 V; the model's
+       ``model_sweep_least_*`` and ``model_sweep_greatest_*`` at every corner and under
+       mismatch; the logic bench's setting cases, which catch the planted fault
+       ``drop_target_every_clock``
    * - B6
      - The quiescent sum can drop the analog blocks' small current from VDDL (level-shifter
        inputs, the comparator's load, the bias flag).

@@ -21,7 +21,8 @@ The technique is the adjustable-dropout search of "Automatically Adjustable Supp
                   |              ^ CODE[4:0] (1.8 V)                     |
  CLK 32.768 kHz ->|          +---+-----+  DROP_HI  +--------+<-- VIN ---+
  RST_N ---------->|--------->| dh_ctrl |<----------| dh_cmp |<-- VOUT
-                  +-BIAS_OK->+---------+           +--------+
+ DSEL[1:0] ------>|--------->|         |---------->|        |  TSEL[1:0], through two
+                  +-BIAS_OK->+---------+   TSEL    +--------+  more dh_lvlshift
                                  +--> LOAD_REQ, DONE
 ```
 
@@ -40,31 +41,32 @@ The gate buffer is a native NMOS follower from VIN whose matched native diode li
 | VREF | input | 1.2 V | reference, about 1 kohm source |
 | CLK | input | 1.8 V | 32.768 kHz clock |
 | RST_N | input | 1.8 V | active-low reset, asynchronous assert |
+| DSEL[1:0] | input | 1.8 V | drop target: the comparator's threshold of 250 (00), 200 (01), 300 (10) or 350 mV (11), sampled at reset release |
 | LOAD_REQ | output | 1.8 V | asks the amplifier for its maximum current during the search |
 | DONE | output | 1.8 V | the search has ended and the code is held |
 
-RST_N must be released only once VIN and VREF have settled. The logic also waits at the top tap for the bias to be good, but a battery that is still rising ends the search at a code that is too low, because codes never rise during a search.
+DSEL is read only at reset release: the logic loads it on the clock edges while its synchronised reset is still low, and holds it as TSEL until the next reset, so it must be steady from RST_N rising until the second rising clock edge after that. A change of DSEL at any other time does nothing until the next reset. RST_N must be released only once VIN and VREF have settled. The logic also waits at the top tap for the bias to be good, but a battery that is still rising ends the search at a code that is too low, because codes never rise during a search.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/headroom.toml` on commit b5d3e5c (2026-12-25), which gave SIGNOFF PASS; the CI run (`.ci/run` on a clean clone) of commit a7986f8, which changed only documents, plots and the quiescent bench's CPU printout, gave the same values.csv to the digit and SIGNOFF PASS on both configurations. Whole-circuit benches (search, psrr, loop, load_step, and the regulator deck of quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The model bench runs its own decks at each corner, with the core extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row of the specification is open. `signoff/pending` lists the quiescent bench's CPU time, a budget of ours, and the drop-target register, which the specification names as later work and which is not built yet. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell the extracted core from a schematic; the sources here are read from the decks.
+Every figure below comes from the whole `signoff run signoff/headroom.toml` on commit 778f1b8 (2026-12-25), which gave SIGNOFF PASS, unless a line names another run. Whole-circuit benches (search, psrr, loop, load_step, and the regulator deck of quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The model bench runs its own decks at each corner, with the core extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row of the specification is open, and the drop-target register that it names as later work is built (Drop-target settings, below). `signoff/pending` lists the quiescent bench's CPU time, a budget of ours. Rows without a setting run at DSEL 00, the specified 250 mV threshold. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell the extracted core from a schematic; the sources here are read from the decks.
 
 | Row | Limit | Result over tt, ss_cold and ff_hot | Worst case | Source | State |
 |---|---|---|---|---|---|
 | drop_typical | 200 to 400 mV | 311.6 mV | tt, 3.65 V, code 7 | extracted | met |
-| final_drop | 200 to 400 mV | 259.1 to 306.2 mV | 259.1 at ff_hot, 3.0 V; 306.2 at ss_cold, 4.941 V | extracted | met |
-| final_drop_mismatch | 200 to 400 mV | 293.4 to 312.7 mV, 6 samples at 3.039 and 3.041 V | tt, 3.039 V | extracted | met |
+| final_drop | 200 to 400 mV | 259.0 to 306.2 mV | 259.0 at ff_hot, 3.0 V; 306.2 at ss_cold, 4.941 V | extracted | met |
+| final_drop_mismatch | 200 to 400 mV | 283.1 to 321.0 mV, 6 samples at 3.039 and 3.041 V | tt, 3.039 V, sample 1 | extracted | met |
 | search_time | at most 3.6 ms | 0.61 to 3.51 ms | 3.041 V, every corner | extracted | met |
 | ripple_rejection | at least 30 dB | 41.5 to 58.7 dB | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
 | ripple_rejection_stretch | at least 40 dB | least 41.5 dB at ff_hot, 46.4 at tt, 48.6 at ss_cold | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
-| phase_margin | at least 45 deg | 58.2 to 89.7 deg, all 72 cases | ss_cold, 2.3 V drop, 20 mA, 1 uF (tt 62.6, ff_hot 68.3) | extracted | met |
+| phase_margin | at least 45 deg | 58.3 to 89.7 deg, all 72 cases | ss_cold, 2.3 V drop, 20 mA, 1 uF (tt 62.7, ff_hot 68.3) | extracted | met |
 | load_step_dip | at most 60 mV | 5.8 to 15.8 mV | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
-| quiescent | at most 150 uA | 132.90 uA: 132.89 from the battery, 0.0013 from VDDL into the analog blocks, 0.0084 into the logic | tt, 3.6 V, code 7, logic as kit cells | extracted | met |
+| quiescent | at most 150 uA | 132.90 uA: 132.89 from the battery, 0.0013 from VDDL into the analog blocks, 0.0092 into the logic | tt, 3.6 V, code 7, logic as kit cells | extracted | met |
 | bias_phase_margin | at least 45 deg | 85.4 to 86.9 deg | ff_hot | schematic | met |
 | bias_startup | at most 100 us | 0 us | every ramp | schematic | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | Icarus | RTL | met |
 | flow_violations | 0 | 0 | OpenROAD, sky130hd | gate level | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 9154.8 and 0.240 ns | slow and fast Liberty, each with the kit's minimum and maximum wiring, 5 % derate | gate level | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 9154.9 and 0.249 ns | slow and fast Liberty, each with the kit's minimum and maximum wiring, 5 % derate | gate level | met |
 | model_drop_typical | reported | 311.57 mV | tt, 3.65 V | model | reported |
 | goal model_error_mv | at most 30 mV | 0.016 mV | tt, 3.65 V | model and extracted | met |
 | output_noise | reported | 41.8 to 71.9 uVrms (52.6 at tt) | ff_hot | model | reported |
@@ -85,19 +87,33 @@ The project adds its own rows for the blocks, the search and the model:
 | amplifier_offset_mismatch (samples at tt) | -20 to 20 mV | -7.5 to 9.5 mV, 6 samples | schematic | met |
 | amplifier_offset_mismatch_ff_hot | -20 to 20 mV | -11.4 to 13.1 mV, 6 samples | schematic | met |
 | ripple_rejection_held (every case of ripple_rejection) | at least 40 dB | 41.5 to 58.7 dB | extracted | met |
-| phase_margin_held (all 72 cases of phase_margin) | at least 50 deg | 58.2 to 89.7 deg | extracted | met |
-| comparator_threshold | 245 to 255 mV | 249.6 to 249.8 mV | schematic | met |
-| comparator_threshold_mismatch | 235 to 265 mV | 242.6 to 251.8 mV, 6 samples | schematic | met |
-| comparator_filter | 18 to 32 us | 23.4 to 26.5 us | schematic | met |
+| phase_margin_held (all 72 cases of phase_margin) | at least 50 deg | 58.3 to 89.7 deg | extracted | met |
+| comparator_threshold | 245 to 255 mV | 249.35 to 249.57 mV | schematic | met |
+| comparator_threshold_mismatch | 235 to 265 mV | 241.5 to 248.5 mV, 6 samples | schematic | met |
+| comparator_filter | 18 to 32 us | 23.5 to 26.5 us | schematic | met |
 | comparator_unbiased (DROP_HI with no VREF) | at most 0.3 V | 2.7 to 7.4 mV | schematic | met |
 | search_late_reference (VREF 0.75 ms after reset release) | 200 to 400 mV | 311.5 mV | extracted | met |
 | search_code (3.04 V), search_code_typical and search_code_late_reference (3.65 V) | final code equal to the code due | equal at every corner | extracted | met |
 | model_sweep_least, model_sweep_greatest (3.0 to 5.0 V in 5 mV steps) | 200 to 400 mV | 239.4 to 350.8 mV | model | met |
-| model_mismatch_sweep_least, model_mismatch_sweep_greatest (each sample's own threshold and taps) | 200 to 400 mV | 236.3 to 354.4 mV, 6 samples | model | met |
+| model_mismatch_sweep_least, model_mismatch_sweep_greatest (each sample's own threshold and taps) | 200 to 400 mV | 231.8 to 350.4 mV, 6 samples | model | met |
 
-The three planted faults of this configuration each fail their row in that run: the logic's rising-edge DROP_HI sampling (logic_bench, 32 failed checks), the comparator's threshold resistor of four units (comparator_threshold, 199.7 to 199.9 mV), and the divider's top string shared among seven gaps instead of eight units (model_sweep_least, where the model's least final drop falls to 158.6 to 161.0 mV at the three corners). In `signoff/core.toml`, the layout fault is caught by LVS.
+Drop-target settings. Each setting other than 00 has its own rows (DSEL 00 is held by the rows above); the window is T - 50 to T + 150 mV. Thresholds come from the comparator bench on the schematic, the searches from one search bench run at tt and 3.65 V with the core extracted, and the sweeps from the model at every corner and with each mismatch sample's own threshold and taps.
 
-`signoff run signoff/core.toml` gives SIGNOFF PASS on the drawn core alone: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.80 mV at tt on the extracted netlist (214.5 by 440.26 um, commit b5d3e5c).
+| Rows | DSEL, T | Limit | Result | Source | State |
+|---|---|---|---|---|---|
+| comparator_threshold_200, _mismatch | 01, 200 mV | 195 to 205 mV; 185 to 215 mV | 199.74 to 199.94 mV; 192.9 to 199.2 mV, 6 samples | schematic | met |
+| comparator_threshold_300, _mismatch | 10, 300 mV | 295 to 305 mV; 285 to 315 mV | 299.39 to 299.62 mV; 291.1 to 299.1 mV | schematic | met |
+| comparator_threshold_350, _mismatch | 11, 350 mV | 345 to 355 mV; 335 to 365 mV | 348.99 to 349.25 mV; 339.6 to 349.4 mV | schematic | met |
+| search_drop_200, search_code_200 | 01 | 150 to 350 mV; the code due | 211.8 mV at code 8; equal | extracted | met |
+| search_drop_300, search_code_300 | 10 | 250 to 450 mV; the code due | 311.6 mV at code 7; equal | extracted | met |
+| search_drop_350, search_code_350 | 11 | 300 to 500 mV; the code due | 411.4 mV at code 6; equal | extracted | met |
+| model_sweep_least_200, _greatest_200, and their _mismatch rows | 01 | 150 to 350 mV | 189.9 to 305.6 mV; 185.4 to 303.2 mV, 6 samples | model | met |
+| model_sweep_least_300, _greatest_300, and their _mismatch rows | 10 | 250 to 450 mV | 289.3 to 400.8 mV; 281.2 to 400.4 mV | model | met |
+| model_sweep_least_350, _greatest_350, and their _mismatch rows | 11 | 300 to 500 mV | 339.2 to 450.7 mV; 330.2 to 450.3 mV | model | met |
+
+The four planted faults of this configuration each fail their row in that run: the drop-target register loading DSEL on every clock (logic_bench, 123 failed checks), the logic's rising-edge DROP_HI sampling (logic_bench, 32 failed checks), the comparator's threshold resistor of four units (comparator_threshold, 199.46 to 199.67 mV), and the divider's top string shared among seven gaps instead of eight units (model_sweep_least, where the model's least final drop falls to 158.6 to 161.0 mV at the three corners). In `signoff/core.toml`, the layout fault is caught by LVS.
+
+`signoff run signoff/core.toml` gives SIGNOFF PASS on the drawn core alone: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold at DSEL 00 of 249.50, 249.57 and 249.82 mV at tt, ss_cold and ff_hot on the extracted netlist (221.7 by 476.86 um, `signoff run signoff/core.toml` on commit 778f1b8).
 
 ![Core layout](doc/core_layout.png)
 
@@ -105,7 +121,7 @@ The quiescent bench runs the regulator at the tt search's final code (code 7 at 
 
 The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot with 3.0 V, and passives opposite to the transistors) were run once on the schematic with `make crossings` on commit b5d3e5c. Every row holds there; the least ripple rejection is 40.8 dB (fast and hot with passives high) and the least phase margin 63.1 degrees (slow and cold with a 5.0 V battery). The table is in `doc/design_notes.md`.
 
-`.ci/run` on a clean clone of commit a7986f8 took 770 s (12.8 minutes) of wall time and 4584 s of CPU on 8 cores, against a budget of 30 minutes. Its longest single run, the quiescent bench at tt, took 289.2 s of CPU (the bench's own count of its two ngspice runs), against 5 minutes. The same bench took 281.5 s in the CI run of commit 3dcdbf4 and 335.9 s in the CI run of commit f2cd26b (845 s of wall time), so it does not keep within 5 minutes in every run while the other benches share the cores, and it stands in `signoff/pending`. The whole `signoff run signoff/headroom.toml` on commit b5d3e5c took 912 s of wall time and 5104 s of CPU. The quiescent bench, once the longest, took 286 s of CPU in its one run at tt (signoff sim of that bench alone; about 8 s of it the regulator deck), and one search run with the extracted core about 70 s (signoff sim of the search bench at tt and 3.6 V, two runs in 139 s).
+The whole `signoff run signoff/headroom.toml` on commit 778f1b8 took 989 s of wall time and 7140 s of CPU (7040 s user, 100 s system) on 8 cores, against a budget of 30 minutes for `.ci/run`. Its longest single run, the quiescent bench at tt, took 389.0 s of CPU (the bench's own count of its two ngspice runs), against our budget of 5 minutes, and it stands in `signoff/pending`. Run twice side by side, once on each commit and each on one thread (signoff sim of that bench at tt), it took 399.5 s on commit 778f1b8 and 314.0 s on commit 6ce7c64, before the drop-target register: a ratio of 1.27. One search run with the extracted core takes about 68 s of CPU.
 
 ## Model
 
@@ -115,7 +131,7 @@ The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot wi
 - the comparator's own block bench gives its rising and falling thresholds and the time constants of its two filters;
 - a regulator deck, with the core as extracted, gives the amplifier's error at FB at codes 0, 21 and the code nearest the battery, its move with the pin, the dropout resistance, the supply current, and the 20 kHz ripple at the pin and the output.
 
-The search is then replayed in 0.25 us steps from reset release, with the logic's own timing, the output slewing down at 20 mA into 10 uF after each step while the pin rises by the source drop that the pass device no longer carries, each comparator input through its own first-order filter, DROP_HI through its two thresholds, and the two samples of each step. It runs at the bench's battery and over 3.0 to 5.0 V in 5 mV steps, and prints the final drop, its least and greatest over the sweep, and the output noise. The noise is `.noise` at the final state, 10 Hz to 100 kHz, with the divider and the tap tree replaced by the thermal noise of their port at FB, since the kit leaves the bodies of res_xhigh_po silent and gives fully-on NMOS switches negative noise. Against the transistors, the model's final drop agrees within 0.4 mV at all 16 points of the drop_typical and final_drop rows in that CI run (the sweep read at its nearest 5 mV step and moved along its slope of 1 mV per mV of battery). `make model` writes each corner's whole sweep and noise spectrum into build/model/, and `make plots` puts them on the datasheet's plot.
+The search is then replayed in 0.25 us steps from reset release, with the logic's own timing, the output slewing down at 20 mA into 10 uF after each step while the pin rises by the source drop that the pass device no longer carries, each comparator input through its own first-order filter, DROP_HI through its two thresholds, and the two samples of each step. It runs at the bench's battery and over 3.0 to 5.0 V in 5 mV steps, and prints the final drop, its least and greatest over the sweep, and the output noise. The noise is `.noise` at the final state, 10 Hz to 100 kHz, with the divider and the tap tree replaced by the thermal noise of their port at FB, since the kit leaves the bodies of res_xhigh_po silent and gives fully-on NMOS switches negative noise. Against the transistors, the model's final drop agrees within 0.35 mV at all 16 points of the drop_typical and final_drop rows at DSEL 00, and within 0.11 mV at the search points of the three other settings, in the whole signoff run on commit 778f1b8 (the sweep read at its nearest 5 mV step and moved along its slope of 1 mV per mV of battery). `make model` writes each corner's whole sweep and noise spectrum into build/model/, and `make plots` puts them on the datasheet's plot.
 
 The datasheet, `doc/datasheet.md`, gives the characteristics table that `make datasheet-table` types from a sign-off run, the search sequence, the curves and the application notes.
 

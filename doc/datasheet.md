@@ -1,6 +1,6 @@
 # deltaheadroom datasheet
 
-deltaheadroom regulates the power-amplifier rail of a SKY130 transmitter from the battery. After every reset it searches for the lowest of 22 output taps (2.6 to 4.7 V in 100 mV steps) that still leaves more than 250 mV across its pass device with the amplifier at full current, and holds that tap. The amplifier so gets the highest supply that keeps 200 to 400 mV of headroom, whatever the battery between 3.0 and 5.0 V.
+deltaheadroom regulates the power-amplifier rail of a SKY130 transmitter from the battery. After every reset it searches for the lowest of 22 output taps (2.6 to 4.7 V in 100 mV steps) that still leaves more than 250 mV across its pass device with the amplifier at full current, and holds that tap. The amplifier so gets the highest supply that keeps 200 to 400 mV of headroom, whatever the battery between 3.0 and 5.0 V. Two pins, DSEL[1:0], move that threshold to 200, 300 or 350 mV for an amplifier that needs less or more headroom (Drop-target settings).
 
 The regulator is a PMOS LDO of g5v0d10v5 devices. Its error amplifier, gate buffer and dropout comparator form one drawn core, and the pass device, the tapped res_xhigh_po divider with its tap tree and level shifters, and the bias are schematics. The control logic is synthesised into sky130_fd_sc_hd cells. Every figure below names the run that made it and whether it comes from the Python model, from schematics, or from simulations with the core extracted from its layout.
 
@@ -15,6 +15,7 @@ The regulator is a PMOS LDO of g5v0d10v5 devices. Its error amplifier, gate buff
 | VREF | input | 1.2 V | reference, about 1 kohm source |
 | CLK | input | 1.8 V | 32.768 kHz clock |
 | RST_N | input | 1.8 V | active-low reset, asynchronous assert |
+| DSEL[1:0] | input | 1.8 V | drop target: the comparator's threshold, 250 mV at 00, sampled at reset release (Drop-target settings) |
 | LOAD_REQ | output | 1.8 V | asks the amplifier for its maximum current during the search |
 | DONE | output | 1.8 V | the search has ended and the code is held |
 
@@ -34,30 +35,30 @@ The regulator is a PMOS LDO of g5v0d10v5 devices. Its error amplifier, gate buff
 
 ## Electrical characteristics
 
-The table below was typed out by `scripts/datasheet_table.py` (`make datasheet-table`) from the `spec/values.csv` that the whole `signoff run signoff/headroom.toml` on commit b5d3e5c left (2026-12-25, SIGNOFF PASS). The CI run on a clean clone of commit a7986f8 left the same values.csv to the digit. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, resistors and capacitors high) and ff_hot (ff, 125 C, 5.0 V, resistors and capacitors low). The sources say which rows come from the model, which from schematics, and which from the whole circuit with the core extracted. Mismatch rows run six fixed-seed samples at tt, and one row runs them at ff_hot.
+The table below was typed out by `scripts/datasheet_table.py` (`make datasheet-table`) from the `spec/values.csv` that the whole `signoff run signoff/headroom.toml` on commit 778f1b8 left (2026-12-25, SIGNOFF PASS). The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, resistors and capacitors high) and ff_hot (ff, 125 C, 5.0 V, resistors and capacitors low). The sources say which rows come from the model, which from schematics, and which from the whole circuit with the core extracted. Mismatch rows run six fixed-seed samples at tt, and one row runs them at ff_hot. Rows without a DSEL setting in their conditions run at DSEL 00.
 
-Electrical characteristics from the whole signoff run of signoff/headroom.toml on commit b5d3e5c (2026-12-25). Min and max are over every corner, case and mismatch sample listed; typ is the tt run, or the range of the tt runs.
+Electrical characteristics from the whole signoff run of signoff/headroom.toml on commit 778f1b8 (2026-12-25). Min and max are over every corner, case and mismatch sample listed; typ is the tt run, or the range of the tt runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Final drop after the search, typical corner alone, 3.65 V battery | tt; battery 3.65 V | 311.6 | 311.6 | 311.6 | mV | 200 to 400 mV | extracted core |
-| Final drop at 20 mA with ripple, untrimmed, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 259.1 | 261.0 to 305.5 | 306.2 | mV | 200 to 400 mV | extracted core |
-| Final drop under mismatch, batteries at the edge of the window | tt, 6 mismatch samples; battery 3.039, 3.041 V | 293.4 | 293.4 to 312.7 | 312.7 | mV | 200 to 400 mV | extracted core |
+| Final drop at 20 mA with ripple, untrimmed, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 259.0 | 261.1 to 305.5 | 306.2 | mV | 200 to 400 mV | extracted core |
+| Final drop under mismatch, batteries at the edge of the window | tt, 6 mismatch samples; battery 3.039, 3.041 V | 283.1 | 283.1 to 321.0 | 321.0 | mV | 200 to 400 mV | extracted core |
 | Search finished after reset release, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 0.6146 | 0.6146 to 3.514 | 3.514 | ms | at most 3.6 ms | extracted core |
-| Ripple rejection at 20 kHz, final state, 20 mA, 1 uF | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.49 | 46.45 to 58.70 | 58.70 | dB | at least 30 dB | extracted core |
-| Ripple rejection at 20 kHz, stretch | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.49 | 46.45 to 58.70 | 58.70 | dB | at least 40 dB (stretch) | extracted core |
-| Regulator loop phase margin, 0.1 to 20 mA, 1 to 10 uF, drop of 200 mV or more | tt, ss_cold, ff_hot; battery 3, 5 V; load 0.1, 2, 20 mA; COUT 1, 10 uF; drop 0.2, 2.3 V | 58.21 | 62.64 to 89.15 | 89.74 | deg | at least 45 deg | extracted core |
-| Output dip for a 1 to 20 mA step in 1 us, 1 uF, final state | tt, ss_cold, ff_hot; battery 3, 5 V; low load 1 mA; high load 20 mA; edge 1 us; COUT 1 uF; drop 0.2, 0.4 V | 5.843 | 6.944 to 10.89 | 15.80 | mV | at most 60 mV | extracted core |
+| Ripple rejection at 20 kHz, final state, 20 mA, 1 uF | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.49 | 46.45 to 58.69 | 58.69 | dB | at least 30 dB | extracted core |
+| Ripple rejection at 20 kHz, stretch | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.49 | 46.45 to 58.69 | 58.69 | dB | at least 40 dB (stretch) | extracted core |
+| Regulator loop phase margin, 0.1 to 20 mA, 1 to 10 uF, drop of 200 mV or more | tt, ss_cold, ff_hot; battery 3, 5 V; load 0.1, 2, 20 mA; COUT 1, 10 uF; drop 0.2, 2.3 V | 58.33 | 62.70 to 89.15 | 89.74 | deg | at least 45 deg | extracted core |
+| Output dip for a 1 to 20 mA step in 1 us, 1 uF, final state | tt, ss_cold, ff_hot; battery 3, 5 V; low load 1 mA; high load 20 mA; edge 1 us; COUT 1 uF; drop 0.2, 0.4 V | 5.847 | 6.948 to 10.90 | 15.81 | mV | at most 60 mV | extracted core |
 | Quiescent current, logic included, no load | tt | 132.9 | 132.9 | 132.9 | uA | at most 150 uA | extracted core |
 | Phase margin of the reference-to-current loop of the bias | tt, ss_cold, ff_hot | 85.37 | 86.18 | 86.87 | deg | at least 45 deg | schematic |
 | Bias current within 10% of final after the battery ramp ends, 0 if sooner | tt, ss_cold, ff_hot; battery ramp 0.01, 10 ms | 0 | 0 | 0 | us | at most 100 us | schematic |
 | Final drop from the model, typical corner, 3.65 V battery | tt; battery 3.65 V | 311.6 | 311.6 | 311.6 | mV | reported (stretch) | model |
-| Output noise from the model, 10 Hz to 100 kHz, final state, 20 mA | tt, ss_cold, ff_hot | 41.81 | 52.60 | 71.94 | uVrms | reported (stretch) | model |
+| Output noise from the model, 10 Hz to 100 kHz, final state, 20 mA | tt, ss_cold, ff_hot | 41.81 | 52.61 | 71.95 | uVrms | reported (stretch) | model |
 | Self-checking bench of the control logic, failed checks | tt | 0 | 0 | 0 |  | at most 0 | logic simulation |
 | Outputs left unknown after reset in Icarus | tt | 0 | 0 | 0 |  | at most 0 | logic simulation |
 | Routing and DRC violations of the control logic after the OpenROAD flow | tt | 0 | 0 | 0 |  | at most 0 | OpenROAD flow |
 | Worst setup slack at the slow and fast corners, 5% derate | tt | 9155 | 9155 | 9155 | ns | at least 0 ns | OpenROAD flow |
-| Worst hold slack at the slow and fast corners, 5% derate | tt | 0.2400 | 0.2400 | 0.2400 | ns | at least 0 ns | OpenROAD flow |
+| Worst hold slack at the slow and fast corners, 5% derate | tt | 0.2490 | 0.2490 | 0.2490 | ns | at least 0 ns | OpenROAD flow |
 | Smallest and largest output step between adjacent taps | tt, ss_cold, ff_hot | 99.39 | 99.73 | 99.73 | mV | at least 95 mV | schematic |
 | Largest output step between adjacent taps | tt, ss_cold, ff_hot | 99.89 | 99.89 | 99.95 | mV | at most 105 mV | schematic |
 | Smallest output step between adjacent taps under mismatch | tt, 6 mismatch samples | 97.98 | 97.98 to 98.98 | 98.98 | mV | at least 95 mV | schematic |
@@ -70,15 +71,15 @@ Electrical characteristics from the whole signoff run of signoff/headroom.toml o
 | Time for the pass gate to come within 10% of its move after the amplifier steps from its low end to the middle of its swing | tt, ss_cold, ff_hot | 0.8698 | 1.024 | 1.327 | us | at most 5 us | schematic |
 | Time for the pass gate to come within 10% of its move after the amplifier steps from 150 mV under VIN to the middle of its swing | tt, ss_cold, ff_hot | 0.3709 | 0.5544 | 0.9959 | us | at most 5 us | schematic |
 | Gain of the error amplifier into the gate buffer at 400 kHz, above its lag doublet, where it sets the loop's crossover | tt, ss_cold, ff_hot | 34.91 | 36.25 | 36.25 | dB | 34 to 40 dB | schematic |
-| Ripple rejection at 20 kHz in every case of the ripple rejection row, at every corner, with the core extracted | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.49 | 46.45 to 58.70 | 58.70 | dB | at least 40 dB | extracted core |
-| Regulator loop phase margin in all 72 cases of the phase margin row, with the core extracted | tt, ss_cold, ff_hot; battery 3, 5 V; load 0.1, 2, 20 mA; COUT 1, 10 uF; drop 0.2, 2.3 V | 58.21 | 62.64 to 89.15 | 89.74 | deg | at least 50 deg | extracted core |
+| Ripple rejection at 20 kHz in every case of the ripple rejection row, at every corner, with the core extracted | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.49 | 46.45 to 58.69 | 58.69 | dB | at least 40 dB | extracted core |
+| Regulator loop phase margin in all 72 cases of the phase margin row, with the core extracted | tt, ss_cold, ff_hot; battery 3, 5 V; load 0.1, 2, 20 mA; COUT 1, 10 uF; drop 0.2, 2.3 V | 58.33 | 62.70 to 89.15 | 89.74 | deg | at least 50 deg | extracted core |
 | Gain of the error amplifier at 100 Hz, below its lag doublet, which carries the ripple rejection and the input error | tt, ss_cold, ff_hot | 41.68 | 43.17 | 43.17 | dB | at least 40 dB | schematic |
 | Amplifier input error at a 200 mV drop and 20 mA, referred to VOUT through the divider ratio of that output | tt, ss_cold, ff_hot | -0.4158 | -0.3245 | -0.3245 | mV | -20 to 20 mV | schematic |
 | Amplifier input error referred to VOUT, as above, under mismatch | tt, 6 mismatch samples | -7.482 | -7.482 to 9.495 | 9.495 | mV | -20 to 20 mV | schematic |
 | Amplifier input error referred to VOUT under mismatch at the fast, hot corner, where the gain is lowest | ff_hot, 6 mismatch samples | -11.43 |  | 13.06 | mV | -20 to 20 mV | schematic |
-| Pin drop at which DROP_HI switches, mean of rising and falling | tt, ss_cold, ff_hot | 249.6 | 249.6 | 249.8 | mV | 245 to 255 mV | schematic |
-| Comparator threshold under mismatch | tt, 6 mismatch samples | 242.6 | 242.6 to 251.8 | 251.8 | mV | 235 to 265 mV | schematic |
-| Time constant of the comparator's input filter | tt, ss_cold, ff_hot | 23.42 | 24.88 | 26.48 | us | 18 to 32 us | schematic |
+| Pin drop at which DROP_HI switches, mean of rising and falling | tt, ss_cold, ff_hot | 249.3 | 249.3 | 249.6 | mV | 245 to 255 mV | schematic |
+| Comparator threshold under mismatch | tt, 6 mismatch samples | 241.5 | 241.5 to 248.5 | 248.5 | mV | 235 to 265 mV | schematic |
+| Time constant of the comparator's input filter | tt, ss_cold, ff_hot | 23.45 | 24.91 | 26.51 | us | 18 to 32 us | schematic |
 | DROP_HI with VREF absent | tt, ss_cold, ff_hot | 0.002738 | 0.004524 | 0.007370 | V | at most 0.3 V | schematic |
 | Final drop when VREF rises 0.75 ms after reset release, typical corner | tt; battery 3.65 V; VREF at 1 ms | 311.5 | 311.5 | 311.5 | mV | 200 to 400 mV | extracted core |
 | Final code less the code due from the settled pin and the nominal taps, 3.04 V battery | tt, ss_cold, ff_hot; battery 3.04 V | 0 | 0 | 0 |  | 0 | extracted core |
@@ -86,10 +87,34 @@ Electrical characteristics from the whole signoff run of signoff/headroom.toml o
 | Final code less the code due when VREF rises 0.75 ms after reset release, typical corner | tt; battery 3.65 V; VREF at 1 ms | 0 | 0 | 0 |  | 0 | extracted core |
 | Least final drop from the model over batteries of 3.0 to 5.0 V in 5 mV steps, 20 mA, 10 uF | tt, ss_cold, ff_hot | 239.4 | 241.7 | 241.7 | mV | at least 200 mV | model |
 | Greatest final drop from the model over batteries of 3.0 to 5.0 V in 5 mV steps, 20 mA, 10 uF | tt, ss_cold, ff_hot | 348.7 | 350.8 | 350.8 | mV | at most 400 mV | model |
-| Least final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 236.3 | 236.3 to 243.9 | 243.9 | mV | at least 200 mV | model |
-| Greatest final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 344.5 | 344.5 to 354.4 | 354.4 | mV | at most 400 mV | model |
+| Least final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 231.8 | 231.8 to 240.6 | 240.6 | mV | at least 200 mV | model |
+| Greatest final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 342.3 | 342.3 to 350.4 | 350.4 | mV | at most 400 mV | model |
+| Comparator threshold with DSEL 01, mean of rising and falling | tt, ss_cold, ff_hot; dsel 1 | 199.7 | 199.7 | 199.9 | mV | 195 to 205 mV | schematic |
+| Comparator threshold with DSEL 01 under mismatch | tt, 6 mismatch samples; dsel 1 | 192.9 | 192.9 to 199.2 | 199.2 | mV | 185 to 215 mV | schematic |
+| Comparator threshold with DSEL 10, mean of rising and falling | tt, ss_cold, ff_hot; dsel 2 | 299.4 | 299.4 | 299.6 | mV | 295 to 305 mV | schematic |
+| Comparator threshold with DSEL 10 under mismatch | tt, 6 mismatch samples; dsel 2 | 291.1 | 291.1 to 299.1 | 299.1 | mV | 285 to 315 mV | schematic |
+| Comparator threshold with DSEL 11, mean of rising and falling | tt, ss_cold, ff_hot; dsel 3 | 349.0 | 349.0 | 349.3 | mV | 345 to 355 mV | schematic |
+| Comparator threshold with DSEL 11 under mismatch | tt, 6 mismatch samples; dsel 3 | 339.6 | 339.6 to 349.4 | 349.4 | mV | 335 to 365 mV | schematic |
+| Final drop with DSEL 01, typical corner, 3.65 V battery | tt; battery 3.65 V; dsel 1 | 211.8 | 211.8 | 211.8 | mV | 150 to 350 mV | extracted core |
+| Final code less the code due from the 200 mV threshold, typical corner, 3.65 V battery | tt; battery 3.65 V; dsel 1 | 0 | 0 | 0 |  | 0 | extracted core |
+| Final drop with DSEL 10, typical corner, 3.65 V battery | tt; battery 3.65 V; dsel 2 | 311.6 | 311.6 | 311.6 | mV | 250 to 450 mV | extracted core |
+| Final code less the code due from the 300 mV threshold, typical corner, 3.65 V battery | tt; battery 3.65 V; dsel 2 | 0 | 0 | 0 |  | 0 | extracted core |
+| Final drop with DSEL 11, typical corner, 3.65 V battery | tt; battery 3.65 V; dsel 3 | 411.4 | 411.4 | 411.4 | mV | 300 to 500 mV | extracted core |
+| Final code less the code due from the 350 mV threshold, typical corner, 3.65 V battery | tt; battery 3.65 V; dsel 3 | 0 | 0 | 0 |  | 0 | extracted core |
+| Least final drop from the model with DSEL 01 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 1 | 189.9 | 191.7 | 192.1 | mV | at least 150 mV | model |
+| Greatest final drop from the model with DSEL 01 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 1 | 300.9 | 300.9 | 305.6 | mV | at most 350 mV | model |
+| Least final drop from the model with DSEL 01 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 1 | 185.4 | 185.4 to 191.6 | 191.6 | mV | at least 150 mV | model |
+| Greatest final drop from the model with DSEL 01 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 1 | 297.4 | 297.4 to 303.2 | 303.2 | mV | at most 350 mV | model |
+| Least final drop from the model with DSEL 10 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 2 | 289.3 | 291.5 | 291.5 | mV | at least 250 mV | model |
+| Greatest final drop from the model with DSEL 10 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 2 | 398.6 | 400.8 | 400.8 | mV | at most 450 mV | model |
+| Least final drop from the model with DSEL 10 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 2 | 281.2 | 281.2 to 288.7 | 288.7 | mV | at least 250 mV | model |
+| Greatest final drop from the model with DSEL 10 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 2 | 392.3 | 392.3 to 400.4 | 400.4 | mV | at most 450 mV | model |
+| Least final drop from the model with DSEL 11 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 3 | 339.2 | 341.4 | 341.4 | mV | at least 300 mV | model |
+| Greatest final drop from the model with DSEL 11 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 3 | 448.5 | 450.7 | 450.7 | mV | at most 500 mV | model |
+| Least final drop from the model with DSEL 11 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 3 | 330.2 | 330.2 to 338.6 | 338.6 | mV | at least 300 mV | model |
+| Greatest final drop from the model with DSEL 11 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 3 | 439.1 | 439.1 to 450.3 | 450.3 | mV | at most 500 mV | model |
 
-The model's final drop at tt and 3.65 V is within 0.02 mV of the transistors' (the goal model_error_mv allows 30 mV). Its output noise is an estimate from `.noise` at the final state. The kit leaves the bodies of res_xhigh_po silent and gives the fully-on NMOS switches of the tap tree negative thermal noise, so the divider and the tree are left out of `.noise` and the thermal noise of the resistance that FB sees (4kTR, about 95 kohm) is added through the gain from FB to VOUT. That part is about 33 uVrms at tt, and the amplifier's and the bias's devices give 41 uVrms (`make model` at tt on commit b5d3e5c).
+The model's final drop at tt and 3.65 V is within 0.02 mV of the transistors' (the goal model_error_mv allows 30 mV). Its output noise is an estimate from `.noise` at the final state. The kit leaves the bodies of res_xhigh_po silent and gives the fully-on NMOS switches of the tap tree negative thermal noise, so the divider and the tree are left out of `.noise` and the thermal noise of the resistance that FB sees (4kTR, about 95 kohm) is added through the gain from FB to VOUT. That part is about 33 uVrms at tt, and the amplifier's and the bias's devices give 41 uVrms (`make model` at tt on commit 778f1b8).
 
 ## Search
 
@@ -101,43 +126,60 @@ The logic resets to code 21 with LOAD_REQ and DONE low. RST_N is released throug
 | first decision | 16 | 0.49 ms |
 | DONE at code 1 or 0, longest search | 116 | 3.51 ms |
 
-The search at the typical corner is shown below (search bench at tt, 27 C, 3.65 V battery through 2 ohm with 80 mVpp of 20 kHz ripple, 20 mA, 10 uF, core extracted, `make plots`). RST_N is released at 0.25 ms. DROP_HI rises once the drop passes 250 mV at code 7, and DONE follows at the next decision, 2.60 ms after reset release, with a final drop of 311.6 mV (commit b5d3e5c).
+The search at the typical corner is shown below (search bench at tt, 27 C, 3.65 V battery through 2 ohm with 80 mVpp of 20 kHz ripple, 20 mA, 10 uF, core extracted, `make plots`). RST_N is released at 0.25 ms, with DSEL at 00, so TSEL stays low. DROP_HI rises once the drop passes 250 mV at code 7, and DONE follows at the next decision, 2.60 ms after reset release, with a final drop of 311.6 mV (`make plots` on commit 778f1b8).
 
 ![Search at the typical corner](search_tt.png)
 
 ## Final drop over the battery
 
-The final drop falls by 100 mV when the battery crosses each tap's threshold and then grows with the battery until the next tap is reached, so it saws between about 250 and 350 mV. The ripple decides the code near each threshold. When a code leaves within about 15 mV of 250 mV, the filtered ripple's crest at one of the two samples of its step can stop the search there, or let it go on to the next code. The plot shows the model's sweep at each corner (`make model` on commit b5d3e5c, 401 batteries from 3.0 to 5.0 V) with the transistor runs of the final_drop and drop_typical rows on it (the signoff run on commit b5d3e5c, core extracted).
+The final drop falls by 100 mV when the battery crosses each tap's threshold and then grows with the battery until the next tap is reached, so it saws between about 250 and 350 mV. The ripple decides the code near each threshold. When a code leaves within about 15 mV of 250 mV, the filtered ripple's crest at one of the two samples of its step can stop the search there, or let it go on to the next code. The plot shows the model's sweep at each corner with DSEL at 00 (`make model` on commit 778f1b8, 401 batteries from 3.0 to 5.0 V) with the transistor runs of the final_drop and drop_typical rows on it (the signoff run on commit 778f1b8, core extracted).
 
 ![Final drop against the battery](model_sweep.png)
 
-The model and the transistors agree within 0.35 mV at all 16 transistor points (the sweep read at its nearest 5 mV step and moved along its slope of 1 mV per mV of battery), the model always the lower. At ff_hot with a 3.0 V battery, where the earlier amplifier's error at VOUT (up to 18.8 mV over the corners) left code 1 about 2 mV under the threshold, the present amplifier's error of under 0.5 mV leaves 259 mV, and both stop at code 1.
+The model and the transistors agree within 0.35 mV at all 16 transistor points (the sweep read at its nearest 5 mV step and moved along its slope of 1 mV per mV of battery). At ff_hot with a 3.0 V battery, where the earlier amplifier's error at VOUT (up to 18.8 mV over the corners) left code 1 about 2 mV under the threshold, the present amplifier's error of under 0.5 mV leaves 259 mV, and both stop at code 1.
+
+## Drop-target settings
+
+DSEL[1:0] sets the comparator's threshold T, and with it the final drop. The logic loads DSEL on the clock edges while its synchronised reset is still low, so the pins are read from RST_N rising to the second rising clock edge after it, and holds the setting as TSEL[1:0] until the next reset: a change of DSEL during a search or after DONE does nothing until then. TSEL sets how many of the 21 units of the comparator's VOUT-side string stay in series, at the same comparator current, so both inputs trip at VIN - 1.25 V at every setting. Each setting moves the sawtooth of the final drop by about T - 250 mV.
+
+| DSEL | T | Final-drop window | Threshold at tt, ss_cold, ff_hot | Threshold under mismatch, 6 samples at tt | Search at tt, 3.65 V: code, final drop | Model's final drop over 3.0 to 5.0 V, every corner and mismatch sample |
+|---|---|---|---|---|---|---|
+| 00 | 250 mV | 200 to 400 mV | 249.35, 249.45, 249.57 mV | 241.5 to 248.5 mV | 7, 311.6 mV | 231.8 to 350.8 mV |
+| 01 | 200 mV | 150 to 350 mV | 199.74, 199.82, 199.94 mV | 192.9 to 199.2 mV | 8, 211.8 mV | 185.4 to 305.6 mV |
+| 10 | 300 mV | 250 to 450 mV | 299.39, 299.51, 299.62 mV | 291.1 to 299.1 mV | 7, 311.6 mV | 281.2 to 400.8 mV |
+| 11 | 350 mV | 300 to 500 mV | 348.99, 349.14, 349.25 mV | 339.6 to 349.4 mV | 6, 411.4 mV | 330.2 to 450.7 mV |
+
+The thresholds come from the comparator bench (schematic), the searches from the search bench with the core extracted, each ending at the code due from its threshold, and the sweeps from the model; all are from the signoff run on commit 778f1b8. At 3.65 V the search with DSEL 10 stops at the same code as with 00, since code 7 leaves 311.6 mV, over both thresholds. The threshold of the specified setting moved down by 0.27 to 0.28 mV at the three corners when the setting switches were added (249.63, 249.73 and 249.84 mV before, comparator bench).
+
+The plot shows the model's sweep at each setting and corner (`make model` on commit 778f1b8) with each setting's search on transistors at tt and 3.65 V, and at DSEL 00 the transistor points of the plot above (signoff run on commit 778f1b8, core extracted). The model and the transistors agree within 0.11 mV at the three points of the other settings.
+
+![Final drop against the battery at each setting](drop_targets.png)
 
 ## Ripple rejection
 
-Ripple rejection from the VIN pin to VOUT at tt, 20 mA and 1 uF, at code 0 (3.044 V battery, 400 mV drop) and code 21 (4.947 V battery, 200 mV drop), from the psrr bench with the core extracted (`make plots` on commit b5d3e5c). At 20 kHz it is 58.7 and 46.4 dB. The amplifier's lag doublet lifts its gain below about 20 kHz (43.2 dB at 100 Hz against 36.3 dB at 400 kHz, ea bench at tt), and the 12 mm pass device lets the gate move less for the same ripple. The worst case of each corner is 41.5 dB at ff_hot, 46.4 dB at tt and 48.6 dB at ss_cold, each at code 21 with a 200 mV drop (signoff run on commit b5d3e5c), so the stretch row of 40 dB is met at every corner, and the project row ripple_rejection_held keeps it. The CI run on a clean clone of commit a7986f8 gives the same figures for every case.
+Ripple rejection from the VIN pin to VOUT at tt, 20 mA and 1 uF, at code 0 (3.044 V battery, 400 mV drop) and code 21 (4.947 V battery, 200 mV drop), from the psrr bench with the core extracted (`make plots` on commit 778f1b8). At 20 kHz it is 58.7 and 46.4 dB. The amplifier's lag doublet lifts its gain below about 20 kHz (43.2 dB at 100 Hz against 36.3 dB at 400 kHz, ea bench at tt), and the 12 mm pass device lets the gate move less for the same ripple. The worst case of each corner is 41.5 dB at ff_hot, 46.4 dB at tt and 48.6 dB at ss_cold, each at code 21 with a 200 mV drop (signoff run on commit 778f1b8), so the stretch row of 40 dB is met at every corner, and the project row ripple_rejection_held keeps it. The ripple rejection and loop rows run at DSEL 00; the setting changes only the comparator, which is not in the regulator's loop.
 
 ![Ripple rejection](psrr_tt.png)
 
 ## Loop stability
 
-Loop gain and phase at the worst case of the phase_margin row, ss_cold with a 2.3 V drop, 20 mA and 1 uF (code 0, 4.946 V battery), by double injection at FB with the core extracted (loop bench, `make plots` on commit b5d3e5c). The phase margin is 58.2 degrees at 1.41 MHz. The least margin of each corner is 58.2 degrees at ss_cold, 62.6 at tt and 68.3 at ff_hot, all with a 2.3 V drop, 20 mA and 1 uF (signoff run on commit b5d3e5c), and the project row phase_margin_held keeps 50 degrees in all 72 cases. The CI run on a clean clone of commit a7986f8 gives the same figures for every case. The lag doublet's dip in phase lies between about 20 and 80 kHz, far under this crossover; it costs most where a 10 uF loop crosses there, and those cases keep 68.7 degrees or more.
+Loop gain and phase at the worst case of the phase_margin row, ss_cold with a 2.3 V drop, 20 mA and 1 uF (code 0, 4.946 V battery), by double injection at FB with the core extracted (loop bench, `make plots` on commit 778f1b8). The phase margin is 58.3 degrees at 1.41 MHz. The least margin of each corner is 58.3 degrees at ss_cold, 62.7 at tt and 68.3 at ff_hot, all with a 2.3 V drop, 20 mA and 1 uF (signoff run on commit 778f1b8), and the project row phase_margin_held keeps 50 degrees in all 72 cases. The lag doublet's dip in phase lies between about 20 and 80 kHz, far under this crossover; it costs most where a 10 uF loop crosses there, and those cases keep 68.7 degrees or more.
 
 ![Loop gain and phase](loop_ss_cold.png)
 
 ## Load step
 
-VOUT for a load step from 1 to 20 mA in 1 us at tt, 1 uF, 200 mV drop, 3.0 V battery (code 2), with the core extracted (load_step bench, `make plots` on commit b5d3e5c). The output falls 7.6 mV at its lowest, about 1 us after the step, and is back within about 4 mV of its level before the step some 5 us later; those 4 mV are the load regulation, with the ripple on VOUT on top.
+VOUT for a load step from 1 to 20 mA in 1 us at tt, 1 uF, 200 mV drop, 3.0 V battery (code 2), with the core extracted (load_step bench, `make plots` on commit 778f1b8). The output falls 7.6 mV at its lowest, about 1 us after the step, and is back within about 4 mV of its level before the step some 5 us later; those 4 mV are the load regulation, with the ripple on VOUT on top.
 
 ![Load step](load_step_tt.png)
 
 ## Control logic
 
-The control logic is placed and routed by the kit's stock OpenROAD flow (sky130_fd_sc_hd) with no routing or antenna violation. OpenSTA times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Each corner is timed twice, with the wiring extracted again by OpenRCX from the kit's minimum and maximum interconnect rules, with propagated clocks, 0.25 ns of clock uncertainty and a 5 % derate on every cell and wire delay. The worst setup slack is 9154.8 ns against the 30.5 us clock period, and the worst hold slack is 0.240 ns, a reset removal check at the fast corner with the minimum wiring (flow bench).
+The control logic is placed and routed by the kit's stock OpenROAD flow (sky130_fd_sc_hd) with no routing or antenna violation. OpenSTA times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Each corner is timed twice, with the wiring extracted again by OpenRCX from the kit's minimum and maximum interconnect rules, with propagated clocks, 0.25 ns of clock uncertainty and a 5 % derate on every cell and wire delay. The worst setup slack is 9154.9 ns against the 30.5 us clock period, and the worst hold slack is 0.249 ns, a reset removal check at the fast corner with the minimum wiring (flow bench in the signoff run on commit 778f1b8). The logic is 57 kit cells, 20 of them flip-flops, two of which hold the drop-target setting.
 
 ## Layout
 
-The core is drawn by `scripts/core_layout.py` (214.5 by 440.26 um) with common-centroid input pairs and threshold resistors, NMOS gate capacitors for the comparator's input filters, and the amplifier's lag doublet as resistors under one MIM capacitor. It passes DRC in KLayout and Magic and LVS, and its comparator threshold on the extracted netlist is 249.80 mV at tt (`signoff run signoff/core.toml` on commit b5d3e5c).
+The core is drawn by `scripts/core_layout.py` (221.7 by 476.86 um, 0.106 mm2) with common-centroid input pairs and threshold resistors, NMOS gate capacitors for the comparator's input filters, the comparator's setting switches at the top of its VOUT-side string, and the amplifier's lag doublet as resistors under one MIM capacitor. It passes DRC in KLayout and Magic and LVS, and its comparator threshold at DSEL 00 on the extracted netlist is 249.50, 249.57 and 249.82 mV at tt, ss_cold and ff_hot (`signoff run signoff/core.toml` on commit 778f1b8).
 
 ![Core layout](core_layout.png)
 
@@ -146,5 +188,6 @@ The core is drawn by `scripts/core_layout.py` (214.5 by 440.26 um) with common-c
 - **Output capacitor.** The loop is stable from 1 to 10 uF with about 10 mohm of ESR, from 0.1 to 20 mA, at any drop of 200 mV or more. The search is timed for 10 uF: the output falls 100 mV a step at 20 mA, which takes about 50 us into 10 uF, and the comparator's samples come 76 and 107 us after each step.
 - **Sequencing.** Release RST_N only once VIN and VREF have settled. The logic holds the top tap until BIAS_OK is high, but a search that starts while the battery is still rising ends at a code that is too low, because codes never rise during a search. A new search needs a new reset.
 - **Load during the search.** The amplifier must draw its full current while LOAD_REQ is high, since the comparator judges the drop at that current. With a lighter load the pin sits higher by the battery's source drop, the search can stop at a higher code, and the drop at full current afterwards can then fall short of 250 mV by up to that source drop (40 mV for 20 mA through 2 ohm).
-- **No current limit.** This version has none. At power-up the pass device charges the output capacitor from the battery, which in the search bench (10 uF) holds VIN at 2.49 V at 0.1 ms while the battery has reached 3.65 V, about 0.58 A through the battery's 2 ohm (`make plots` on commit b5d3e5c).
+- **No current limit.** This version has none. At power-up the pass device charges the output capacitor from the battery, which in the search bench (10 uF) holds VIN at 2.49 V at 0.1 ms while the battery has reached 3.65 V, about 0.58 A through the battery's 2 ohm (`make plots` on commit 778f1b8).
+- **Drop target.** Tie DSEL to VDDL or VSS, or hold it steady from RST_N rising until the second rising clock edge after it. A new setting needs a new reset, which also starts a new search. A higher setting leaves the amplifier more headroom for modulation peaks and a lower supply; a lower one the reverse.
 - **Select levels.** The tap tree and its level shifters run from VOUT. VOUT must reach about 2 V before the select lines follow CODE, which the pass device ensures within the first 100 us of power-up.

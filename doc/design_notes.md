@@ -144,3 +144,10 @@ The core is drawn by `scripts/core_layout.py` in three columns (comparator, ampl
 - **The amplifier of the lag doublet drawn.** The folding sinks are two rows of four 4 by 4 um fingers with their drains interleaved, the tail eight 4 um fingers beside its diode, and the replica rest a 0.5 by 0.5 um diode with a 2 by 4 um sink. The doublet's resistors are 100 um units in the load's array, five from OUT to M and fifteen from M to the rest, and its capacitor is one MIM plate of 2601 um2 over their bodies, its bottom plate on VIN. The follower is one quad of 15 by 1 um native devices. With the tail's fingers at 8 um, unlike its diode's 4 um, the rejection at ff_hot fell by 1 dB, since the kit's models are binned by finger width; the fingers are now as wide as the diode's.
 - **With the new core extracted, four loop cases gave no figure** (ff_hot, 2.3 V drop, 20 mA, both capacitors and batteries). The battery trim of the final state stopped with the pin drop 2.6 mV off: the operating point at the trimmed battery, 4.94662 V, put VOUT at 4.893 V, while 1 mV to either side gave VOUT at its 2.606 V tap, and the trim went round between the two. Fix (in the bench library): a point with VOUT more than 0.2 V from its tap counts as false, like one with the pin above the battery, and the battery is nudged by 0.3 mV past it. All 72 cases then give a figure.
 - **Extracted figures.** The least phase margin is 58.2 degrees (ss_cold, 2.3 V drop, 20 mA, 1 uF), against 63.1 on the schematic, and the least ripple rejection 41.49 dB (ff_hot, code 21, 200 mV drop), against 41.7 on the schematic (signoff sim of the psrr and loop benches at every corner, extracted core, commit da5a7f0). The extraction costs 4.9 degrees at the worst loop, against 6.3 with the amplifier before.
+
+## Drop-target register
+
+DSEL[1:0] is loaded into a two-flop register on each clock edge between RST_N rising and the release of the synchronised reset, and held as TSEL[1:0] until the next reset; TSEL is 00 while RST_N is low. TSEL reaches the comparator through two more level shifters of the tap tree's kind, and sets how many of the 21 units of the comparator's VOUT-side string stay in series: 21, 20, 19 or 18 for a threshold of 200, 250, 300 or 350 mV. The comparator's current is the same at every setting, so both inputs trip at VIN - 1.25 V at every setting, as the design review's B5 asks. The synthesised logic grew from 52 to 57 kit cells and from 18 to 20 flip-flops.
+
+- **The setting switches at the string's foot moved the 250 mV threshold and slowed the filter at ss, -40 C.** The first cut shorted units at the foot of the string, next to the filter node B, with PMOS switches driven from the VOUT domain. There the switch's source sits near B, about 1.25 V under a pin that can be 2.4 V at the lowest output, so it has about 1.4 V of gate drive, less its body effect from the n-well at VOUT. At ss_cold the threshold at 00 came out 248.85 mV and the filter's time constant 28.44 us (comparator bench, schematic), against 249.73 mV and 26.48 us before the change, so the specified setting was 0.88 mV from its old value, near the bound of 1 mV. Fix: the switched units are units 1 to 3, at VOUT, where each switch has the whole output, 2.6 V or more, as gate drive; a PMOS of W/L 20/0.5 is then about 400 ohm (op of one device at each corner). The threshold at 00 is then 249.35, 249.45 and 249.57 mV at tt, ss_cold and ff_hot (comparator bench, schematic), 0.28 mV under its old value at each corner, with time constants of 24.91, 26.51 and 23.45 us; on the redrawn core's extracted netlist it is 249.50, 249.57 and 249.82 mV (core threshold bench of `signoff/core.toml`).
+- **With the register in the logic, the quiescent bench's CPU time rose.** Its logic deck simulates the kit cells through every clock edge, and the register adds two flip-flops and three other cells to them. Run side by side on this machine, each on one thread (`signoff sim` of the quiescent bench at tt), the bench took 399.5 s of CPU on commit 778f1b8 against 314.0 s on commit 6ce7c64, before the register: a ratio of 1.27, while the cell count grew by a ratio of 1.10. In the whole signoff run on commit 778f1b8 it took 389.0 s. The current it measures is unchanged, 132.90 uA in both runs, the logic's share 9.2 nA against 8.4 nA. The bench's CPU time stays in `signoff/pending` against our budget of 300 s; the earlier attempts on it are in Quiescent bench above.
