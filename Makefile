@@ -83,15 +83,16 @@ crossings: all
 # run, so the other settings' window rows miss. The sweep file must be there instead.
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_SETTINGS := 0 1 2 3
-model_sweep = build/model/$(1)_dsel$(2)/spec/model/$(1)_dsel_$(2).0_records_1.0/model_sweep.csv
+model_dir = build/model/$(1)_dsel$(2)
+model_sweep = $(call model_dir,$(1),$(2))/spec/model/$(1)_dsel_$(2).0_records_1.0/model_sweep.csv
 
 model: all layout $(VENV)/bin/pytest
 	@for corner in $(MODEL_CORNERS); do \
 	  for setting in $(MODEL_SETTINGS); do \
-	    rm -rf build/model/$${corner}_dsel$$setting; \
+	    rm -rf $(call model_dir,$${corner},$${setting}); \
 	    signoff sim signoff/headroom.toml model --corner $$corner --at records=1 --at dsel=$$setting \
-	      --samples 0 --out build/model/$${corner}_dsel$$setting; \
-	    test -s build/model/$${corner}_dsel$$setting/spec/model/$${corner}_dsel_$$setting.0_records_1.0/model_sweep.csv \
+	      --samples 0 --out $(call model_dir,$${corner},$${setting}); \
+	    test -s $(call model_sweep,$${corner},$${setting}) \
 	      || { echo "no model sweep at $$corner, setting $$setting" >&2; exit 1; }; \
 	  done; \
 	done

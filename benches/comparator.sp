@@ -1,6 +1,7 @@
 dropout comparator with its bias: threshold, input filter, supply current
 .param ripple=0
 .param dsel=0
+.include $ROOT/benches/lib/drop_target.inc
 
 * SUPPLIES
 vbat bat0 0 pwl(0 {vdd} 0.7m {vdd} 0.701m {vdd+0.05} 1.0m {vdd+0.05} 1.001m {vdd})
@@ -16,15 +17,14 @@ rref vref_src VREF 1k
 * OUTPUT UNDER TEST
 * drop 0.6 V, step to 0.55 V, then 100 mV under the setting's threshold and a slow ramp
 * to 100 mV over it and back
-.param target={dsel > 2.5 ? 0.35 : dsel > 1.5 ? 0.3 : dsel > 0.5 ? 0.2 : 0.25}
-vout vout_src 0 pwl(0 {vdd-0.6} 0.4m {vdd-0.6} 0.401m {vdd-0.55} 1.0m {vdd-0.55} 1.3m {vdd-target+0.1}
-+ 1.5m {vdd-target+0.1} 9.5m {vdd-target-0.1} 17.5m {vdd-target+0.1})
+vout vout_src 0 pwl(0 {vdd-0.6} 0.4m {vdd-0.6} 0.401m {vdd-0.55} 1.0m {vdd-0.55} 1.3m {vdd-threshold+0.1}
++ 1.5m {vdd-threshold+0.1} 9.5m {vdd-threshold-0.1} 17.5m {vdd-threshold+0.1})
 rout vout_src VOUT 10
 
 * SETTING
 * TSEL from dsel, shifted to VOUT as in the regulator
-vtsel0 tsel0 0 {vddl * (dsel - 2 * floor(dsel / 2))}
-vtsel1 tsel1 0 {vddl * floor(dsel / 2)}
+vtsel0 tsel0 0 {vddl * dsel_bit0}
+vtsel1 tsel1 0 {vddl * dsel_bit1}
 xshift0 VOUT VDDL 0 tsel0 sel0 selb0 dh_lvlshift
 xshift1 VOUT VDDL 0 tsel1 sel1 selb1 dh_lvlshift
 

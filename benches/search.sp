@@ -6,8 +6,8 @@ search: whole regulator from power-up through the adjustable-dropout search
 .param release=250u
 .param reference_at=50u
 .param dsel=0
-* the comparator's threshold at that setting, for the code due
-.param threshold={dsel > 2.5 ? 0.35 : dsel > 1.5 ? 0.3 : dsel > 0.5 ? 0.2 : 0.25}
+* its pins, and the comparator's threshold there for the code due
+.include $ROOT/benches/lib/drop_target.inc
 .param waveform=0
 
 * BATTERY, LOGIC SUPPLY AND REFERENCE
@@ -29,8 +29,8 @@ crst_n rst_n 0 5f
 
 * CONTROL LOGIC
 * Drop target pins at the setting dsel (0 to 3)
-vdsel1 dsel1_source 0 {vddl * floor(dsel/2)}
-vdsel0 dsel0_source 0 {vddl * (dsel - 2*floor(dsel/2))}
+vdsel1 dsel1_source 0 {vddl * dsel_bit1}
+vdsel0 dsel0_source 0 {vddl * dsel_bit0}
 rdsel1 dsel1_source dsel1 1k
 rdsel0 dsel0_source dsel0 1k
 cdsel1 dsel1 0 5f

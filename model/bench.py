@@ -22,7 +22,7 @@ def drop_setting(text):
     try:
         value = float(text)
     except ValueError:
-        value = -1.0
+        value = None
     if value not in headroom.THRESHOLDS:
         raise ValueError(f"dsel must be 0, 1, 2 or 3, not {text}")
     return int(value)

@@ -4,15 +4,19 @@ in one panel for each DSEL setting given."""
 import argparse
 import csv
 import sys
+from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import headroom  # noqa: E402
+
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-THRESHOLDS = {0: 250, 1: 200, 2: 300, 3: 350}
-SETTING_BITS = {0: "00", 1: "01", 2: "10", 3: "11"}
+# the comparator's threshold in mV at each DSEL setting
+THRESHOLDS = {setting: round(1e3 * volts) for setting, volts in headroom.THRESHOLDS.items()}
 
 
 def read_sweep(path):
@@ -75,7 +79,7 @@ def draw(axes, setting, sweeps, points, single):
         axes.set_title("Final drop after the search, 20 mA, 10 uF, 80 mVpp ripple", fontsize=10)
         axes.legend(fontsize=7, ncol=3, loc="upper center")
     else:
-        axes.set_title(f"DSEL {SETTING_BITS[setting]}, threshold {threshold} mV", fontsize=9)
+        axes.set_title(f"DSEL {setting:02b}, threshold {threshold} mV", fontsize=9)
         axes.legend(fontsize=6, ncol=3, loc="upper center")
 
 
