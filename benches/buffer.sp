@@ -27,7 +27,7 @@ xbiasl vinl 0 vddl vref 0 ibl 0 bias_okl dh_bias
 vinlow inls 0 {input_low}
 rinl inls inl 100k
 xbufl vinl 0 inl gatel ibl dh_buf
-xpassl vinl gatel voutl dh_pass
+xpassl vinl gatel voutl voutl dh_pass
 iloadl voutl 0 0.02
 
 * HIGH END
@@ -37,7 +37,7 @@ xbiash vinh 0 vddl vref 0 ibh 0 bias_okh dh_bias
 vinhigh vinh inhs 0.15
 rinh inhs inh 100k
 xbufh vinh 0 inh gateh ibh dh_buf
-xpassh vinh gateh vouth dh_pass
+xpassh vinh gateh vouth vouth dh_pass
 iloadh vouth 0 1e-4
 
 * DRIVE AT THE LOW END
@@ -66,7 +66,7 @@ xbiasrl vinrl 0 vddl vref 0 ibrl 0 bias_okrl dh_bias
 vinreturnl inrls 0 pwl(0 {input_low} {step_at} {input_low} {step_at + 10n} {middle_low})
 rinrl inrls inrl 100k
 xbufrl vinrl 0 inrl gaterl ibrl dh_buf
-xpassrl vinrl gaterl vinrl dh_pass
+xpassrl vinrl gaterl vinrl vinrl dh_pass
 cwirerl gaterl 0 200f
 
 * RETURN FROM THE HIGH END
@@ -76,7 +76,7 @@ xbiasrh vinrh 0 vddl vref 0 ibrh 0 bias_okrh dh_bias
 vinreturnh vinrh inrhs pwl(0 0.15 {step_at} 0.15 {step_at + 10n} {pin_high - middle_high})
 rinrh inrhs inrh 100k
 xbufrh vinrh 0 inrh gaterh ibrh dh_buf
-xpassrh vinrh gaterh vinrh dh_pass
+xpassrh vinrh gaterh vinrh vinrh dh_pass
 cwirerh gaterh 0 200f
 * WITHOUT BIAS
 vbatu batu 0 {vdd + 0.04}
@@ -85,7 +85,7 @@ vref_off vref_off 0 0
 xbiasu vinu 0 vddl vref_off 0 ibu 0 bias_oku dh_bias
 xloadu vinu inu 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 xbufu vinu 0 inu gateu ibu dh_buf
-xpassu vinu gateu voutu dh_pass
+xpassu vinu gateu voutu voutu dh_pass
 rloadu voutu 0 10k
 
 vstep_time step_node 0 {step_at}

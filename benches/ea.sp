@@ -18,7 +18,7 @@ vfbg fbsg 0 dc 1.2 ac 0
 rfbg fbsg fbg 100k
 xeag ving 0 vrefg fbg outg ibag dh_ea
 xbufg ving 0 outg gateg ibbg dh_buf
-xpassg ving gateg voutg dh_pass
+xpassg ving gateg voutg voutg dh_pass
 rloadg voutg 0 {(vdd - 0.24)/0.02}
 
 * LOW END
@@ -31,7 +31,7 @@ vfbl fbsl 0 1.0
 rfbl fbsl fbl 100k
 xeal vinl 0 vrefl fbl outl ibal dh_ea
 xbufl vinl 0 outl gatel ibbl dh_buf
-xpassl vinl gatel voutl dh_pass
+xpassl vinl gatel voutl voutl dh_pass
 iloadl voutl 0 0.02
 
 * HIGH END
@@ -44,7 +44,7 @@ vfbh fbsh 0 1.4
 rfbh fbsh fbh 100k
 xeah vinh 0 vrefh fbh outh ibah dh_ea
 xbufh vinh 0 outh gateh ibbh dh_buf
-xpassh vinh gateh vouth dh_pass
+xpassh vinh gateh vouth vouth dh_pass
 iloadh vouth 0 1e-4
 
 .control
