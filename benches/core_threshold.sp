@@ -18,8 +18,11 @@ rout vout_src VOUT 10
 
 * DEVICES
 xbias VIN 0 VDDL VREF IB_EA IB_BUF IB_CMP BIAS_OK dh_bias
-xcore VIN VOUT 0 VDDL VREF FB GATE IB_EA IB_BUF IB_CMP BIAS_OK DROP_HI 0 VOUT 0 VOUT dh_core
+xcore VIN VOUT 0 VDDL VREF FB GATE ISENSE IB_EA IB_BUF IB_CMP BIAS_OK DROP_HI ILIM 0 VOUT 0 VOUT dh_core
 cdrop DROP_HI 0 10f
+cilim ILIM 0 10f
+* the sense finger carries nothing with the gate where this bench holds it
+risense ISENSE VOUT 1k
 cgate GATE 0 1p
 
 .save v(VIN) v(VOUT) v(DROP_HI) v(BIAS_OK)

@@ -7,9 +7,10 @@ load_step: output dip for a load step in the final state
 .param waveform=0
 .param step_at=300u
 
-xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi 0 0 dh_ldo
+xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi ilim 0 0 dh_ldo
 cbias_ok bias_ok 0 5f
 cdrop_hi drop_hi 0 5f
+cilim ilim 0 5f
 
 * AMPLIFIER LOAD AND OUTPUT CAPACITOR
 * The transient starts at the trimmed high-current state, so its operating point is the

@@ -7,8 +7,8 @@ loop: regulator loop gain by double injection at the feedback node
 
 * REGULATOR, AS IN dh_ldo, CUT AT THE FEEDBACK NODE
 xbias vin 0 vddl vref ib_ea ib_buf ib_cmp bias_ok dh_bias
-xcore vin vout 0 vddl vref loop_b gate ib_ea ib_buf ib_cmp bias_ok drop_hi 0 vout 0 vout dh_core
-xpass vin gate vout vout dh_pass
+xcore vin vout 0 vddl vref loop_b gate isense ib_ea ib_buf ib_cmp bias_ok drop_hi ilim 0 vout 0 vout dh_core
+xpass vin gate vout isense dh_pass
 xladder vout 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 dh_ladder
 xtree vout 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21
 + s0 s1 s2 s3 s4 sb0 sb1 sb2 sb3 sb4 loop_a dh_tapmux
@@ -23,6 +23,7 @@ vprobe loop_b loop_a dc 0 ac 0
 iprobe 0 loop_b dc 0 ac 0
 cbias_ok bias_ok 0 5f
 cdrop_hi drop_hi 0 5f
+cilim ilim 0 5f
 
 * AMPLIFIER LOAD AND OUTPUT CAPACITOR
 iamp vout 0 {iload}

@@ -6,10 +6,11 @@ psrr: ripple rejection at 20 kHz in the final state
 .include $ROOT/circuits/dh_ldo.spice
 .param waveform=0
 
-xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi 0 0 dh_ldo
+xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi ilim 0 0 dh_ldo
 * logic inputs
 cbias_ok bias_ok 0 5f
 cdrop_hi drop_hi 0 5f
+cilim ilim 0 5f
 
 * AMPLIFIER LOAD AND OUTPUT CAPACITOR
 iamp vout 0 {iload}

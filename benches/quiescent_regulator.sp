@@ -35,9 +35,10 @@ rref refsrc vref 1k
 .include $ROOT/benches/lib/code_lines.inc
 
 * REGULATOR
-xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi 0 0 dh_ldo
+xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi ilim 0 0 dh_ldo
 cbias_ok bias_ok 0 5f
 cdrop_hi drop_hi 0 5f
+cilim ilim 0 5f
 
 * OUTPUT CAPACITOR, NO LOAD
 cout vout cesr 1u

@@ -36,8 +36,8 @@ rdsel0 dsel0_source dsel0 1k
 cdsel1 dsel1 0 5f
 cdsel0 dsel0 0 5f
 * d_cosim takes each vector most significant bit first
-aanalog_in [dsel1 dsel0 bias_ok drop_hi rst_n clk] [dsel1_d dsel0_d bias_ok_d drop_hi_d rst_n_d clk_d] logic_in
-acontrol [dsel1_d dsel0_d bias_ok_d drop_hi_d rst_n_d clk_d]
+aanalog_in [dsel1 dsel0 ilim bias_ok drop_hi rst_n clk] [dsel1_d dsel0_d ilim_d bias_ok_d drop_hi_d rst_n_d clk_d] logic_in
+acontrol [dsel1_d dsel0_d ilim_d bias_ok_d drop_hi_d rst_n_d clk_d]
 + [tsel1_d tsel0_d done_d load_req_d code4_d code3_d code2_d code1_d code0_d] control
 adigital_out [tsel1_d tsel0_d done_d load_req_d code4_d code3_d code2_d code1_d code0_d]
 + [tsel1_q tsel0_q done_q load_req_q code4_q code3_q code2_q code1_q code0_q] logic_out
@@ -61,6 +61,7 @@ rtsel0 tsel0_q tsel0 1k
 rtsel1 tsel1_q tsel1 1k
 ctsel0 tsel0 0 50f
 ctsel1 tsel1 0 50f
+cilim ilim 0 50f
 
 * THRESHOLD, READ BY THE FIGURES
 vthreshold threshold_level 0 {threshold}
@@ -72,20 +73,22 @@ vwaveform waveform_flag 0 {waveform}
 rwaveform waveform_flag 0 1meg
 
 * REGULATOR
-xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi tsel0 tsel1 dh_ldo
+xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi ilim tsel0 tsel1 dh_ldo
 
 * AMPLIFIER LOAD
 * Idle until LOAD_REQ, then full current, held after DONE while it transmits.
 bload_control load_control 0 v=max(v(load_req), v(done)) / {vddl}
 rload_edge load_control load_edge 1k
 cload_edge load_edge 0 1n
-bamplifier vout 0 i={idle} + ({iload} - {idle}) * min(1, max(0, v(load_edge)))
-cout vout cesr 10u
+* The pass current is read in vpass, ahead of the load and the capacitor.
+vpass vout load_node 0
+bamplifier load_node 0 i={idle} + ({iload} - {idle}) * min(1, max(0, v(load_edge)))
+cout load_node cesr 10u
 resr cesr 0 10m
 
 .control
 save v(vin) v(vout) v(rst_n) v(done) v(load_req) v(drop_hi) v(bias_ok) v(vddl)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(xldo.gate) v(waveform_flag) v(tsel0) v(tsel1)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(xldo.gate) v(waveform_flag) v(tsel0) v(tsel1) v(ilim) i(vpass)
 * Every supply starts at 0 V, so the zero initial state is the real one.
 tran 0.2u 4.2m 0 0.5u uic
 let waveform_on = v(waveform_flag)[length(v(waveform_flag)) - 1]
@@ -94,6 +97,7 @@ if waveform_on gt 0.5
 + v(tsel0) v(tsel1)
 end
 let search_threshold = @vthreshold[dc]
+let pass_current = i(vpass)
 source $ROOT/benches/lib/search_figures.ngs
 .endc
 .end

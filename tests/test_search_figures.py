@@ -6,10 +6,11 @@ SEARCH_FIGURES = str(ROOT / "benches" / "lib" / "search_figures.ngs")
 FIVE_CLOCKS = 5 / 32768
 
 
-def search(code, done_at=1.5e-3, load_at=None, step_at=None, first_code0=1.8, threshold=0.25):
+def search(code, done_at=1.5e-3, load_at=None, step_at=None, first_code0=1.8, threshold=0.25,
+           ilim=(0.3e-3, 0.35e-3), pass_current=True):
     """A search that ends at DONE_AT with CODE, LOAD_REQ five clocks before DONE unless
     told otherwise, and code0 leaving FIRST_CODE0 at STEP_AT when one is given. A threshold
-    of None leaves the comparator's threshold out."""
+    of None leaves the comparator's threshold out. ILIM is high over the interval ILIM."""
     if load_at is None:
         load_at = done_at - FIVE_CLOCKS
     if step_at is None:
@@ -19,6 +20,9 @@ def search(code, done_at=1.5e-3, load_at=None, step_at=None, first_code0=1.8, th
         "SEARCH_FIGURES": SEARCH_FIGURES, "DONE_AT": done_at, "DONE_RISE": done_at + 10e-9,
         "LOAD_AT": load_at, "LOAD_RISE": load_at + 10e-9, "CODE0_FIRST": first_code0,
         "STEP_AT": step_at, "STEP_END": step_at + 10e-9,
+        "ILIM_RISE": ilim[0], "ILIM_RISE_END": ilim[0] + 10e-9,
+        "ILIM_FALL": ilim[1], "ILIM_FALL_END": ilim[1] + 10e-9,
+        "PASS_LINE": "let pass_current = v(pass)" if pass_current else "",
         "THRESHOLD_LINE": "" if threshold is None else f"let search_threshold = {threshold}", **bits})
 
 
@@ -102,3 +106,31 @@ def test_search_garbled_load_request_fails():
             "SEARCH_FIGURES": SEARCH_FIGURES, "DONE_AT": 1.5e-3, "DONE_RISE": 1.50001e-3,
             "LOAD_AT": "1.34m1", "LOAD_RISE": "x", "CODE0_FIRST": 1.8, "STEP_AT": 2.1e-3,
             "STEP_END": 2.10001e-3, **{f"BIT{bit}": 1.8 for bit in range(5)}})
+
+
+def test_inrush_is_the_peak_before_done():
+    # 120 mA at 0.4 ms counts, 300 mA after DONE does not
+    assert search(7)["inrush_ma"] == pytest.approx(120.0, abs=0.5)
+
+
+def test_inrush_without_the_pass_current_fails():
+    with pytest.raises(DeckFailed):
+        search(7, pass_current=False)
+
+
+def test_hold_counts_from_half_a_clock_before_load_request_is_due():
+    # release at 250 us, so the hold counts from 250 + 10.5 clocks = 570.4 us
+    assert search(7)["hold_us"] == pytest.approx(0.0, abs=0.1)
+    assert search(7, ilim=(0.7e-3, 0.9e-3))["hold_us"] == pytest.approx(200.0, abs=0.5)
+    assert search(7, ilim=(0.3e-3, 0.6e-3))["hold_us"] == pytest.approx(29.6, abs=0.5)
+
+
+def test_hold_stops_at_done():
+    assert search(7, ilim=(1.4e-3, 1.8e-3))["hold_us"] == pytest.approx(100.0, abs=0.5)
+
+
+def test_drop_at_the_top_code_before_the_first_decision():
+    # under a 3.6 V pin the output is 3.0 V until 1.65 ms and 3.3 V to 1.85 ms, so 600 mV
+    # before a decision at 1.5 ms and 300 mV before one at 1.85 ms
+    assert search(7)["dropout_mv"] == pytest.approx(600.0, abs=0.5)
+    assert search(7, done_at=1.85e-3)["dropout_mv"] == pytest.approx(300.0, abs=0.5)

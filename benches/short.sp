@@ -1,0 +1,97 @@
+short: pass current into a shorted output, and the output's return after the short
+.include $ROOT/circuits/dh_core.spice
+.include $ROOT/circuits/dh_ldo.spice
+.param rshort=0.5
+.param cout=10u
+.param iload=20m
+.param idle=0.1m
+.param release=250u
+.param short_at=1.0m
+.param short_length=1.0m
+* A 200 mV target (DSEL 01) ends the search at code 21 at its first decision on a 5.0 V
+* battery, where 250 mV sits within the ripple of the 260 mV drop.
+.param dsel=1
+
+* BATTERY, LOGIC SUPPLY AND REFERENCE
+vbat battery 0 pwl(0 0 100u {vdd})
+vripple battery bat_ripple dc 0 sin(0 40m 20k)
+rbat bat_ripple vin 2
+vlogic logic_supply 0 pwl(0 0 50u {vddl})
+rlogic logic_supply vddl 1
+vrefsrc refsrc 0 pwl(0 0 50u 0 100u 1.2)
+rref refsrc vref 1k
+
+* CLOCK AND RESET
+vclock clock_source 0 pulse(0 {vddl} 10u 5n 5n 15.2538u 30.5176u)
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 {release} 0 {release+5n} {vddl})
+rreset reset_source rst_n 1k
+cclk clk 0 5f
+crst_n rst_n 0 5f
+
+* CONTROL LOGIC
+vdsel1 dsel1_source 0 {vddl * floor(dsel / 2)}
+vdsel0 dsel0_source 0 {vddl * (dsel - 2 * floor(dsel / 2))}
+rdsel1 dsel1_source dsel1 1k
+rdsel0 dsel0_source dsel0 1k
+cdsel1 dsel1 0 5f
+cdsel0 dsel0 0 5f
+aanalog_in [dsel1 dsel0 ilim bias_ok drop_hi rst_n clk] [dsel1_d dsel0_d ilim_d bias_ok_d drop_hi_d rst_n_d clk_d] logic_in
+acontrol [dsel1_d dsel0_d ilim_d bias_ok_d drop_hi_d rst_n_d clk_d]
++ [tsel1_d tsel0_d done_d load_req_d code4_d code3_d code2_d code1_d code0_d] control
+adigital_out [tsel1_d tsel0_d done_d load_req_d code4_d code3_d code2_d code1_d code0_d]
++ [tsel1_q tsel0_q done_q load_req_q code4_q code3_q code2_q code1_q code0_q] logic_out
+* one threshold, so that Icarus sees no unknown between two
+.model logic_in adc_bridge(in_low={vddl/2} in_high={vddl/2})
+.model logic_out dac_bridge(out_low=0 out_high={vddl} t_rise=20n t_fall=20n)
+.model control d_cosim(delay=100n simulation="ivlng" sim_args=["$ROOT/build/logic/dh_ctrl_cosim.vvp"])
+rcode0 code0_q code0 1k
+rcode1 code1_q code1 1k
+rcode2 code2_q code2 1k
+rcode3 code3_q code3 1k
+rcode4 code4_q code4 1k
+rload_req load_req_q load_req 1k
+rdone done_q done 1k
+cload_req load_req 0 50f
+cdone done 0 50f
+rtsel0 tsel0_q tsel0 1k
+rtsel1 tsel1_q tsel1 1k
+ctsel0 tsel0 0 50f
+ctsel1 tsel1 0 50f
+cilim ilim 0 50f
+
+* REGULATOR
+xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi ilim tsel0 tsel1 dh_ldo
+
+* OUTPUT
+* The pass current is read in vpass, ahead of the load, the capacitor and the short.
+vpass vout load_node 0
+bload_control load_control 0 v=max(v(load_req), v(done)) / {vddl}
+rload_edge load_control load_edge 1k
+cload_edge load_edge 0 1n
+bamplifier load_node 0 i={idle} + ({iload} - {idle}) * min(1, max(0, v(load_edge)))
+cout load_node cesr {cout}
+resr cesr 0 10m
+
+* SHORT
+* A conductance that rises to 1/rshort in 1 us and falls back in 1 us, as a failed
+* amplifier would short the rail.
+vshort_control short_control 0 pwl(0 0 {short_at} 0 {short_at+1u} 1 {short_at+short_length} 1 {short_at+short_length+1u} 0)
+bshort load_node 0 i=v(load_node) * v(short_control) / {rshort}
+
+* TIMES, READ BY THE FIGURES
+vshort_start short_start 0 {short_at}
+rshort_start short_start 0 1meg
+vshort_stop short_stop 0 {short_at + short_length}
+rshort_stop short_stop 0 1meg
+
+.control
+save v(vin) v(vout) v(done) v(load_req) v(ilim) v(vddl) v(rst_n) i(vpass) v(xldo.gate)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(short_start) v(short_stop)
+tran 0.2u 3.1m 0 0.5u uic
+let short_from = v(short_start)[0]
+let short_to = v(short_stop)[0]
+let pass_current = i(vpass)
+source $ROOT/benches/lib/short_figures.ngs
+.endc
+.end
