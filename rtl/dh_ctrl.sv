@@ -6,6 +6,7 @@ module dh_ctrl (
     input  logic       RST_N,
     input  logic       DROP_HI,
     input  logic       BIAS_OK,
+    input  logic       ILIM,
     input  logic [1:0] DSEL,
     output logic [4:0] CODE,
     output logic       LOAD_REQ,
@@ -32,6 +33,13 @@ module dh_ctrl (
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) {bias_sync, bias_meta} <= 2'b00;
         else        {bias_sync, bias_meta} <= {bias_meta, BIAS_OK};
+
+    // Current limit flag
+    logic ilim_meta, ilim_sync;
+
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) {ilim_sync, ilim_meta} <= 2'b00;
+        else        {ilim_sync, ilim_meta} <= {ilim_meta, ILIM};
 
     // The first stage takes the falling edge, so the last sample of a step
     // sees the comparator half a clock later than a rising-edge pair would.
@@ -76,12 +84,19 @@ module dh_ctrl (
             end else if (!started) begin
                 started <= bias_sync;
             end else if (!LOAD_REQ) begin
-                if (count == WAIT_LAST) begin
+                // The wait runs on through a hold and only LOAD_REQ waits for the
+                // clamp to let go, so the longest search keeps its two clocks of margin.
+                if (count != WAIT_LAST) begin
+                    count <= count + 3'd1;
+                end else if (!ilim_sync) begin
                     LOAD_REQ <= 1'b1;
                     count    <= '0;
-                end else begin
-                    count <= count + 3'd1;
                 end
+            end else if (ilim_sync) begin
+                // Hold the step at its first clock while the limiter clamps, so the
+                // next decision comes a whole step after release, when the
+                // comparator's filter has caught up with the settled drop.
+                count <= '0;
             end else if (count == STEP_LAST) begin
                 count <= '0;
                 if (stop || CODE == 5'd1) begin

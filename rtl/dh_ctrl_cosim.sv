@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module dh_ctrl_cosim (
-    input  logic [5:0] inputs,   // {DSEL[1:0], BIAS_OK, DROP_HI, RST_N, CLK}
+    input  logic [6:0] inputs,   // {DSEL[1:0], ILIM, BIAS_OK, DROP_HI, RST_N, CLK}
     output logic [8:0] outputs   // {TSEL[1:0], DONE, LOAD_REQ, CODE[4:0]}
 );
 
@@ -11,7 +11,8 @@ module dh_ctrl_cosim (
         .RST_N    (inputs[1]),
         .DROP_HI  (inputs[2]),
         .BIAS_OK  (inputs[3]),
-        .DSEL     (inputs[5:4]),
+        .ILIM     (inputs[4]),
+        .DSEL     (inputs[6:5]),
         .CODE     (outputs[4:0]),
         .LOAD_REQ (outputs[5]),
         .DONE     (outputs[6]),

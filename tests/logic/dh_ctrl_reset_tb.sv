@@ -9,6 +9,7 @@ module dh_ctrl_reset_tb;
     logic       rst_n = 1'bx;
     logic       drop_hi = 1'b0;
     logic       bias_ok = 1'b1;
+    logic       ilim = 1'b1;
     logic [1:0] dsel = 2'b10;
     logic [4:0] code;
     logic       load_req;
@@ -21,6 +22,7 @@ module dh_ctrl_reset_tb;
         .RST_N    (rst_n),
         .DROP_HI  (drop_hi),
         .BIAS_OK  (bias_ok),
+        .ILIM     (ilim),
         .DSEL     (dsel),
         .CODE     (code),
         .LOAD_REQ (load_req),
@@ -31,6 +33,9 @@ module dh_ctrl_reset_tb;
     assign outputs = {tsel, done, load_req, code};
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // Limit flag held across the end of the wait
+    initial #(PERIOD * 17.8) ilim = 1'b0;
 
     // UNKNOWN COUNT
     int edges;

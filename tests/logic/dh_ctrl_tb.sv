@@ -8,6 +8,7 @@ module dh_ctrl_tb;
     logic       rst_n = 1'b0;
     logic       drop_hi = 1'b0;
     logic       bias_ok = 1'b1;
+    logic       ilim = 1'b0;
     logic [1:0] dsel = 2'b00;
     logic [4:0] code;
     logic       load_req;
@@ -19,6 +20,7 @@ module dh_ctrl_tb;
         .RST_N    (rst_n),
         .DROP_HI  (drop_hi),
         .BIAS_OK  (bias_ok),
+        .ILIM     (ilim),
         .DSEL     (dsel),
         .CODE     (code),
         .LOAD_REQ (load_req),
@@ -28,23 +30,34 @@ module dh_ctrl_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
+    // ILIM cases
+    int  wait_releases [4] = '{6, 8, 9, 12};               // last edge sampling ILIM high
+    real pulse_phases [6] = '{0.1, 0.8, 0.4, 0.55, 0.25, 0.7};
+    real pulse_widths [6] = '{0.5, 0.5, 1.0, 2.0, 3.3, 6.0};  // clocks
+
     // REFERENCE MODEL
     // Edges are counted from the first rising clock after RST_N rises. The
-    // bias flag seen at edge n was sampled at edge n - 2, and the comparator
-    // samples used at a decision are those of the falling edges 1.5 and 2.5
-    // clocks earlier. TSEL takes DSEL at edges 1 and 2, the second being the
-    // one where the synchronised reset releases.
+    // bias and limit flags seen at edge n were sampled at edge n - 2, and the
+    // comparator samples used at a decision are those of the falling edges 1.5
+    // and 2.5 clocks earlier. TSEL takes DSEL at edges 1 and 2, the second
+    // being the one where the synchronised reset releases. A decision falls
+    // five edges after the step's origin, which is LOAD_REQ's rise, the last
+    // decision, or the last edge that saw the limit flag high.
     int edge_count;
     int start_edge;
     bit bias_at_rise [0:4095];
+    bit ilim_at_rise [0:4095];
     bit drop_at_fall [0:4095];
     int model_code;
     bit model_load;
     bit model_done;
     int load_edge;
+    int step_origin;
     int first_decision_edge;
+    int last_decision_edge;
     int done_edge;
     bit [1:0] model_tsel;
+    bit held;
 
     task automatic model_reset();
         edge_count          = 0;
@@ -53,7 +66,9 @@ module dh_ctrl_tb;
         model_load          = 1'b0;
         model_done          = 1'b0;
         load_edge           = 0;
+        step_origin         = 0;
         first_decision_edge = 0;
+        last_decision_edge  = 0;
         done_edge           = 0;
         model_tsel          = 2'b00;
     endtask
@@ -65,6 +80,8 @@ module dh_ctrl_tb;
     always @(posedge clk) if (rst_n) begin
         edge_count++;
         bias_at_rise[edge_count] = bias_ok;
+        ilim_at_rise[edge_count] = ilim;
+        held = edge_count >= 3 && ilim_at_rise[edge_count - 2];
 
         if (edge_count <= 2)
             model_tsel = dsel;
@@ -73,14 +90,19 @@ module dh_ctrl_tb;
             start_edge = edge_count;
 
         if (start_edge != 0 && !model_done) begin
-            if (edge_count == start_edge + 8) begin
-                model_load = 1'b1;
-                load_edge  = edge_count;
-            end
-
-            if (edge_count >= start_edge + 13 && (edge_count - start_edge - 13) % 5 == 0) begin
+            if (!model_load) begin
+                if (edge_count >= start_edge + 8 && !held) begin
+                    model_load  = 1'b1;
+                    load_edge   = edge_count;
+                    step_origin = edge_count;
+                end
+            end else if (held) begin
+                step_origin = edge_count;
+            end else if (edge_count == step_origin + 5) begin
+                step_origin = edge_count;
                 if (first_decision_edge == 0)
                     first_decision_edge = edge_count;
+                last_decision_edge = edge_count;
                 if (drop_at_fall[edge_count - 2] || drop_at_fall[edge_count - 3])
                     model_done = 1'b1;
                 else
@@ -143,11 +165,23 @@ module dh_ctrl_tb;
     // counted on falling edges to stay clear of the model's own update.
     task automatic wait_phase(input int n, input real fraction);
         while (edge_count < n - 1) @(negedge clk);
-        #(PERIOD * (0.5 + fraction));
+        @(posedge clk);
+        #(PERIOD * fraction);
+        if (edge_count != n) begin
+            failures++;
+            $display("stimulus at edge %0d, not %0d", edge_count, n);
+        end
     endtask
 
     task automatic wait_edge(input int n);
         wait_phase(n, 0.75);
+    endtask
+
+    task automatic start_search(input real phase);
+        assert_reset();
+        drop_hi = 1'b0;
+        ilim = 1'b0;
+        release_reset(phase);
     endtask
 
     // SCENARIOS
@@ -328,6 +362,108 @@ module dh_ctrl_tb;
         release_reset(0.7);
         wait_edge(20);
         expect_equal("tsel, new pins at release", tsel, 3);
+
+        // ILIM high from power-up, released before or after the wait's end
+        foreach (wait_releases[i]) begin
+            int last_high;
+            int load_due;
+            last_high = wait_releases[i];
+            load_due = last_high + 3 > 11 ? last_high + 3 : 11;
+            assert_reset();
+            drop_hi = 1'b0;
+            ilim = 1'b1;
+            release_reset(0.4);
+            wait_edge(last_high);
+            ilim = 1'b0;
+            wait_edge(130);
+            expect_equal("load edge, hold at start", load_edge, load_due);
+            expect_equal("first decision edge, hold at start", first_decision_edge, load_due + 5);
+            expect_equal("done edge, hold at start", done_edge, load_due + 105);
+            expect_equal("final code, hold at start", code, 0);
+        end
+
+        // Hold across a decision, with DROP_HI high inside the hold
+        start_search(0.5);
+        wait_edge(22);
+        ilim = 1'b1;
+        wait_edge(23);
+        drop_hi = 1'b1;
+        wait_edge(26);
+        drop_hi = 1'b0;
+        wait_edge(27);
+        ilim = 1'b0;
+        wait_edge(33);
+        expect_equal("code, decision held", code, 19);
+        wait_edge(34);
+        expect_equal("code, decision after hold", code, 18);
+        wait_edge(130);
+        expect_equal("done edge, decision held", done_edge, 124);
+        expect_equal("final code, decision held", code, 0);
+
+        // Release from two clocks before the decision due at edge 31 to one after
+        for (int offset = -2; offset <= 1; offset++) begin
+            start_search(0.6);
+            wait_edge(25);
+            ilim = 1'b1;
+            wait_edge(29 + offset);
+            ilim = 1'b0;
+            wait_edge(35 + offset);
+            expect_equal("code, before release decision", code, 18);
+            wait_edge(36 + offset);
+            expect_equal("code, release decision", code, 17);
+            expect_equal("release decision edge", last_decision_edge, 36 + offset);
+            wait_edge(130);
+            expect_equal("done edge, release", done_edge, 121 + offset);
+        end
+
+        // Reset asserted during a hold
+        start_search(0.3);
+        wait_edge(40);
+        ilim = 1'b1;
+        wait_edge(48);
+        #(PERIOD * 0.1);
+        rst_n = 1'b0;
+        #10;
+        compare("reset during hold");
+        #(PERIOD * 1.4);
+        ilim = 1'b0;
+        #(PERIOD * 1.5);
+        rst_n = 1'b1;
+        wait_edge(130);
+        expect_equal("done edge after reset in hold", done_edge, 116);
+
+        // ILIM after DONE, with DROP_HI low again
+        start_search(0.2);
+        wait_edge(62);
+        drop_hi = 1'b1;
+        wait_edge(64);
+        ilim = 1'b1;
+        wait_edge(70);
+        drop_hi = 1'b0;
+        wait_edge(100);
+        for (int pulse = 0; pulse < 4; pulse++) begin
+            ilim = ~ilim;
+            #(PERIOD * (1.3 + pulse));
+        end
+        ilim = 1'b0;
+        wait_edge(130);
+        expect_equal("done edge, limit after done", done_edge, 66);
+        expect_equal("code, limit after done", code, 11);
+        expect_equal("load_req, limit after done", load_req, 0);
+
+        // ILIM pulses of several lengths and phases through one search
+        start_search(0.5);
+        foreach (pulse_widths[i]) begin
+            wait_phase(18 + 13 * i, pulse_phases[i]);
+            ilim = 1'b1;
+            #(PERIOD * pulse_widths[i]);
+            ilim = 1'b0;
+        end
+        wait_edge(115);
+        drop_hi = 1'b1;
+        wait_edge(180);
+        expect_equal("done edge after pulses", done_edge, 121);
+        expect_equal("code after pulses", code, 4);
 
         if (checks < 1000) begin
             failures++;
