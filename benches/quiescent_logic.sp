@@ -37,6 +37,8 @@ vbias_ok bias_ok_source 0 pwl(0 0 10u {vddl})
 rbias_ok bias_ok_source bias_ok 1k
 vdrop drop_source 0 pwl(0 0 {drop_at} 0 {drop_at+100n} {vddl})
 rdrop drop_source drop_hi 1k
+vilim ilim_source 0 0
+rilim ilim_source ilim 1k
 vdsel0 dsel0_source 0 0
 rdsel0 dsel0_source dsel0 1k
 vdsel1 dsel1_source 0 0
@@ -45,12 +47,13 @@ cclk clk 0 5f
 crst_n rst_n 0 5f
 cbias_ok bias_ok 0 5f
 cdrop_hi drop_hi 0 5f
+cilim ilim 0 5f
 cdsel0 dsel0 0 5f
 cdsel1 dsel1 0 5f
 
 * CONTROL LOGIC
-xlogic clk rst_n drop_hi bias_ok dsel0 dsel1 code0 code1 code2 code3 code4 load_req done
-+ tsel0 tsel1 vddl 0 dh_ctrl_cells
+xlogic clk rst_n drop_hi bias_ok ilim dsel0 dsel1 code0 code1 code2 code3 code4 load_req
++ done tsel0 tsel1 vddl 0 dh_ctrl_cells
 cload_req load_req 0 50f
 cdone done 0 50f
 

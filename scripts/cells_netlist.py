@@ -6,8 +6,8 @@ import re
 import sys
 
 SUBCKT = "dh_ctrl_cells"
-PORTS = ["CLK", "RST_N", "DROP_HI", "BIAS_OK", "DSEL0", "DSEL1", "CODE0", "CODE1", "CODE2",
-         "CODE3", "CODE4", "LOAD_REQ", "DONE", "TSEL0", "TSEL1", "VDDL", "VSS"]
+PORTS = ["CLK", "RST_N", "DROP_HI", "BIAS_OK", "ILIM", "DSEL0", "DSEL1", "CODE0", "CODE1",
+         "CODE2", "CODE3", "CODE4", "LOAD_REQ", "DONE", "TSEL0", "TSEL1", "VDDL", "VSS"]
 SUPPLIES = {"VPWR": "VDDL", "VPB": "VDDL", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"0": "VSS", "1": "VDDL"}
 
