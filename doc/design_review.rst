@@ -7,7 +7,9 @@ of the plan added the cases marked S1 and S2. Nothing in either reading was simu
 A later reading of the first whole circuit, its netlists and its waveforms, added L1 to L5,
 each of which was run once as a failing case. A reading of the plan for margin, run time and
 the drop-target register, against the circuits as built and their measured results, added
-B1 to B6. The register is now built, and B5's row names the rows that run it.
+B1 to B6. The register is now built, and B5's row names the rows that run it. A reading of
+the plan for the current limit, the drawn blocks and the macro's views added C1 to C5; the
+limit, its start hold and the drawn pass device are built, and C5 waits for the macro.
 
 .. list-table::
    :header-rows: 1
@@ -201,10 +203,11 @@ B1 to B6. The register is now built, and B5's row names the rows that run it.
      - A soft start that limits the inrush to 40 mA brings 10 uF to 3.4 V only after the first
        decision, so the search ends at code 21 in dropout.
      - serious
-     - The soft start's done flag must join BIAS_OK, so the logic holds the top tap until VOUT
-       is up. No current limit is built yet, and the datasheet states so.
-     - not built: a search at 3.5 V with 10 uF at every corner ending at the code due, when
-       the current limit is built
+     - The limit is 75 mA or more, so the charge of 10 uF ends before LOAD_REQ at the low
+       batteries, and the limiter's flag ILIM holds the search while it clamps (C1). A hold
+       through BIAS_OK, as first planned, holds nothing (C1).
+     - ``search_hold`` and ``search_hold_active`` (4.9 V, VREF late, every corner);
+       ``search_code`` at 3.04 V and ``search_time`` at every corner with the limit built
    * - B3
      - Measuring the quiescent current after a whole search with the logic as kit cells runs
        4.5 ms of transient at 0.1 us steps beside the extracted core, about 30 CPU minutes.
@@ -240,3 +243,44 @@ B1 to B6. The register is now built, and B5's row names the rows that run it.
      - The final-state deck measures VDDL as well as VIN, and the cells' deck adds the logic's
        own VDDL current.
      - ``quiescent``, which prints each part and their sum
+   * - C1
+     - The logic reads BIAS_OK once, to start, so a hold through BIAS_OK only forces DROP_HI
+       low, which means step down. At 5.0 V and a 60 mA limit the search ends at code 19.
+     - serious
+     - The limiter's flag ILIM enters the logic through a two-flop synchroniser. While it is
+       high before DONE, the step counter returns to the step's first clock and the code is
+       held. LOAD_REQ waits for it at the end of the eight-clock wait, and after DONE it is
+       ignored.
+     - the logic bench's hold cases (before LOAD_REQ, across a decision, released one clock
+       before a decision, after DONE), which catch the planted fault ``hold_keeps_count``;
+       ``final_drop`` at 4.939 and 4.941 V and ``search_hold`` at every corner
+   * - C2
+     - A decision on the clock after the clamp lets go reads the filter's lag, about 160 mV
+       at 70 mA, 4.939 V and a 32 us filter, and ends at code 21 where code 20 is due.
+     - serious
+     - When ILIM falls the step's five clocks start again, so the next decision comes six
+       to seven clocks after the flag falls.
+     - ``search_hold`` and ``search_hold_active`` at every corner; the logic bench's
+       release case
+   * - C3
+     - A standing reference at I_LIM/N (N = 600) flows at no load, 193 to 383 uA against the
+       150 uA row.
+     - serious
+     - The sense current is mirrored down 26:1 against a 0.4 IB reference, and the excess
+       reaches the gate through a 10:1 mirror, which must also overcome the buffer's 6 IB
+       sink. At no load only the reference's own 0.4 IB leg flows, and the limiter draws
+       2.1 uA.
+     - ``quiescent_limiter`` (the quiescent split bench); ``quiescent``
+   * - C4
+     - At a 60 mA limit, 10 uF charges back to a 4.7 V tap at 40 mA in 1.16 ms after a short,
+       against 1 ms.
+     - serious
+     - The limit is 75 to 150 mA.
+     - ``current_limit``, ``current_limit_mismatch`` and ``short_recovery`` at every corner
+   * - C5
+     - Estimated strap resistors in ``dh_ldo`` would fail the macro's LVS, since a strap is
+       one net in the layout.
+     - serious
+     - The straps are drawn for at most 50 mOhm each, and their estimates are printed by
+       the pass device's script, not added to a netlist.
+     - the pass device's script's printed estimates; the macro's LVS, not built yet
