@@ -39,7 +39,7 @@ build/netlists/dh_ctrl_cells.spice: build/logic/dh_ctrl_synth.json scripts/cells
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout:
-	$(LAYOUT_PYTHON) scripts/core_layout.py --out build/layout/dh_core.gds
+	$(LAYOUT_PYTHON) layout/core_layout.py --out build/layout/dh_core.gds
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_core.gds doc/core_layout.png

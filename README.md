@@ -26,7 +26,7 @@ The technique is the adjustable-dropout search of "Automatically Adjustable Supp
                                  +--> LOAD_REQ, DONE
 ```
 
-The error amplifier, gate buffer and comparator form the core (`dh_core`), which `scripts/core_layout.py` draws with klayout.db (`make layout`, into build/; no GDS is committed). The whole-circuit benches simulate the core as extracted from that layout, and `signoff/core.toml` signs the drawn core off on its own: DRC in KLayout and Magic, LVS, and the comparator threshold on the extracted netlist. The other blocks stay schematic.
+The error amplifier, gate buffer and comparator form the core (`dh_core`), which `layout/core_layout.py` draws with klayout.db (`make layout`, into build/; no GDS is committed). The whole-circuit benches simulate the core as extracted from that layout, and `signoff/core.toml` signs the drawn core off on its own: DRC in KLayout and Magic, LVS, and the comparator threshold on the extracted netlist. The other blocks stay schematic.
 
 The gate buffer is a native NMOS follower from VIN whose matched native diode lifts the gate back to the amplifier's output, fed by a PMOS pull-up of 4 IB and drained by a sink of 10 IB. The gate so reaches from about 0.62 V to 0.18 V under VIN and comes back from either end within about 1 us, which the search needs when the output leaves dropout. Every block is a hand-written SPICE subcircuit in `circuits/`, except the ladder and the tap tree, which short scripts in `scripts/` type out. The control logic is `rtl/dh_ctrl.sv`.
 

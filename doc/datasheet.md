@@ -179,7 +179,7 @@ The control logic is placed and routed by the kit's stock OpenROAD flow (sky130_
 
 ## Layout
 
-The core is drawn by `scripts/core_layout.py` (221.7 by 476.86 um, 0.106 mm2) with common-centroid input pairs and threshold resistors, NMOS gate capacitors for the comparator's input filters, the comparator's setting switches at the top of its VOUT-side string, and the amplifier's lag doublet as resistors under one MIM capacitor. It passes DRC in KLayout and Magic and LVS, and its comparator threshold at DSEL 00 on the extracted netlist is 249.50, 249.57 and 249.82 mV at tt, ss_cold and ff_hot (`signoff run signoff/core.toml` on commit 778f1b8).
+The core is drawn by `layout/core_layout.py` (221.7 by 476.86 um, 0.106 mm2) with common-centroid input pairs and threshold resistors, NMOS gate capacitors for the comparator's input filters, the comparator's setting switches at the top of its VOUT-side string, and the amplifier's lag doublet as resistors under one MIM capacitor. It passes DRC in KLayout and Magic and LVS, and its comparator threshold at DSEL 00 on the extracted netlist is 249.50, 249.57 and 249.82 mV at tt, ss_cold and ff_hot (`signoff run signoff/core.toml` on commit 778f1b8).
 
 ![Core layout](core_layout.png)
 

@@ -134,7 +134,7 @@ The least phase margin is at a 2.3 V drop, 20 mA and 1 uF in three cases, and at
 
 ## Core layout
 
-The core is drawn by `scripts/core_layout.py` in three columns (comparator, amplifier, buffer), 214.5 by 440.26 um with the amplifier of the lag doublet. `signoff run signoff/core.toml` gives SIGNOFF PASS: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.80 mV at tt on the extracted netlist (run on commit da5a7f0). The planted layout fault (one unit of the comparator's cross-coupled input quad with its gate on the other input) is caught by LVS.
+The core is drawn by `layout/core_layout.py` in three columns (comparator, amplifier, buffer), 214.5 by 440.26 um with the amplifier of the lag doublet. `signoff run signoff/core.toml` gives SIGNOFF PASS: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.80 mV at tt on the extracted netlist (run on commit da5a7f0). The planted layout fault (one unit of the comparator's cross-coupled input quad with its gate on the other input) is caught by LVS.
 
 - **Tap-ring contacts broke the metal 1 enclosure rule** (KLayout m1.4, Magic met1.4). The cuts started 0.1 um from the ring ends where the metal started 0.085 um in. Fix: the cuts start 0.2 um in.
 - **Magic reported latch-up spacing (LU.2)** on the 82 um sink rows, which had taps only in the ring around the group. Fix: a tap strip between every pair of rows, joined to the ring.
