@@ -18,7 +18,7 @@ xm11 VOUT GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=290 as
 * One pass finger (1/600), drawn between blocks with a pass finger's neighbours. The
 * limiter holds its drain at VOUT, so it reads the pass current in dropout as well.
 xsense ISENSE GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=20.6 ps=20.6
-
-* WIRE LOADS
-cw1 GATE VIN 20f
+* Dummy finger on the sense finger's drain side, held off with its gate on VIN. It gives the
+* sense finger poly at the pass pitch on both sides in the drawn array.
+xdummy ISENSE VIN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=20.6 ps=20.6
 .ends
