@@ -34,15 +34,18 @@ build/netlists/dh_ctrl_cells.spice: build/logic/dh_ctrl_synth.json scripts/cells
 	mkdir -p build/netlists
 	$(PYTHON) scripts/cells_netlist.py --json $< --out $@
 
-# CORE LAYOUT
-# Drawn again on every call, since it takes a second. The PNG in doc/ is not part of the test.
+# LAYOUT
+# Drawn again on every call, since each drawing takes a second. The pass device's script prints
+# its strap estimates and fails when one is over its bound. The PNGs in doc/ are not part of the test.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout:
 	$(LAYOUT_PYTHON) layout/core_layout.py --out build/layout/dh_core.gds
+	$(LAYOUT_PYTHON) layout/pass_layout.py --out build/layout/dh_pass.gds
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_core.gds doc/core_layout.png
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_pass.gds doc/pass_layout.png --height 600
 
 # TESTS
 venv: $(VENV)/bin/pytest
