@@ -3,7 +3,7 @@ VENV := build/venv
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlists logic layout layout-plot venv unit signoff test sim model plots datasheet-table crossings clean
+.PHONY: all netlists logic layout layout-plot extracted venv unit signoff test sim model plots datasheet-table crossings clean
 
 all: netlists logic
 
@@ -47,6 +47,14 @@ layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_core.gds doc/core_layout.png
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_pass.gds doc/pass_layout.png --height 600
 
+# PASS DEVICE FOR THE WHOLE-CIRCUIT BENCHES
+# Magic extracts each of the 600 fingers as a device, which made a search run 3.5 times
+# longer. The merged netlist keeps every extracted capacitor and gives the twelve blocks
+# back their 50 fingers each; signoff/headroom.toml points dh_pass at it.
+extracted: layout
+	signoff extract signoff/pass.toml dh_pass
+	$(PYTHON) scripts/merge_fingers.py build/extracted/dh_pass.spice build/extracted/dh_pass_merged.spice
+
 # TESTS
 venv: $(VENV)/bin/pytest
 
@@ -58,7 +66,7 @@ $(VENV)/bin/pytest: requirements.txt
 unit: venv all
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: all layout
+signoff: all extracted
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -68,7 +76,7 @@ test: unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-sim: all layout
+sim: all extracted
 	signoff sim signoff/headroom.toml search --corner tt --at vdd=3.6 --samples 0
 
 # CROSSINGS
@@ -89,7 +97,7 @@ MODEL_SETTINGS := 0 1 2 3
 model_dir = build/model/$(1)_dsel$(2)
 model_sweep = $(call model_dir,$(1),$(2))/spec/model/$(1)_dsel_$(2).0_records_1.0/model_sweep.csv
 
-model: all layout $(VENV)/bin/pytest
+model: all extracted $(VENV)/bin/pytest
 	@for corner in $(MODEL_CORNERS); do \
 	  for setting in $(MODEL_SETTINGS); do \
 	    rm -rf $(call model_dir,$${corner},$${setting}); \
@@ -108,7 +116,7 @@ model: all layout $(VENV)/bin/pytest
 SIGNOFF_VALUES ?= build/signoff/headroom/spec/values.csv
 PLOT_RUNS ?= model: make model; transistors: signoff run of headroom.toml
 
-plots: all layout-plot $(VENV)/bin/pytest
+plots: all layout-plot extracted $(VENV)/bin/pytest
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements-plot.txt
 	$(VENV)/bin/python scripts/plot_model.py --values $(SIGNOFF_VALUES) --run "$(PLOT_RUNS)" \
 	  $(foreach corner,$(MODEL_CORNERS),--sweep $(corner)=$(call model_sweep,$(corner),0)) \
