@@ -134,7 +134,7 @@ The least phase margin is at a 2.3 V drop, 20 mA and 1 uF in three cases, and at
 
 ## Core layout
 
-The core is drawn by `layout/core_layout.py` in three columns (comparator, amplifier, buffer), 214.5 by 440.26 um with the amplifier of the lag doublet. `signoff run signoff/core.toml` gives SIGNOFF PASS: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.80 mV at tt on the extracted netlist (run on commit da5a7f0). The planted layout fault (one unit of the comparator's cross-coupled input quad with its gate on the other input) is caught by LVS.
+The core was first drawn by `layout/core_layout.py` in three columns (comparator, amplifier, buffer), 214.5 by 440.26 um with the amplifier of the lag doublet. `signoff run signoff/core.toml` gives SIGNOFF PASS: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold of 249.80 mV at tt on the extracted netlist (run on commit da5a7f0). The planted layout fault (one unit of the comparator's cross-coupled input quad with its gate on the other input) is caught by LVS.
 
 - **Tap-ring contacts broke the metal 1 enclosure rule** (KLayout m1.4, Magic met1.4). The cuts started 0.1 um from the ring ends where the metal started 0.085 um in. Fix: the cuts start 0.2 um in.
 - **Magic reported latch-up spacing (LU.2)** on the 82 um sink rows, which had taps only in the ring around the group. Fix: a tap strip between every pair of rows, joined to the ring.
@@ -151,3 +151,31 @@ DSEL[1:0] is loaded into a two-flop register on each clock edge between RST_N ri
 
 - **The setting switches at the string's foot moved the 250 mV threshold and slowed the filter at ss, -40 C.** The first cut shorted units at the foot of the string, next to the filter node B, with PMOS switches driven from the VOUT domain. There the switch's source sits near B, about 1.25 V under a pin that can be 2.4 V at the lowest output, so it has about 1.4 V of gate drive, less its body effect from the n-well at VOUT. At ss_cold the threshold at 00 came out 248.85 mV and the filter's time constant 28.44 us (comparator bench, schematic), against 249.73 mV and 26.48 us before the change, so the specified setting was 0.88 mV from its old value, near the bound of 1 mV. Fix: the switched units are units 1 to 3, at VOUT, where each switch has the whole output, 2.6 V or more, as gate drive; a PMOS of W/L 20/0.5 is then about 400 ohm (op of one device at each corner). The threshold at 00 is then 249.35, 249.45 and 249.57 mV at tt, ss_cold and ff_hot (comparator bench, schematic), 0.28 mV under its old value at each corner, with time constants of 24.91, 26.51 and 23.45 us; on the redrawn core's extracted netlist it is 249.50, 249.57 and 249.82 mV (core threshold bench of `signoff/core.toml`).
 - **With the register in the logic, the quiescent bench's CPU time rose.** Its logic deck simulates the kit cells through every clock edge, and the register adds two flip-flops and three other cells to them. Run side by side on this machine, each on one thread (`signoff sim` of the quiescent bench at tt), the bench took 399.5 s of CPU on commit 778f1b8 against 314.0 s on commit 6ce7c64, before the register: a ratio of 1.27, while the cell count grew by a ratio of 1.10. In the whole signoff run on commit 778f1b8 it took 389.0 s. The current it measures is unchanged, 132.90 uA in both runs, the logic's share 9.2 nA against 8.4 nA. The bench's CPU time stays in `signoff/pending` against our budget of 300 s; the earlier attempts on it are in Quiescent bench above.
+
+## Current limit
+
+The limiter (`circuits/dh_ilim.spice`) sits in the core beside the buffer. One finger of the pass device (1/600) is its sense device. A PMOS common-gate device holds the finger's drain at VOUT, so the finger reads the pass current in dropout as well as in saturation, and passes the sense current to an NMOS mirror. One 1/26 branch of the mirror meets a 0.4 IB reference, and the excess drives a PMOS diode whose 10:1 mirror pulls the gate up against the buffer's 6 IB net sink. A third branch (1/16) feeds the hold diode, so the common-gate device and the diode always run at one current density. A copy of the excess raises the flag, which an open-drain NMOS into a weak VDDL load and a 1.8 V inverter turn into ILIM. With no load only the reference's 0.4 IB leg flows (2.06 uA at tt, quiescent split bench, schematic).
+
+- **The first sizing limited at 137 to 151 mA** (limiter with buffer and pass device into 0.5 ohm, DC, schematic), against the 105 mA we aimed at. The pass device carried 683 to 745 times the sense current, not 600, because in a short its drain sits near 0 V while the sense finger's sits about 1.2 V higher, above the common-gate device, and channel-length modulation favours the pass device. The clamp mirror also gave 6.3 rather than 8 of gain. Fix: the reference went from 0.6 to 0.4 IB and the clamp mirror from 8:1 to 10:1, which gives 106 to 117 mA in the same DC bench and 106.0 to 108.4 mA in the short deck at every corner (whole circuit, schematic core, 5.0 V battery).
+- **With the hold diode on a fixed IB/10, a short gave a 440 mA spike** (313 % over the settled 107 mA, short deck, tt, 5.0 V, 10 uF, schematic core), and the end of the power-up charge a 257 mA spike. Two faults of the same hold showed in the waveforms. When VOUT fell by 4.7 V in a few microseconds, the 0.5 uA sink could not pull the hold node after it, so the sense finger's drain stayed high and the finger read far less than the pass device while the buffer drove the gate from 3.9 to 1.6 V. Near the end of the charge, with 100 to 300 mV across the pass device, the common-gate device carried 300 times the diode's current density at 175 uA and set the finger's drain 100 mV or more above VOUT, so the finger again read low, the clamp let go and the gate fell to its floor. Fix: the hold diode takes a mirrored share of the sense current, so both devices run at one current density at every load and the hold node follows VOUT at the speed of the sense current.
+- **With that share at 1/64 on a 1 by 1 um diode, the end of the charge still gave a 138 mA spike** (short deck, tt). The diode was far narrower than the common-gate device's 16 um fingers, and the offset between them in narrow-width threshold moved the finger's drain by tens of millivolts, which matters with under 100 mV across the finger. Fix: a 4 by 1 um diode at 1/16 of the sense current. The short deck then gives 103 mA of inrush at the battery ramp, 106.7 mA in the short with 0.07 % of overshoot, and 642 us of recovery at tt; 3.6 % of overshoot at 1 uF.
+- **The planted slip first chosen did not fail its row.** With the common-gate device's gate on VSS, the finger's drain sits about 1.2 V over ground and reads its saturation current in dropout. In the limiter's block bench at ss_cold and 3.0 V the drop across the pass device rose only from 14.1 to 50.8 mV, under the 100 mV of `dropout_unclamped`, because the clamp must overcome the buffer's 6 IB before the gate moves. It did raise ILIM in dropout, which would hold every search on a low battery forever. The planted slip is therefore aimed at the row `limiter_dropout_flag` (ILIM in dropout, at most 0.3 V), which reads 1.62 V with the slip and at most 0.4 mV without it.
+
+## Start hold
+
+While the synchronised ILIM is high after LOAD_REQ, the step counter returns to the step's first clock and the code is held, so the next decision comes five clocks after the clock that first sees ILIM low, six to seven clocks (183 to 214 us) after the flag falls. During the eight-clock wait before LOAD_REQ the counter runs on, and only LOAD_REQ waits for ILIM, because the longest search (21 steps at 3.0 V) has two clocks of margin to its 3.6 ms row and the charge at low batteries ends before the wait does. After DONE, ILIM is ignored. The synthesised logic grew from 57 to 63 kit cells and from 20 to 22 flip-flops.
+
+- **Icarus refused the self-checking bench's case tables** as unpacked array parameters. They became module variables.
+- **The bench's phase helper worked only for targets two or more edges ahead.** For the next edge it landed on a rising edge itself. It now waits for the rising edge, adds the fraction, and counts a failure if it lands on the wrong edge. The existing cases kept their timing and check count.
+- **Half-clock ILIM pulses first fell between rising edges**, so neither was sampled. The pulses now have set phases.
+- **The reset test's window moved** when ILIM was released in the same block as the other inputs. ILIM is released from its own initial block.
+
+## Pass device
+
+`layout/pass_layout.py` draws the pass device as six rows of two 1 mm blocks, each block 50 fingers of 20 by 0.5 um at a 1 um pitch, 110 by 156 um (17,160 um2). Every finger is contacted at both ends to a gate bar, and the gate bus and the sense finger's drain leave on the west edge, toward the core's buffer. The sense finger sits in the third row between its two blocks, with a pass finger on one side and an off dummy finger (gate on VIN) on the other. VIN runs on a met3 plate and VOUT on a met4 plate over the whole array, with both pins on the east edge, and the n-well at VIN has a tap ring and a tap strip between rows.
+
+- **The straps' current rule.** The kit gives its DC current densities (DCCURRENTDENSITY AVERAGE in the technology LEF of sky130_fd_sc_hd) at 90 C only: 2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4, and 0.36, 0.29 and 0.48 mA per mcon, via1 and via2 or via3. We found no figure for 125 C, so every strap and via array is drawn for four times 150 mA at the 90 C figures (the least margin is 5.2, on the met1 columns). Black's law with an activation energy of 0.9 eV and a current exponent of 2, an assumption of ours and not a kit figure, would lower the allowed density by a factor of about 3.6 from 90 to 125 C.
+- **The straps' estimated resistance**, from squares and the sheet resistances of the kit's Magic tech file, is 46.98 mOhm for VIN and 46.57 mOhm for VOUT, each counted end to end at the full current (printed by the script, which fails above 50 mOhm). No estimated resistor enters a netlist.
+- **A met3 strip first left 0.05 um around a via2**, where the rule asks 0.065 um. It was widened before the first DRC run.
+- **Magic extracts each finger as its own device** (602 devices: 600 pass fingers, the sense finger and the dummy), and with that netlist one search at tt and 3.6 V took 210.7 s of CPU against 62.1 s with the schematic, a ratio of 3.39 (helper runs one after another on this machine, one thread each, the core extracted in both). Fix: `scripts/merge_fingers.py` merges parallel fingers of equal size on the same nets back into devices of 50 fingers, summing their diffusion areas and perimeters per net and keeping every extracted capacitor, and `signoff/headroom.toml` points dh_pass at that netlist (14 devices). A search at tt and 3.6 V with the core as schematic then took 68.6 s of CPU with the merged pass device against 55.0 s with the schematic one, run side by side (ratio 1.25), with the same final drop of 261.64 mV.
+
