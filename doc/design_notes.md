@@ -177,5 +177,5 @@ While the synchronised ILIM is high after LOAD_REQ, the step counter returns to 
 - **The straps' current rule.** The kit gives its DC current densities (DCCURRENTDENSITY AVERAGE in the technology LEF of sky130_fd_sc_hd) at 90 C only: 2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4, and 0.36, 0.29 and 0.48 mA per mcon, via1 and via2 or via3. We found no figure for 125 C, so every strap and via array is drawn for four times 150 mA at the 90 C figures (the least margin is 5.2, on the met1 columns). Black's law with an activation energy of 0.9 eV and a current exponent of 2, an assumption of ours and not a kit figure, would lower the allowed density by a factor of about 3.6 from 90 to 125 C.
 - **The straps' estimated resistance**, from squares and the sheet resistances of the kit's Magic tech file, is 46.98 mOhm for VIN and 46.57 mOhm for VOUT, each counted end to end at the full current (printed by the script, which fails above 50 mOhm). No estimated resistor enters a netlist.
 - **A met3 strip first left 0.05 um around a via2**, where the rule asks 0.065 um. It was widened before the first DRC run.
-- **Magic extracts each finger as its own device** (602 devices: 600 pass fingers, the sense finger and the dummy), and with that netlist one search at tt and 3.6 V took 210.7 s of CPU against 62.1 s with the schematic, a ratio of 3.39 (helper runs one after another on this machine, one thread each, the core extracted in both). Fix: `scripts/merge_fingers.py` merges parallel fingers of equal size on the same nets back into devices of 50 fingers, summing their diffusion areas and perimeters per net and keeping every extracted capacitor, and `signoff/headroom.toml` points dh_pass at that netlist (14 devices). A search at tt and 3.6 V with the core as schematic then took 68.6 s of CPU with the merged pass device against 55.0 s with the schematic one, run side by side (ratio 1.25), with the same final drop of 261.64 mV.
+- **Magic extracts each finger as its own device** (602 devices: 600 pass fingers, the sense finger and the dummy), and with that netlist one search at tt and 3.6 V took 210.7 s of CPU against 62.1 s with the schematic, a ratio of 3.39 (runs one after another on this machine, one thread each, the core extracted in both). Fix: `scripts/merge_fingers.py` merges parallel fingers of equal size on the same nets back into devices of 50 fingers, summing their diffusion areas and perimeters per net and keeping every extracted capacitor, and `signoff/headroom.toml` points dh_pass at that netlist (14 devices). A search at tt and 3.6 V with the core as schematic then took 68.6 s of CPU with the merged pass device against 55.0 s with the schematic one, run side by side (ratio 1.25), with the same final drop of 261.64 mV.
 
