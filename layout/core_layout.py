@@ -392,6 +392,43 @@ def buffer(c, x, y):
     return col
 
 
+# LIMITER
+
+def limiter(c, x, y):
+    col = Column(c, x, y)
+
+    # sense mirror, dummies at the ends
+    # The hold sink lies over the middle of the mirror row, near the centroid of the 26 units.
+    half = ["VSS"] + ["VSS", "sensed"] * 7
+    group(col, [
+        [Mos("nhv", 4, 1, ["VSS"] + ["sensed"] * 13, half), Mos("nhv", 4, 1, ["sensed"], ["excess", "VSS"]),
+         Mos("nhv", 4, 1, ["sensed"] * 13 + ["VSS"], half[::-1])],
+        [Mos("nhv", 0.5, 8, ["IB"], ["hold", "VSS"]), Mos("nhv", 4, 2, ["IB"], ["refp", "VSS"]),
+         Mos("nhv", 1, 2, ["IB"], ["flag", "VSS"]), Mos("nhv", 6.5, 1, ["sensed"], ["hold", "VSS"]),
+         Mos("nhv", 1, 0.5, ["flag"], ["flagb", "VSS"])],
+    ], "VSS", "p")
+
+    # clamp, reference pair, flag source
+    group(col, [[
+        Mos("phv", 10, 1, ["excess"], ["GATE", "VIN"]),
+        Mos("phv", 4, 4, ["refp", "refp"], ["refp", "VIN", "excess"]),
+        Mos("phv", 1, 1, ["excess", "excess"], ["excess", "VIN", "flag"]),
+    ]], "VIN", "n")
+
+    # hold diode and cascode
+    # Each has its own well at its source, since ISENSE rises over 1 V above VOUT in a short.
+    group(col, [[Mos("phv", 4, 1, ["hold"], ["hold", "VOUT"])]], "VOUT", "n")
+    group(col, [[Mos("phv", 16, 1, ["hold"] * 4, ["ISENSE", "sensed", "ISENSE", "sensed", "ISENSE"])]], "ISENSE", "n")
+
+    # flag inverter on the logic supply
+    group(col, [[Mos("nlv", 0.5, 0.15, ["flagb"], ["ILIM", "VSS"])]], "VSS", "p")
+    group(col, [[
+        Mos("plv", 1, 0.15, ["flagb"], ["ILIM", "VDDL"]),
+        Mos("plv", 0.42, 10, ["VSS"], ["flagb", "VDDL"]),
+    ]], "VDDL", "n")
+    return col
+
+
 # CORE
 
 BLOCKS = [  # drawing, {block port: core net}
@@ -400,14 +437,17 @@ BLOCKS = [  # drawing, {block port: core net}
                   "SEL1": "SEL1", "SELB1": "SELB1"}),
     (amplifier, {"VIN": "VIN", "VSS": "VSS", "VREF": "VREF", "FB": "FB", "OUT": "drive", "IB": "IB_EA"}),
     (buffer, {"VIN": "VIN", "VSS": "VSS", "IN": "drive", "GATE": "GATE", "IB": "IB_BUF"}),
+    (limiter, {"VIN": "VIN", "VOUT": "VOUT", "VSS": "VSS", "VDDL": "VDDL", "IB": "IB_BUF", "ILIM": "ILIM",
+               "ISENSE": "ISENSE", "GATE": "GATE"}),
 ]
-RAILS = ["VIN", "VSS"]     # nets that join blocks, on met2 above them
-LINK = ("drive", 1, 2)     # the amplifier's output, kept short, since its capacitance adds a pole in the loop
-EDGE = "GATE"              # pinned on the right edge beside the buffer, not over the top, to keep it short too
+RAILS = ["VIN", "VSS", "VOUT", "VDDL", "IB_BUF"]  # nets that join blocks, on met2 above them
+LINK = ("drive", 1, 2)        # the amplifier's output, kept short, since its capacitance adds a pole in the loop
+GATE_LINK = ("GATE", 2, 3)    # the buffer's gate trunk to the clamp's drain
+EDGE = ["GATE", "ISENSE"]     # to the pass device, pinned on the right edge by their last block, not over the top
 
 
 def link(c, placed, net, source, target):
-    """Join the source block's trunk to the target block's gate bus of that net, at the bus's
+    """Join the source block's trunk to the target block's bus of that net, at the bus's
     height, on met2 across the rest of the channel and the gap between the blocks."""
     col, ports = placed[source]
     local = next(name for name, core_net in ports.items() if core_net == net)
@@ -416,7 +456,8 @@ def link(c, placed, net, source, target):
     target_local = next(name for name, core_net in target_ports.items() if core_net == net)
     y, left = next((y, left) for name, y, left, _layer in target_col.exits if name == target_local)
     for name, exit_y, _left, layer in col.exits:
-        if name != local and layer == "met2" and abs(exit_y - y) < 0.6 and col.trunks[name][0] > x:
+        if name != local and name in col.trunks and layer == "met2" and abs(exit_y - y) < 0.6 \
+                and col.trunks[name][0] > x:
             raise ValueError(f"the {net} link at {y} would cross the exit of {name}")
     c.box("met3", x - 0.2, min(low, y) - 0.2, x + 0.2, max(high, y) + 0.2)
     via2(c, x, y)
@@ -430,8 +471,8 @@ def core(name="dh_core"):
         col = draw(c, x, 0.0)
         linked = [local for local, net in ports.items() if net == LINK[0]]
         outside = [local for local in ports if local not in linked]
-        extend = [local for local in outside if ports[local] != EDGE]
-        last = [local for local in ports if ports[local] == EDGE]
+        extend = [local for local in outside if ports[local] not in EDGE]
+        last = [local for local in ports if ports[local] in EDGE]
         # The amplifier's output trunk lies first, so its exits stay short and only the link
         # crosses the channel. The follower's gate bus is reached by the link alone.
         if index == LINK[1]:
@@ -441,17 +482,19 @@ def core(name="dh_core"):
         placed.append((col, ports))
         x = col.x + col.width + ITEM_GAP
     link(c, placed, *LINK)
+    link(c, placed, *GATE_LINK)
+    edge_owner = {net: index for index, (_col, ports) in enumerate(placed) for net in ports.values() if net in EDGE}
     top = max(col.y for col, _ports in placed)
     rail_y = {net: snap(top + 1.0 + index * 1.2) for index, net in enumerate(RAILS)}
     pin_y = top + 1.0 + len(RAILS) * 1.2 + 1.0
     right = x - ITEM_GAP + 2.0
     labelled = set()
-    for col, ports in placed:
+    for index, (col, ports) in enumerate(placed):
         for local, net in ports.items():
-            if net == LINK[0]:
+            if net == LINK[0] or (net in EDGE and index != edge_owner[net]):
                 continue
             tx, _low, ty = col.trunks[local]
-            if net == EDGE:
+            if net in EDGE:
                 c.box("met3", tx - 0.2, ty - 0.2, right, ty + 0.2)
                 c.label("met3", net, right - 0.2, ty)
                 continue
