@@ -11,7 +11,7 @@ xmhs hold sensed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.88
 xmhi hold IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SENSE MIRROR, 26 TO 1
-xmsd sensed sensed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=104 l=1 nf=8 ad=30.16 as=30.16 pd=112.64 ps=112.64
+xmsd sensed sensed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=104 l=1 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
 xmsm excess sensed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REFERENCE
