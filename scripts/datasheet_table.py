@@ -13,16 +13,24 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 # WHERE EACH BENCH'S FIGURES COME FROM
 # The bench is the part of a row's figure before the dot. The CSV's netlist column says
-# "schematic" even for benches that simulate the extracted core, so it is not used. The
-# benches below instantiate dh_core (directly, or through dh_ldo), which the sign-off
-# configuration takes from its layout. bias and startup instantiate dh_bias and dh_cmp
-# alone, so they are schematic like every bench not named here.
+# "schematic" even for benches that simulate extracted layouts, so it is not used. The
+# whole-circuit benches instantiate dh_core (directly, or through dh_ldo), and with it
+# dh_pass; the sign-off configuration takes both from their layouts. buffer, ea, limiter and
+# quiescent_split instantiate dh_pass beside schematic blocks. Every bench not named here
+# is schematic.
+WHOLE = "extracted core and pass"
+PASS_ONLY = "schematic, extracted pass"
 SOURCES = {
-    "search": "extracted core",
-    "psrr": "extracted core",
-    "loop": "extracted core",
-    "load_step": "extracted core",
-    "quiescent": "extracted core",
+    "search": WHOLE,
+    "psrr": WHOLE,
+    "loop": WHOLE,
+    "load_step": WHOLE,
+    "short": WHOLE,
+    "quiescent": WHOLE,
+    "buffer": PASS_ONLY,
+    "ea": PASS_ONLY,
+    "limiter": PASS_ONLY,
+    "quiescent_split": PASS_ONLY,
     "model": "model",
     "logic": "logic simulation",
     "flow": "OpenROAD flow",

@@ -34,11 +34,11 @@ def test_known_answers():
     lines = table(ROOT / "tests" / "cases" / "datasheet_known.csv")
     # min at ss_cold, typ at tt, max at ff_hot: a factor of 2 or swapped ends would show
     assert lines["amplifier_offset"][1:8] == ["tt, ss_cold, ff_hot", "-4.500", "2.500", "8.250",
-                                             "mV", "-20 to 20 mV", "schematic"]
+                                             "mV", "-20 to 20 mV", "schematic, extracted pass"]
     # two tt runs give a range
     assert lines["final_drop"][1:6] == ["tt, ff_hot; battery 3, 4.941 V", "259.0",
                                         "259.0 to 300.5", "348.0", "mV"]
-    assert lines["final_drop"][7] == "extracted core"
+    assert lines["final_drop"][7] == "extracted core and pass"
     assert lines["comparator_threshold_mismatch"][1] == "tt, 2 mismatch samples"
     # no runs in the CSV
     assert lines["quiescent"][1:5] == ["not measured", "", "", ""]
@@ -77,8 +77,10 @@ def test_sources_follow_the_decks():
         if "deck" in bench:
             text = (ROOT / bench["deck"]).read_text()
             core = re.search(r"^x.*\sdh_(core|ldo)\s*$", text, re.M | re.I) is not None
+            passes = re.search(r"^x.*\sdh_pass\s*$", text, re.M | re.I) is not None
             source = datasheet.SOURCES.get(bench["name"], datasheet.DEFAULT_SOURCE)
-            assert (source == "extracted core") == core, bench["name"]
+            expected = datasheet.WHOLE if core else datasheet.PASS_ONLY if passes else datasheet.DEFAULT_SOURCE
+            assert source == expected, bench["name"]
 
 
 def test_fixture_run(tmp_path):
