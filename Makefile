@@ -128,6 +128,10 @@ plots: all layout-plot extracted $(VENV)/bin/pytest
 	signoff sim signoff/headroom.toml search --corner tt --at vdd=3.65 --at waveform=1 --samples 0
 	$(VENV)/bin/python scripts/plot_search.py build/signoff/headroom.sim.search/spec/search/tt_vdd_3.65_waveform_1.0/search_wave.txt \
 	  doc/search_tt.png "Search at tt, 27 C, 3.65 V battery, 20 mA, 10 uF (extracted core)"
+	signoff sim signoff/headroom.toml short --corner tt --at vdd=5.0 --at cout=1e-5 --at waveform=1 --samples 0 \
+	  --out build/plots/short_tt
+	$(VENV)/bin/python scripts/plot_short.py build/plots/short_tt/spec/short/tt_cout_1e-05_vdd_5.0_waveform_1.0/short_wave.txt \
+	  doc/short_tt.png "Short through 0.5 ohm at tt, 27 C, 5.0 V battery, code 21, 20 mA, 10 uF (extracted)"
 	signoff sim signoff/headroom.toml psrr --corner tt --at vdd=3.0 --at drop=0.4 --at iload=0.02 --at cout=1e-6 \
 	  --at waveform=1 --out build/plots/psrr_code0
 	signoff sim signoff/headroom.toml psrr --corner tt --at vdd=5.0 --at drop=0.2 --at iload=0.02 --at cout=1e-6 \

@@ -18,7 +18,9 @@ vinputd inputd_source 0 {input_low}
 rinputd inputd_source inputd 100k
 xbufd vind 0 inputd gated ibd dh_buf
 xpassd vind gated voutd isensed dh_pass
-xlimd vind voutd 0 vddl gated isensed ibd ilimd dh_ilim
+* the sense current is read in visensed
+visensed isensed isensed_limiter 0
+xlimd vind voutd 0 vddl gated isensed_limiter ibd ilimd dh_ilim
 iloadd voutd 0 0.02
 cilimd ilimd 0 5f
 
@@ -39,9 +41,14 @@ op
 let dropout_mv = 1000 * (v(vind) - v(voutd))
 let short_ma = 1000 * v(vouts) / 0.5
 let dropout_flag_v = v(ilimd)
+* 600 times the sense current over the load, 1 when the finger's drain sits at VOUT
+let dropout_sense_share = 600 * i(visensed) / 0.02
+let dropout_hold_mv = 1000 * (v(isensed) - v(voutd))
 let short_flag_v = v(ilims)
 echo "dropout_mv = $&dropout_mv"
 echo "dropout_flag_v = $&dropout_flag_v"
+echo "dropout_sense_share = $&dropout_sense_share"
+echo "dropout_hold_mv = $&dropout_hold_mv"
 echo "short_ma = $&short_ma"
 echo "short_flag_v = $&short_flag_v"
 .endc

@@ -11,6 +11,7 @@ short: pass current into a shorted output, and the output's return after the sho
 * A 200 mV target (DSEL 01) ends the search at code 21 at its first decision on a 5.0 V
 * battery, where 250 mV sits within the ripple of the 260 mV drop.
 .param dsel=1
+.param waveform=0
 
 * BATTERY, LOGIC SUPPLY AND REFERENCE
 vbat battery 0 pwl(0 0 100u {vdd})
@@ -85,6 +86,11 @@ rshort_start short_start 0 1meg
 vshort_stop short_stop 0 {short_at + short_length}
 rshort_stop short_stop 0 1meg
 
+* WAVEFORM SWITCH
+* waveform=1 writes short_wave.txt for the datasheet plot. The switch is a constant vector
+* for the control section rather than a source, so it adds no node.
+.csparam waveform_on={waveform}
+
 .control
 save v(vin) v(vout) v(done) v(load_req) v(ilim) v(vddl) v(rst_n) i(vpass) v(xldo.gate)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(short_start) v(short_stop)
@@ -93,5 +99,8 @@ let short_from = v(short_start)[0]
 let short_to = v(short_stop)[0]
 let pass_current = i(vpass)
 source $ROOT/benches/lib/short_figures.ngs
+if waveform_on gt 0.5
+  wrdata short_wave.txt v(vin) v(vout) v(xldo.gate) pass_current v(ilim) v(done)
+end
 .endc
 .end

@@ -404,7 +404,8 @@ def limiter(c, x, y):
         [Mos("nhv", 4, 1, ["VSS"] + ["sensed"] * 13, half), Mos("nhv", 4, 1, ["sensed"], ["excess", "VSS"]),
          Mos("nhv", 4, 1, ["sensed"] * 13 + ["VSS"], half[::-1])],
         [Mos("nhv", 0.5, 8, ["IB"], ["hold", "VSS"]), Mos("nhv", 4, 2, ["IB"], ["refp", "VSS"]),
-         Mos("nhv", 1, 2, ["IB"], ["flag", "VSS"]), Mos("nhv", 6.5, 1, ["sensed"], ["hold", "VSS"]),
+         Mos("nhv", 5, 2, ["IB"], ["flag", "VSS"]),
+         Mos("nhv", 4, 1, ["sensed"] * 6, ["hold", "VSS"] * 3 + ["hold"]),
          Mos("nhv", 1, 0.5, ["flag"], ["flagb", "VSS"])],
     ], "VSS", "p")
 
@@ -417,7 +418,7 @@ def limiter(c, x, y):
 
     # hold diode and cascode
     # Each has its own well at its source, since ISENSE rises over 1 V above VOUT in a short.
-    group(col, [[Mos("phv", 4, 1, ["hold"], ["hold", "VOUT"])]], "VOUT", "n")
+    group(col, [[Mos("phv", 16, 1, ["hold"], ["hold", "VOUT"])]], "VOUT", "n")
     group(col, [[Mos("phv", 16, 1, ["hold"] * 4, ["ISENSE", "sensed", "ISENSE", "sensed", "ISENSE"])]], "ISENSE", "n")
 
     # flag inverter on the logic supply

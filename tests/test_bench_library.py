@@ -95,3 +95,21 @@ def test_final_state_refuses_an_output_far_from_its_tap():
     with pytest.raises(DeckFailed):
         run_case("final_state_known", {"CODE_CHOICE": CODE_CHOICE, "FINAL_STATE": FINAL_STATE,
                                         "vout vout 0 2.8": "vout vout 0 3.3"})
+
+
+def false_band(low, high):
+    # the output leaps to 6 V, a false point, for batteries between low and high
+    return {"CODE_CHOICE": CODE_CHOICE, "FINAL_STATE": FINAL_STATE,
+            "vout vout 0 2.8": f"bout vout 0 v = v(battery) > {low} && v(battery) < {high} ? 6 : 2.8"}
+
+
+def test_final_state_returns_to_the_true_point_nearest_a_false_band():
+    # the target, 3.046 V, lies in a band of false points 1 mV wide
+    figures = run_case("final_state_known", false_band(3.0455, 3.0465))
+    assert not 3.0455 < figures["battery_v"] < 3.0465
+    assert figures["drop_mv"] == pytest.approx(200.0, abs=1.0)
+
+
+def test_final_state_fails_inside_a_wide_false_band():
+    with pytest.raises(DeckFailed):
+        run_case("final_state_known", false_band(3.0435, 3.0485))

@@ -4,7 +4,8 @@ model regulator: amplifier error, pin and supply current at the final state, in 
 .control
 * Each case sets the code, and the battery from the ladder's own tap and a headroom over
 * it with the 40 mV that the load drops across the source. Its op is checked against the false
-* res_xhigh_po solutions, which put the output above the pin or far below its tap.
+* res_xhigh_po solutions, which put the output above the pin or more than 0.2 V from its tap
+* (at ff_hot, code 21, one put VOUT at 5.03 V, with the pin, over its 4.7 V tap).
 * A false point is retried with the battery 1 mV higher.
 setplot const
 let codes = vector(5)
@@ -32,6 +33,7 @@ let attempt = 0
 let code_now = 0
 let headroom_now = 0
 let battery_now = 0
+let tap_now = 0
 while const.case < 5
   let const.code_now = const.codes[const.case]
   let const.headroom_now = const.headrooms[const.case]
@@ -44,7 +46,8 @@ while const.case < 5
       alterparam battery = $&battery_now
       reset
       op
-      let const.good = (v(vin) lt v(battery)) * (v(vout) lt v(vin)) * (v(vout) gt 2.4)
+      let const.tap_now = const.taps[const.case]
+      let const.good = (v(vin) lt v(battery)) * (v(vout) lt v(vin)) * (abs(v(vout) - const.tap_now) lt 0.2)
       let const.battery_now = const.battery_now + 1m
     end
     let const.attempt = const.attempt + 1

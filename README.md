@@ -9,8 +9,11 @@ The technique is the adjustable-dropout search of "Automatically Adjustable Supp
                   |                                             |            |
              +----+-----+    +-------+    +--------+      +-----+-----+      |
  VREF 1.2 V->| dh_bias  |--->| dh_ea |--->| dh_buf |-gate->|  dh_pass  |--+---+-- VOUT -> amplifier
-             +----------+    +---+---+    +--------+      +-----------+  |       1 to 10 uF
-                  | bias         ^ FB                                    |
+             +----------+    +---+---+    +--------+  ^   +-----+-----+  |       1 to 10 uF
+                  | bias         ^ FB           clamp |         | sense  |
+                  |              |           +--------+--+      | finger |
+                  |              |   ILIM <--+  dh_ilim  |<-----+        |
+                  |              |           +-----------+               |
                   |          +---+-------+    +-----------+              |
                   |          | dh_tapmux |<---| dh_ladder |<-------------+
                   |          +---+-------+    +-----------+              |
@@ -23,10 +26,10 @@ The technique is the adjustable-dropout search of "Automatically Adjustable Supp
  RST_N ---------->|--------->| dh_ctrl |<----------| dh_cmp |<-- VOUT
  DSEL[1:0] ------>|--------->|         |---------->|        |  TSEL[1:0], through two
                   +-BIAS_OK->+---------+   TSEL    +--------+  more dh_lvlshift
-                                 +--> LOAD_REQ, DONE
+                     ILIM ------>+  +--> LOAD_REQ, DONE
 ```
 
-The error amplifier, gate buffer and comparator form the core (`dh_core`), which `layout/core_layout.py` draws with klayout.db (`make layout`, into build/; no GDS is committed). The whole-circuit benches simulate the core as extracted from that layout, and `signoff/core.toml` signs the drawn core off on its own: DRC in KLayout and Magic, LVS, and the comparator threshold on the extracted netlist. The other blocks stay schematic.
+The error amplifier, gate buffer, comparator and current limiter form the core (`dh_core`), which `layout/core_layout.py` draws with klayout.db, and `layout/pass_layout.py` draws the pass device with the limiter's sense finger (`make layout`, into build/; no GDS is committed). The whole-circuit benches simulate both as extracted from their layouts, the pass device with Magic's 600 fingers merged back into the schematic's twelve blocks by `scripts/merge_fingers.py` (`make extracted`), since one device per finger made a search run 3.4 times longer. `signoff/core.toml` and `signoff/pass.toml` sign each drawn block off on its own: DRC in KLayout and Magic, LVS, and one row on its extracted netlist (the comparator's threshold, and the drop across the pass device at 20 mA). The ladder, the tap tree, the level shifters and the bias stay schematic.
 
 The gate buffer is a native NMOS follower from VIN whose matched native diode lifts the gate back to the amplifier's output, fed by a PMOS pull-up of 4 IB and drained by a sink of 10 IB. The gate so reaches from about 0.62 V to 0.18 V under VIN and comes back from either end within about 1 us, which the search needs when the output leaves dropout. Every block is a hand-written SPICE subcircuit in `circuits/`, except the ladder and the tap tree, which short scripts in `scripts/` type out. The control logic is `rtl/dh_ctrl.sv`.
 
@@ -142,7 +145,8 @@ The project needs ngspice 45 (with d_cosim), Icarus Verilog, Yosys and `signoff`
 ```
 make sim     # the search at the typical corner, 3.6 V: final drop, code and search time
 make test    # builds everything, runs the unit tests and signoff on each configuration in signoff/
-make layout  # draws the core into build/layout/dh_core.gds (make layout-plot redraws doc/core_layout.png)
+make layout  # draws the core and the pass device into build/layout/ (make layout-plot redraws their PNGs)
+make extracted  # extracts the pass device and merges its fingers for the whole-circuit benches
 make model   # the model's battery sweep and noise spectrum at each corner, into build/model/
 make plots   # the datasheet's curves (needs make model and a whole sign-off run for the transistor points)
 make datasheet-table  # the datasheet's characteristics table from the last whole sign-off run

@@ -2,7 +2,7 @@
 
 deltaheadroom regulates the power-amplifier rail of a SKY130 transmitter from the battery. After every reset it searches for the lowest of 22 output taps (2.6 to 4.7 V in 100 mV steps) that still leaves more than 250 mV across its pass device with the amplifier at full current, and holds that tap. The amplifier so gets the highest supply that keeps 200 to 400 mV of headroom, whatever the battery between 3.0 and 5.0 V. Two pins, DSEL[1:0], move that threshold to 200, 300 or 350 mV for an amplifier that needs less or more headroom (Drop-target settings).
 
-The regulator is a PMOS LDO of g5v0d10v5 devices. Its error amplifier, gate buffer and dropout comparator form one drawn core, and the pass device, the tapped res_xhigh_po divider with its tap tree and level shifters, and the bias are schematics. The control logic is synthesised into sky130_fd_sc_hd cells. Every figure below names the run that made it and whether it comes from the Python model, from schematics, or from simulations with the core extracted from its layout.
+The regulator is a PMOS LDO of g5v0d10v5 devices. Its error amplifier, gate buffer, dropout comparator and current limiter form one drawn core, and the pass device is drawn with the limiter's sense finger inside its array. The tapped res_xhigh_po divider with its tap tree and level shifters, and the bias, are schematics. The control logic is synthesised into sky130_fd_sc_hd cells. Every figure below names the run that made it and whether it comes from the Python model, from schematics, or from simulations with the core and the pass device extracted from their layouts.
 
 ## Ports
 
@@ -118,7 +118,7 @@ The model's final drop at tt and 3.65 V is within 0.02 mV of the transistors' (t
 
 ## Search
 
-The logic resets to code 21 with LOAD_REQ and DONE low. RST_N is released through a two-stage synchroniser, and the logic waits for BIAS_OK. Eight clocks later LOAD_REQ rises with the code still at 21. A step lasts five clocks. At its fifth clock the search ends if DROP_HI, sampled on a falling edge and synchronised, was high at that clock or the one before. Otherwise the code falls by one. When the code reaches 0, DONE rises at once. On DONE, LOAD_REQ falls and the code is held until the next reset. Codes never rise during a search.
+The logic resets to code 21 with LOAD_REQ and DONE low. RST_N is released through a two-stage synchroniser, and the logic waits for BIAS_OK. Eight clocks later LOAD_REQ rises with the code still at 21. A step lasts five clocks. At its fifth clock the search ends if DROP_HI, sampled on a falling edge and synchronised, was high at that clock or the one before. Otherwise the code falls by one. When the code reaches 0, DONE rises at once. On DONE, LOAD_REQ falls and the code is held until the next reset. Codes never rise during a search. While the current limiter clamps the pass current (ILIM, an internal flag) before DONE, the search is held: at the end of the wait LOAD_REQ does not rise, and after LOAD_REQ each step starts again from its first clock, so the next decision comes five clocks after the logic sees the flag fall. After DONE the flag is ignored, so a short or a battery step starts no new search.
 
 | Event | Clocks after RST_N rises | Time |
 |---|---|---|
@@ -188,6 +188,6 @@ The core is drawn by `layout/core_layout.py` (221.7 by 476.86 um, 0.106 mm2) wit
 - **Output capacitor.** The loop is stable from 1 to 10 uF with about 10 mohm of ESR, from 0.1 to 20 mA, at any drop of 200 mV or more. The search is timed for 10 uF: the output falls 100 mV a step at 20 mA, which takes about 50 us into 10 uF, and the comparator's samples come 76 and 107 us after each step.
 - **Sequencing.** Release RST_N only once VIN and VREF have settled. The logic holds the top tap until BIAS_OK is high, but a search that starts while the battery is still rising ends at a code that is too low, because codes never rise during a search. A new search needs a new reset.
 - **Load during the search.** The amplifier must draw its full current while LOAD_REQ is high, since the comparator judges the drop at that current. With a lighter load the pin sits higher by the battery's source drop, the search can stop at a higher code, and the drop at full current afterwards can then fall short of 250 mV by up to that source drop (40 mV for 20 mA through 2 ohm).
-- **No current limit.** This version has none. At power-up the pass device charges the output capacitor from the battery, which in the search bench (10 uF) holds VIN at 2.49 V at 0.1 ms while the battery has reached 3.65 V, about 0.58 A through the battery's 2 ohm (`make plots` on commit 778f1b8).
+- **Short circuit.** The limiter holds a short at about 100 mA (Current limit), with the whole battery across the pass device, about 0.5 W at 5.0 V. There is no thermal shutdown, so a short must be cleared by the system. When it is, the output returns to its tap with the code held.
 - **Drop target.** Tie DSEL to VDDL or VSS, or hold it steady from RST_N rising until the second rising clock edge after it. A new setting needs a new reset, which also starts a new search. A higher setting leaves the amplifier more headroom for modulation peaks and a lower supply; a lower one the reverse.
 - **Select levels.** The tap tree and its level shifters run from VOUT. VOUT must reach about 2 V before the select lines follow CODE, which the pass device ensures within the first 100 us of power-up.

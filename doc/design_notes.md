@@ -154,12 +154,15 @@ DSEL[1:0] is loaded into a two-flop register on each clock edge between RST_N ri
 
 ## Current limit
 
-The limiter (`circuits/dh_ilim.spice`) sits in the core beside the buffer. One finger of the pass device (1/600) is its sense device. A PMOS common-gate device holds the finger's drain at VOUT, so the finger reads the pass current in dropout as well as in saturation, and passes the sense current to an NMOS mirror. One 1/26 branch of the mirror meets a 0.4 IB reference, and the excess drives a PMOS diode whose 10:1 mirror pulls the gate up against the buffer's 6 IB net sink. A third branch (1/16) feeds the hold diode, so the common-gate device and the diode always run at one current density. A copy of the excess raises the flag, which an open-drain NMOS into a weak VDDL load and a 1.8 V inverter turn into ILIM. With no load only the reference's 0.4 IB leg flows (2.06 uA at tt, quiescent split bench, schematic).
+The limiter (`circuits/dh_ilim.spice`) sits in the core beside the buffer. One finger of the pass device (1/600) is its sense device. A PMOS common-gate device holds the finger's drain at VOUT, so the finger reads the pass current in dropout as well as in saturation, and passes the sense current to an NMOS mirror. One 1/26 branch of the mirror meets a 0.4 IB reference, and the excess drives a PMOS diode whose 10:1 mirror pulls the gate up against the buffer's 6 IB net sink. A third branch (6/26) feeds the hold diode, one finger of the common-gate device's four, so the two run at about one current density at every load. A copy of the excess raises the flag once it passes IB/2, and an open-drain NMOS into a weak VDDL load and a 1.8 V inverter turn it into ILIM. With no load only the reference's 0.4 IB leg flows (2.06 uA at tt, quiescent split bench, schematic).
 
 - **The first sizing limited at 137 to 151 mA** (limiter with buffer and pass device into 0.5 ohm, DC, schematic), against the 105 mA we aimed at. The pass device carried 683 to 745 times the sense current, not 600, because in a short its drain sits near 0 V while the sense finger's sits about 1.2 V higher, above the common-gate device, and channel-length modulation favours the pass device. The clamp mirror also gave 6.3 rather than 8 of gain. Fix: the reference went from 0.6 to 0.4 IB and the clamp mirror from 8:1 to 10:1, which gives 106 to 117 mA in the same DC bench and 106.0 to 108.4 mA in the short deck at every corner (whole circuit, schematic core, 5.0 V battery).
 - **With the hold diode on a fixed IB/10, a short gave a 440 mA spike** (313 % over the settled 107 mA, short deck, tt, 5.0 V, 10 uF, schematic core), and the end of the power-up charge a 257 mA spike. Two faults of the same hold showed in the waveforms. When VOUT fell by 4.7 V in a few microseconds, the 0.5 uA sink could not pull the hold node after it, so the sense finger's drain stayed high and the finger read far less than the pass device while the buffer drove the gate from 3.9 to 1.6 V. Near the end of the charge, with 100 to 300 mV across the pass device, the common-gate device carried 300 times the diode's current density at 175 uA and set the finger's drain 100 mV or more above VOUT, so the finger again read low, the clamp let go and the gate fell to its floor. Fix: the hold diode takes a mirrored share of the sense current, so both devices run at one current density at every load and the hold node follows VOUT at the speed of the sense current.
 - **With that share at 1/64 on a 1 by 1 um diode, the end of the charge still gave a 138 mA spike** (short deck, tt). The diode was far narrower than the common-gate device's 16 um fingers, and the offset between them in narrow-width threshold moved the finger's drain by tens of millivolts, which matters with under 100 mV across the finger. Fix: a 4 by 1 um diode at 1/16 of the sense current. The short deck then gives 103 mA of inrush at the battery ramp, 106.7 mA in the short with 0.07 % of overshoot, and 642 us of recovery at tt; 3.6 % of overshoot at 1 uF.
-- **The planted slip first chosen did not fail its row.** With the common-gate device's gate on VSS, the finger's drain sits about 1.2 V over ground and reads its saturation current in dropout. In the limiter's block bench at ss_cold and 3.0 V the drop across the pass device rose only from 14.1 to 50.8 mV, under the 100 mV of `dropout_unclamped`, because the clamp must overcome the buffer's 6 IB before the gate moves. It did raise ILIM in dropout, which would hold every search on a low battery forever. The planted slip is therefore aimed at the row `limiter_dropout_flag` (ILIM in dropout, at most 0.3 V), which reads 1.62 V with the slip and at most 0.4 mV without it.
+- **A mismatch sample held its search at code 21 for good** (search bench, tt, 3.039 V, sample 3, extracted core and pass device, in the first whole `.ci/run` with the limiter, on a clean clone of commit c477b9a). In dropout only about 12 mV lies across the pass device, and the sense finger reads in proportion to the few millivolts across it, so an error of a few millivolts in where the hold puts its drain multiplies its reading. The hold then used a 4 by 1 um diode at 1/16 of the sense current beside 16 um fingers, and left the drain 11 mV above VOUT with a spread of 4.9 mV (limiter bench, tt, 3.0 V, 30 samples, reading the sense current in a 0 V source), and the flag rose once the finger read 2.3 times its share. Fix: the diode is one 16 um finger like the common-gate device's four and takes 6/26 of the sense current, which puts the drain 0.2 to 7 mV below VOUT over the corners with a spread of 3.3 mV (the finger's share 0.67 to 1.58 over 30 samples), and the flag waits for an excess of IB/2 rather than IB/10, that is for four times the share at 20 mA. The search at 3.039 V then ends at the code due in six samples at tt, and the inrush stays under 112 mA.
+- **A deliberate offset of the hold was tried first and dropped.** With the diode's share halved to 1/32 the drain sat about 15 mV above VOUT and the sense read 0.03 to 0.09 of its share in dropout, but the end of each charge, with 100 to 300 mV across the pass device, then read low as well, and the inrush rose to 147 to 172 mA and the short's overshoot to 34 % (short deck and search bench, tt and ss_cold, schematic core).
+- **The same run found false operating points in three benches.** The final-state trim of psrr and load_step at tt, code 21 and a 200 mV drop aimed at 4.9473 V, where every op landed on a res_xhigh_po solution with VOUT at 6.29 V, while points 0.3 mV to either side were true. Fix (bench library): the trim keeps the true point nearest its target and returns to it when it ends on a false one, within the 1 mV that its checks allow. The model's regulator deck took an op at ff_hot and code 21 with VOUT at 5.03 V, level with the pin, as true. Fix: its check also refuses an output more than 0.2 V from its tap, as the trim's does.
+- **The planted slip first chosen did not fail its row.** With the common-gate device's gate on VSS, the finger's drain sits about 1.2 V over ground and reads its saturation current in dropout. In the limiter's block bench at ss_cold and 3.0 V the drop across the pass device rose only from 14.1 to 50.8 mV, under the 100 mV of `dropout_unclamped`, because the clamp must overcome the buffer's 6 IB before the gate moves. It did raise ILIM in dropout, which would hold every search on a low battery forever. The planted slip is therefore aimed at the row `limiter_dropout_flag` (ILIM in dropout, at most 0.3 V), which reads VDDL with the slip at every corner (the finger reads 4.4 to 4.6 times its share) and at most 0.4 mV without it.
 
 ## Start hold
 
