@@ -8,7 +8,9 @@ quiescent split: each block's supply current at the final code with no load
 .param tap={2.6 + 0.1*code}
 
 * OPERATING POINT
-.nodeset v(vout)={tap} v(vin)={vdd} v(fb)=1.2 v(gate)={vdd - 0.7}
+* The sense drain starts at VOUT. Without it the op at tt landed on a false res_xhigh_po
+* point with the extracted pass device.
+.nodeset v(vout)={tap} v(vin)={vdd} v(fb)=1.2 v(gate)={vdd - 0.7} v(isense)={tap}
 .nodeset v(t0)={1.2*tap/2.6} v(t1)={1.2*tap/2.7} v(t2)={1.2*tap/2.8} v(t3)={1.2*tap/2.9} v(t4)={1.2*tap/3.0} v(t5)={1.2*tap/3.1}
 + v(t6)={1.2*tap/3.2} v(t7)={1.2*tap/3.3} v(t8)={1.2*tap/3.4} v(t9)={1.2*tap/3.5} v(t10)={1.2*tap/3.6} v(t11)={1.2*tap/3.7}
 + v(t12)={1.2*tap/3.8} v(t13)={1.2*tap/3.9} v(t14)={1.2*tap/4.0} v(t15)={1.2*tap/4.1} v(t16)={1.2*tap/4.2} v(t17)={1.2*tap/4.3}

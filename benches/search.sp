@@ -63,6 +63,14 @@ ctsel0 tsel0 0 50f
 ctsel1 tsel1 0 50f
 cilim ilim 0 50f
 
+* END OF RUN
+* DONE through 0.58 ms of RC stops the run about 0.41 to 0.55 ms after DONE (VDDL 1.98 to
+* 1.62 V), past the final drop's window, which ends 0.3 ms after DONE. A search on a high
+* battery ends near 0.7 ms, so most of a 4.2 ms run would follow it. A run without DONE
+* goes on to 4.2 ms and gives no figure.
+rdone_delay done done_delay 577k
+cdone_delay done_delay 0 1n
+
 * THRESHOLD, READ BY THE FIGURES
 vthreshold threshold_level 0 {threshold}
 rthreshold threshold_level 0 1meg
@@ -89,7 +97,9 @@ resr cesr 0 10m
 .control
 save v(vin) v(vout) v(rst_n) v(done) v(load_req) v(drop_hi) v(bias_ok) v(vddl)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(xldo.gate) v(waveform_flag) v(tsel0) v(tsel1) v(ilim) i(vpass)
++ v(done_delay)
 * Every supply starts at 0 V, so the zero initial state is the real one.
+stop when v(done_delay) > 1.0
 tran 0.2u 4.2m 0 0.5u uic
 let waveform_on = v(waveform_flag)[length(v(waveform_flag)) - 1]
 if waveform_on gt 0.5
