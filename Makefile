@@ -47,13 +47,16 @@ layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_core.gds doc/core_layout.png
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_pass.gds doc/pass_layout.png --height 600
 
-# PASS DEVICE FOR THE WHOLE-CIRCUIT BENCHES
-# Magic extracts each of the 600 fingers as a device, which made a search run 3.5 times
-# longer. The merged netlist keeps every extracted capacitor and gives the twelve blocks
-# back their 50 fingers each; signoff/headroom.toml points dh_pass at it.
+# EXTRACTED BLOCKS FOR THE WHOLE-CIRCUIT BENCHES
+# Magic extracts each finger as a device. The pass device's 600 made a search run 3.4 times
+# longer, and the core's fingers cost a search 11 %. The merged netlists keep every
+# extracted capacitor and give each device back its fingers (the pass device's blocks of 50);
+# signoff/headroom.toml points dh_core and dh_pass at them.
 extracted: layout
 	signoff extract signoff/pass.toml dh_pass
+	signoff extract signoff/core.toml dh_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/dh_pass.spice build/extracted/dh_pass_merged.spice
+	$(PYTHON) scripts/merge_fingers.py --fingers 1000 build/extracted/dh_core.spice build/extracted/dh_core_merged.spice
 
 # TESTS
 venv: $(VENV)/bin/pytest

@@ -6,8 +6,20 @@ import sys
 from collections import OrderedDict
 
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$")
+TRANSISTOR = re.compile(r"^X\S+(\s+\S+){4}\s+\S*fet\S*\s")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 AREAS = ("ad", "as", "pd", "ps")
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.7274k), or None."""
+    match = NUMBER.match(text)
+    if not match:
+        return None
+    value, suffix = match.groups()
+    return float(value) * (SCALES[suffix.lower()] if suffix else 1.0)
 
 
 class NetlistError(Exception):
@@ -23,10 +35,10 @@ def parse_device(line):
     for key in ("w", "l") + AREAS:
         if key not in parameters:
             raise NetlistError(f"device {name} has no {key}")
-        try:
-            parameters[key] = float(parameters[key])
-        except ValueError:
-            raise NetlistError(f"device {name} has {key}={parameters[key]}, not a number") from None
+        value = spice_number(parameters[key])
+        if value is None:
+            raise NetlistError(f"device {name} has {key}={parameters[key]}, not a number")
+        parameters[key] = value
     if "nf" in parameters or "m" in parameters:
         raise NetlistError(f"device {name} is already merged")
     return drain, gate, source, body, model, parameters
@@ -39,7 +51,10 @@ def merge(lines, fingers):
     groups = OrderedDict()
     kept = []
     for line in lines:
-        if not line.startswith("X"):
+        # resistors and capacitors pass as they are
+        if not line.startswith("X") or not TRANSISTOR.match(line):
+            if line.startswith("X") and "fet" in line:
+                raise NetlistError(f"unreadable device line: {line}")
             kept.append(line)
             continue
         drain, gate, source, body, model, parameters = parse_device(line)
@@ -87,7 +102,7 @@ def main():
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
     devices = sum(line.startswith("X") for line in lines)
-    merged_devices = sum(line.startswith("XM") for line in merged)
+    merged_devices = sum(line.startswith("X") for line in merged)
     with open(arguments.merged, "w") as netlist:
         netlist.write(f"* Written by scripts/merge_fingers.py from {arguments.extracted}: {devices} devices merged into {merged_devices}\n")
         netlist.write("\n".join(merged) + "\n")

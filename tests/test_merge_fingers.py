@@ -71,3 +71,23 @@ def test_a_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_resistors_pass_as_they_are():
+    resistor = "X9 A B VSS sky130_fd_pr__res_high_po_0p35 l=119.5"
+    lines = merge_fingers.merge(netlist(finger("X0", "A", "S", 1, 1, 1, 1), resistor), fingers=50)
+    assert resistor in lines
+    assert len(devices(lines)) == 2
+
+
+def test_a_transistor_line_with_a_net_missing_fails():
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(netlist(f"X0 A G S {MODEL} w=20 l=0.5 ad=1 as=1 pd=1 ps=1"), fingers=50)
+
+
+def test_scale_suffixes_are_read():
+    lines = merge_fingers.merge(netlist(finger("X0", "A", "S", "1.5k", 1, "2meg", 1),
+                                        finger("X1", "A", "S", 500, 1, 1, 1)), fingers=50)
+    [merged] = devices(lines)
+    assert "ad=2000" in merged
+    assert "pd=2e+06" in merged

@@ -52,7 +52,7 @@ DSEL is read only at reset release: the logic loads it on the clock edges while 
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/headroom.toml` on commit 778f1b8 (2026-12-25), which gave SIGNOFF PASS, unless a line names another run. Whole-circuit benches (search, psrr, loop, load_step, and the regulator deck of quiescent) simulate `dh_core` as extracted from its drawn layout, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider) simulate schematics. The model bench runs its own decks at each corner, with the core extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row of the specification is open, and the drop-target register that it names as later work is built (Drop-target settings, below). `signoff/pending` lists the quiescent bench's CPU time, a budget of ours. Rows without a setting run at DSEL 00, the specified 250 mV threshold. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell the extracted core from a schematic; the sources here are read from the decks.
+Every figure below comes from @@RUN@@, which gave SIGNOFF PASS on every configuration, unless a line names another run. Whole-circuit benches (search, psrr, loop, load_step, short, and the regulator deck of quiescent) simulate `dh_core` and `dh_pass` as extracted from their drawn layouts, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider, limiter, quiescent_split) simulate schematics, with the extracted pass device where they use one. The model bench runs its own decks at each corner, with the core and pass device extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row of the specification is open, and the drop-target register that it names as later work is built (Drop-target settings, below). `signoff/pending` lists the quiescent bench's CPU time, a budget of ours. Rows without a setting run at DSEL 00, the specified 250 mV threshold. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell an extracted block from a schematic; the sources here are read from the decks.
 
 | Row | Limit | Result over tt, ss_cold and ff_hot | Worst case | Source | State |
 |---|---|---|---|---|---|

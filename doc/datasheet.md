@@ -155,6 +155,22 @@ The plot shows the model's sweep at each setting and corner (`make model` on com
 
 ![Final drop against the battery at each setting](drop_targets.png)
 
+## Current limit
+
+A current limiter in the core holds the pass current under about 100 mA when the output is shorted or the output capacitor charges. One finger of the pass device's 600 is its sense device, drawn inside the array with a pass finger's neighbours. A common-gate device holds the finger's drain at VOUT, so that the finger reads the pass current in dropout as well as in saturation. The sense current is mirrored down 26 times against a reference of 0.4 IB (2 uA), and the excess is mirrored ten times into a PMOS that pulls the pass gate up against the buffer's sink. Below about 37 mA the clamp is off, so the loop, the load step and the ripple rejection do not see it. With no load the limiter draws only its reference's 2 uA.
+
+While the clamp acts, the limiter raises the internal flag ILIM to the logic, which holds the search (Search). At power-up into 10 uF the output therefore charges at the limit while the logic waits, and the first decision comes five clocks after the charge ends, when the comparator's filter has caught up with the settled drop.
+
+| Parameter | Conditions | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+@@TABLE@@
+
+The limit, the recovery and the overshoot come from the short bench, which starts the whole circuit on a 5.0 V battery with DSEL at 01, so that the search ends at code 21 at its first decision, and then shorts VOUT to ground through 0.5 ohm for 1 ms. Code 21 is the final state only on a battery of 4.9 V or more, and 5.0 V gives the pass device its largest drain voltage. DONE stays high and the code is held through the short and after it. The short at tt is shown below (`make plots`, extracted core and pass device).
+
+![Short at the typical corner](short_tt.png)
+
+There is no thermal shutdown. A short holds about 0.5 W in the pass device (the whole battery at the limit), which the system must clear. The heating of the pass device during a short was not simulated.
+
 ## Ripple rejection
 
 Ripple rejection from the VIN pin to VOUT at tt, 20 mA and 1 uF, at code 0 (3.044 V battery, 400 mV drop) and code 21 (4.947 V battery, 200 mV drop), from the psrr bench with the core extracted (`make plots` on commit 778f1b8). At 20 kHz it is 58.7 and 46.4 dB. The amplifier's lag doublet lifts its gain below about 20 kHz (43.2 dB at 100 Hz against 36.3 dB at 400 kHz, ea bench at tt), and the 12 mm pass device lets the gate move less for the same ripple. The worst case of each corner is 41.5 dB at ff_hot, 46.4 dB at tt and 48.6 dB at ss_cold, each at code 21 with a 200 mV drop (signoff run on commit 778f1b8), so the stretch row of 40 dB is met at every corner, and the project row ripple_rejection_held keeps it. The ripple rejection and loop rows run at DSEL 00; the setting changes only the comparator, which is not in the regulator's loop.
@@ -175,13 +191,17 @@ VOUT for a load step from 1 to 20 mA in 1 us at tt, 1 uF, 200 mV drop, 3.0 V bat
 
 ## Control logic
 
-The control logic is placed and routed by the kit's stock OpenROAD flow (sky130_fd_sc_hd) with no routing or antenna violation. OpenSTA times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Each corner is timed twice, with the wiring extracted again by OpenRCX from the kit's minimum and maximum interconnect rules, with propagated clocks, 0.25 ns of clock uncertainty and a 5 % derate on every cell and wire delay. The worst setup slack is 9154.9 ns against the 30.5 us clock period, and the worst hold slack is 0.249 ns, a reset removal check at the fast corner with the minimum wiring (flow bench in the signoff run on commit 778f1b8). The logic is 57 kit cells, 20 of them flip-flops, two of which hold the drop-target setting.
+The control logic is placed and routed by the kit's stock OpenROAD flow (sky130_fd_sc_hd) with no routing or antenna violation. OpenSTA times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Each corner is timed twice, with the wiring extracted again by OpenRCX from the kit's minimum and maximum interconnect rules, with propagated clocks, 0.25 ns of clock uncertainty and a 5 % derate on every cell and wire delay. The worst setup slack is @@SETUP@@ ns against the 30.5 us clock period, and the worst hold slack is @@HOLD@@ ns, on the ILIM synchroniser's second flop at the fast corner with the minimum wiring (flow bench in @@RUN@@). The logic is 63 kit cells, 22 of them flip-flops: two hold the drop-target setting and two synchronise ILIM.
 
 ## Layout
 
-The core is drawn by `layout/core_layout.py` (221.7 by 476.86 um, 0.106 mm2) with common-centroid input pairs and threshold resistors, NMOS gate capacitors for the comparator's input filters, the comparator's setting switches at the top of its VOUT-side string, and the amplifier's lag doublet as resistors under one MIM capacitor. It passes DRC in KLayout and Magic and LVS, and its comparator threshold at DSEL 00 on the extracted netlist is 249.50, 249.57 and 249.82 mV at tt, ss_cold and ff_hot (`signoff run signoff/core.toml` on commit 778f1b8).
+The core is drawn by `layout/core_layout.py` in four columns (comparator, amplifier, buffer, limiter), 292.70 by 480.46 um (0.141 mm2), with common-centroid input pairs and threshold resistors, NMOS gate capacitors for the comparator's input filters, the comparator's setting switches at the top of its VOUT-side string, the amplifier's lag doublet as resistors under one MIM capacitor, and the limiter's sense mirror as 26 unit fingers around its one output finger. The gate and the sense finger's drain leave on its right edge, toward the pass device. It passes DRC in KLayout and Magic and LVS, and its comparator threshold at DSEL 00 on the extracted netlist is @@CORE@@ mV at tt, ss_cold and ff_hot (`signoff run signoff/core.toml` in @@RUN@@).
 
 ![Core layout](core_layout.png)
+
+The pass device is drawn by `layout/pass_layout.py` as six rows of two 1 mm blocks of 50 fingers, 110 by 156 um (0.017 mm2), with the sense finger between the two blocks of the third row. Its gate bus and the sense finger's drain leave on the west edge, toward the core, and VIN and VOUT on the east edge, as a met3 and a met4 plate over the array. Every strap and via array is drawn for four times 150 mA at the kit's DC current densities, which the kit gives at 90 C. The straps' resistance, estimated from their squares and the sheet resistances of the kit's Magic tech file, is 46.98 mOhm for VIN and 46.57 mOhm for VOUT, so at the limit each drops about 5 mV. It passes DRC and LVS, and its drop at 20 mA with its gate at 1.45 V and the pin 40 mV under the corner's battery is @@PASS@@ mV at tt, ss_cold and ff_hot on the extracted netlist (`signoff run signoff/pass.toml` in @@RUN@@). Magic extracts each finger as a device, and the whole-circuit benches use that extraction with the fingers of each block merged into one device of 50 (`make extracted`), with every extracted capacitor kept.
+
+![Pass device layout](pass_layout.png)
 
 ## Application notes
 
