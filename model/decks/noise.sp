@@ -2,12 +2,26 @@ model noise: output noise at the final state, and the gain from FB to the output
 .include $ROOT/model/decks/regulator.cir
 
 .control
+* A false res_xhigh_po point (the output above the pin or more than 0.2 V from its tap) is
+* retried with the battery 1 mV higher, as in the regulator deck. At tt with DSEL 10 and 11
+* the final state's first op was false.
+setplot const
+let good = 0
+let attempt = 0
+let battery_now = BATTERY
+let tap_now = 2.6 + 0.1 * CODE_FINAL
 alterparam code = CODE_FINAL
-alterparam battery = BATTERY
-reset
-op
-let good = (v(vin) lt v(battery)) * (v(vout) lt v(vin)) * (v(vout) gt 2.4)
-if good lt 0.5
+while const.attempt < 4
+  if const.good lt 0.5
+    alterparam battery = $&battery_now
+    reset
+    op
+    let const.good = (v(vin) lt v(battery)) * (v(vout) lt v(vin)) * (abs(v(vout) - const.tap_now) lt 0.2)
+    let const.battery_now = const.battery_now + 1m
+  end
+  let const.attempt = const.attempt + 1
+end
+if const.good lt 0.5
   echo "no true operating point at the final state"
   quit 1
 end
@@ -21,7 +35,7 @@ echo "noise_vin = $&pin"
 alter @vripple[acmag] = 1
 noise v(vout) vripple dec 20 10 100k 1
 print all
-setplot noise1
+setplot previous
 wrdata output_noise.txt onoise_spectrum
 
 * GAIN FROM FB

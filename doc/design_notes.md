@@ -161,6 +161,7 @@ The limiter (`circuits/dh_ilim.spice`) sits in the core beside the buffer. One f
 - **With that share at 1/64 on a 1 by 1 um diode, the end of the charge still gave a 138 mA spike** (short deck, tt). The diode was far narrower than the common-gate device's 16 um fingers, and the offset between them in narrow-width threshold moved the finger's drain by tens of millivolts, which matters with under 100 mV across the finger. Fix: a 4 by 1 um diode at 1/16 of the sense current. The short deck then gives 103 mA of inrush at the battery ramp, 106.7 mA in the short with 0.07 % of overshoot, and 642 us of recovery at tt; 3.6 % of overshoot at 1 uF.
 - **A mismatch sample held its search at code 21 for good** (search bench, tt, 3.039 V, sample 3, extracted core and pass device, in the first whole `.ci/run` with the limiter, on a clean clone of commit c477b9a). In dropout only about 12 mV lies across the pass device, and the sense finger reads in proportion to the few millivolts across it, so an error of a few millivolts in where the hold puts its drain multiplies its reading. The hold then used a 4 by 1 um diode at 1/16 of the sense current beside 16 um fingers, and left the drain 11 mV above VOUT with a spread of 4.9 mV (limiter bench, tt, 3.0 V, 30 samples, reading the sense current in a 0 V source), and the flag rose once the finger read 2.3 times its share. Fix: the diode is one 16 um finger like the common-gate device's four and takes 6/26 of the sense current, which puts the drain 0.2 to 7 mV below VOUT over the corners with a spread of 3.3 mV (the finger's share 0.67 to 1.58 over 30 samples), and the flag waits for an excess of IB/2 rather than IB/10, that is for four times the share at 20 mA. The search at 3.039 V then ends at the code due in six samples at tt, and the inrush stays under 112 mA.
 - **A deliberate offset of the hold was tried first and dropped.** With the diode's share halved to 1/32 the drain sat about 15 mV above VOUT and the sense read 0.03 to 0.09 of its share in dropout, but the end of each charge, with 100 to 300 mV across the pass device, then read low as well, and the inrush rose to 147 to 172 mA and the short's overshoot to 34 % (short deck and search bench, tt and ss_cold, schematic core).
+- **The noise deck of the model took one op at the final state**, and at tt with DSEL 10 and 11 that op was false in the run on commit 38c9891. Fix: it retries with the battery 1 mV higher and the same checks as the regulator deck, up to four times; the spectrum's plot is then found as the one before the integrated noise's, since the extra ops moved its name.
 - **The same run found false operating points in three benches.** The final-state trim of psrr and load_step at tt, code 21 and a 200 mV drop aimed at 4.9473 V, where every op landed on a res_xhigh_po solution with VOUT at 6.29 V, while points 0.3 mV to either side were true. Fix (bench library): the trim keeps the true point nearest its target and returns to it when it ends on a false one, within the 1 mV that its checks allow. The model's regulator deck took an op at ff_hot and code 21 with VOUT at 5.03 V, level with the pin, as true. Fix: its check also refuses an output more than 0.2 V from its tap, as the trim's does.
 - **The planted slip first chosen did not fail its row.** With the common-gate device's gate on VSS, the finger's drain sits about 1.2 V over ground and reads its saturation current in dropout. In the limiter's block bench at ss_cold and 3.0 V the drop across the pass device rose only from 14.1 to 50.8 mV, under the 100 mV of `dropout_unclamped`, because the clamp must overcome the buffer's 6 IB before the gate moves. It did raise ILIM in dropout, which would hold every search on a low battery forever. The planted slip is therefore aimed at the row `limiter_dropout_flag` (ILIM in dropout, at most 0.3 V), which reads VDDL with the slip at every corner (the finger reads 4.4 to 4.6 times its share) and at most 0.4 mV without it.
 
@@ -181,4 +182,13 @@ While the synchronised ILIM is high after LOAD_REQ, the step counter returns to 
 - **The straps' estimated resistance**, from squares and the sheet resistances of the kit's Magic tech file, is 46.98 mOhm for VIN and 46.57 mOhm for VOUT, each counted end to end at the full current (printed by the script, which fails above 50 mOhm). No estimated resistor enters a netlist.
 - **A met3 strip first left 0.05 um around a via2**, where the rule asks 0.065 um. It was widened before the first DRC run.
 - **Magic extracts each finger as its own device** (602 devices: 600 pass fingers, the sense finger and the dummy), and with that netlist one search at tt and 3.6 V took 210.7 s of CPU against 62.1 s with the schematic, a ratio of 3.39 (runs one after another on this machine, one thread each, the core extracted in both). Fix: `scripts/merge_fingers.py` merges parallel fingers of equal size on the same nets back into devices of 50 fingers, summing their diffusion areas and perimeters per net and keeping every extracted capacitor, and `signoff/headroom.toml` points dh_pass at that netlist (14 devices). A search at tt and 3.6 V with the core as schematic then took 68.6 s of CPU with the merged pass device against 55.0 s with the schematic one, run side by side (ratio 1.25), with the same final drop of 261.64 mV.
+
+## Run time with the limiter
+
+The issue's budgets are one search within 2 CPU minutes and `.ci/run` within 20 minutes on 8 cores. Both are missed and stand in `signoff/pending`.
+
+- **The limiter made the longest search 48 % slower.** A search at ss_cold and 3.041 V (DONE at 3.76 ms) took 88.7 s of CPU on commit 674e55e, before the limiter, with the core extracted; with the limiter it took 131.6 s with the pass device as schematic and 139.7 s with it extracted and merged, against 81.5 s with every block as schematic (signoff sim of the same deck on each, this machine, two runs at a time). Its transient has 21903 time points against 17769 before, with the same final drop (301.8 mV). Where in the limiter the steps are spent was not found.
+- **Attempt 1: stop each search about 0.5 ms after DONE.** DONE through an RC of 0.58 ms stops the transient past the final drop's window, so a search that ends at 0.7 ms on a high battery no longer runs to 4.2 ms. A search without DONE still runs to 4.2 ms and gives no figure. The whole `.ci/run` on a clean clone of commit 37024e1 was green in 1376 s of wall time and 9110 s of CPU, against 1290 s for a run on commit e7223d0 that failed before its pass device's configuration and two planted faults.
+- **Attempt 2: a maximum step of 1 us instead of 0.5 us.** The search above took 130.1 s against 139.7 s, and its final drop moved by 0.4 mV, a setting the circuit cannot feel. Not kept.
+- **Attempt 3: the core's extraction merged like the pass device's.** Magic extracts every finger of the core's devices, 301 devices that merge into 195. The search above took 124.4 s against 139.7 s, with the same final drop (301.79 mV). Kept.
 
