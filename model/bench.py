@@ -29,7 +29,8 @@ def drop_setting(text):
 
 
 def output_noise(simulator, design, ports, code, battery, temperature):
-    replace = {"CODE_FINAL": code, "BATTERY": f"{battery:.6f}"}
+    tap = float(np.atleast_1d(design.regulated_output(np.array([code])))[0])
+    replace = {"CODE_FINAL": code, "BATTERY": f"{battery:.6f}", "TAP_FINAL": f"{tap:.6f}"}
     figures, _ = simulator.run("model/decks/noise.sp", "noise", replace)
     found = noise.generators(figures)
     device, replaced, left_out = noise.device_noise(found)

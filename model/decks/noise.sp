@@ -2,14 +2,14 @@ model noise: output noise at the final state, and the gain from FB to the output
 .include $ROOT/model/decks/regulator.cir
 
 .control
-* A false res_xhigh_po point (the output above the pin or more than 0.2 V from its tap) is
-* retried with the battery 1 mV higher, as in the regulator deck. At tt with DSEL 10 and 11
-* the final state's first op was false.
+* A false res_xhigh_po point (the output above the pin or more than 0.2 V from the ladder's
+* own tap) is retried with the battery 1 mV higher, as in the regulator deck. At tt with
+* DSEL 10 and 11 the final state's first op was false.
 setplot const
 let good = 0
 let attempt = 0
 let battery_now = BATTERY
-let tap_now = 2.6 + 0.1 * CODE_FINAL
+let tap_now = TAP_FINAL
 alterparam code = CODE_FINAL
 while const.attempt < 4
   if const.good lt 0.5
