@@ -134,7 +134,7 @@ plots: all layout-plot extracted $(VENV)/bin/pytest
 	signoff sim signoff/headroom.toml short --corner tt --at vdd=5.0 --at cout=1e-5 --at waveform=1 --samples 0 \
 	  --out build/plots/short_tt
 	$(VENV)/bin/python scripts/plot_short.py build/plots/short_tt/spec/short/tt_cout_1e-05_vdd_5.0_waveform_1.0/short_wave.txt \
-	  doc/short_tt.png "Short through 0.5 ohm at tt, 27 C, 5.0 V battery, code 21, 20 mA, 10 uF (extracted)"
+	  doc/short_tt.png "Short through 0.5 ohm, tt, 5.0 V, code 21, 20 mA, 10 uF (extracted)"
 	signoff sim signoff/headroom.toml psrr --corner tt --at vdd=3.0 --at drop=0.4 --at iload=0.02 --at cout=1e-6 \
 	  --at waveform=1 --out build/plots/psrr_code0
 	signoff sim signoff/headroom.toml psrr --corner tt --at vdd=5.0 --at drop=0.2 --at iload=0.02 --at cout=1e-6 \

@@ -29,7 +29,7 @@ The technique is the adjustable-dropout search of "Automatically Adjustable Supp
                      ILIM ------>+  +--> LOAD_REQ, DONE
 ```
 
-The error amplifier, gate buffer, comparator and current limiter form the core (`dh_core`), which `layout/core_layout.py` draws with klayout.db, and `layout/pass_layout.py` draws the pass device with the limiter's sense finger (`make layout`, into build/; no GDS is committed). The whole-circuit benches simulate both as extracted from their layouts, the pass device with Magic's 600 fingers merged back into the schematic's twelve blocks by `scripts/merge_fingers.py` (`make extracted`), since one device per finger made a search run 3.4 times longer. `signoff/core.toml` and `signoff/pass.toml` sign each drawn block off on its own: DRC in KLayout and Magic, LVS, and one row on its extracted netlist (the comparator's threshold, and the drop across the pass device at 20 mA). The ladder, the tap tree, the level shifters and the bias stay schematic.
+The error amplifier, gate buffer, comparator and current limiter form the core (`dh_core`), which `layout/core_layout.py` draws with klayout.db, and `layout/pass_layout.py` draws the pass device with the limiter's sense finger (`make layout`, into build/; no GDS is committed). The whole-circuit benches simulate both as extracted from their layouts, with Magic's fingers merged back into their devices by `scripts/merge_fingers.py` (`make extracted`; the pass device's 600 into the schematic's twelve blocks), since one device per finger made a search run 3.4 times longer. `signoff/core.toml` and `signoff/pass.toml` sign each drawn block off on its own: DRC in KLayout and Magic, LVS, and one row on its extracted netlist (the comparator's threshold, and the drop across the pass device at 20 mA). The ladder, the tap tree, the level shifters and the bias stay schematic.
 
 The gate buffer is a native NMOS follower from VIN whose matched native diode lifts the gate back to the amplifier's output, fed by a PMOS pull-up of 4 IB and drained by a sink of 10 IB. The gate so reaches from about 0.62 V to 0.18 V under VIN and comes back from either end within about 1 us, which the search needs when the output leaves dropout. Every block is a hand-written SPICE subcircuit in `circuits/`, except the ladder and the tap tree, which short scripts in `scripts/` type out. The control logic is `rtl/dh_ctrl.sv`.
 
@@ -52,26 +52,26 @@ DSEL is read only at reset release: the logic loads it on the clock edges while 
 
 ## Results
 
-Every figure below comes from @@RUN@@, which gave SIGNOFF PASS on every configuration, unless a line names another run. Whole-circuit benches (search, psrr, loop, load_step, short, and the regulator deck of quiescent) simulate `dh_core` and `dh_pass` as extracted from their drawn layouts, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider, limiter, quiescent_split) simulate schematics, with the extracted pass device where they use one. The model bench runs its own decks at each corner, with the core and pass device extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row of the specification is open, and the drop-target register that it names as later work is built (Drop-target settings, below). `signoff/pending` lists the quiescent bench's CPU time, a budget of ours. Rows without a setting run at DSEL 00, the specified 250 mV threshold. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell an extracted block from a schematic; the sources here are read from the decks.
+Every figure below comes from the `.ci/run` on a clean clone of commit 2d45e70 (2026-12-25), with an empty HOME, which gave SIGNOFF PASS on `signoff/core.toml`, `signoff/headroom.toml` and `signoff/pass.toml`, unless a line names another run. Whole-circuit benches (search, psrr, loop, load_step, short, and the regulator deck of quiescent) simulate `dh_core` and `dh_pass` as extracted from their drawn layouts, with every other block as schematic: these are marked extracted. Block benches (bias, startup, ea, buffer, comparator, divider, limiter, quiescent_split) simulate schematics, with the extracted pass device where they use one. The model bench runs its own decks at each corner, with the core and pass device extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row of the specification is open, and the drop-target register that it names as later work is built (Drop-target settings, below). `signoff/pending` lists the quiescent bench's CPU time, a budget of ours. Rows without a setting run at DSEL 00, the specified 250 mV threshold. The sign-off's own table marks every row "on the schematic", because a configuration of kind models does not tell an extracted block from a schematic; the sources here are read from the decks.
 
 | Row | Limit | Result over tt, ss_cold and ff_hot | Worst case | Source | State |
 |---|---|---|---|---|---|
-| drop_typical | 200 to 400 mV | 311.6 mV | tt, 3.65 V, code 7 | extracted | met |
-| final_drop | 200 to 400 mV | 259.0 to 306.2 mV | 259.0 at ff_hot, 3.0 V; 306.2 at ss_cold, 4.941 V | extracted | met |
-| final_drop_mismatch | 200 to 400 mV | 283.1 to 321.0 mV, 6 samples at 3.039 and 3.041 V | tt, 3.039 V, sample 1 | extracted | met |
-| search_time | at most 3.6 ms | 0.61 to 3.51 ms | 3.041 V, every corner | extracted | met |
+| drop_typical | 200 to 400 mV | 311.5 mV | tt, 3.65 V, code 7 | extracted | met |
+| final_drop | 200 to 400 mV | 259.0 to 306.1 mV | 259.0 at ff_hot, 3.0 V; 306.1 at ss_cold, 4.941 V | extracted | met |
+| final_drop_mismatch | 200 to 400 mV | 294.1 to 319.1 mV, 6 samples at 3.039 and 3.041 V | tt, 3.039 V, sample 5 | extracted | met |
+| search_time | at most 3.6 ms | 0.74 to 3.51 ms | 3.0 to 3.041 V, every corner | extracted | met |
 | ripple_rejection | at least 30 dB | 41.5 to 58.7 dB | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
 | ripple_rejection_stretch | at least 40 dB | least 41.5 dB at ff_hot, 46.4 at tt, 48.6 at ss_cold | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
-| phase_margin | at least 45 deg | 58.3 to 89.7 deg, all 72 cases | ss_cold, 2.3 V drop, 20 mA, 1 uF (tt 62.7, ff_hot 68.3) | extracted | met |
-| load_step_dip | at most 60 mV | 5.8 to 15.8 mV | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
-| quiescent | at most 150 uA | 132.90 uA: 132.89 from the battery, 0.0013 from VDDL into the analog blocks, 0.0092 into the logic | tt, 3.6 V, code 7, logic as kit cells | extracted | met |
+| phase_margin | at least 45 deg | 56.9 to 89.7 deg, all 72 cases | ss_cold, 2.3 V drop, 20 mA, 1 uF (tt 61.0, ff_hot 66.7) | extracted | met |
+| load_step_dip | at most 60 mV | 5.9 to 15.8 mV | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
+| quiescent | at most 150 uA | 134.98 uA: 134.97 from the battery, the rest from VDDL | tt, 3.6 V, code 7, logic as kit cells | extracted | met |
 | bias_phase_margin | at least 45 deg | 85.4 to 86.9 deg | ff_hot | schematic | met |
 | bias_startup | at most 100 us | 0 us | every ramp | schematic | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | Icarus | RTL | met |
 | flow_violations | 0 | 0 | OpenROAD, sky130hd | gate level | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 9154.9 and 0.249 ns | slow and fast Liberty, each with the kit's minimum and maximum wiring, 5 % derate | gate level | met |
-| model_drop_typical | reported | 311.57 mV | tt, 3.65 V | model | reported |
-| goal model_error_mv | at most 30 mV | 0.016 mV | tt, 3.65 V | model and extracted | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 9154.9 and 0.253 ns | slow and fast Liberty, each with the kit's minimum and maximum wiring, 5 % derate | gate level | met |
+| model_drop_typical | reported | 311.48 mV | tt, 3.65 V | model | reported |
+| goal model_error_mv | at most 30 mV | 0.069 mV | tt, 3.65 V | model and extracted | met |
 | output_noise | reported | 41.8 to 71.9 uVrms (52.6 at tt) | ff_hot | model | reported |
 
 The project adds its own rows for the blocks, the search and the model:
@@ -90,15 +90,24 @@ The project adds its own rows for the blocks, the search and the model:
 | amplifier_offset_mismatch (samples at tt) | -20 to 20 mV | -7.5 to 9.5 mV, 6 samples | schematic | met |
 | amplifier_offset_mismatch_ff_hot | -20 to 20 mV | -11.4 to 13.1 mV, 6 samples | schematic | met |
 | ripple_rejection_held (every case of ripple_rejection) | at least 40 dB | 41.5 to 58.7 dB | extracted | met |
-| phase_margin_held (all 72 cases of phase_margin) | at least 50 deg | 58.3 to 89.7 deg | extracted | met |
+| phase_margin_held (all 72 cases of phase_margin) | at least 50 deg | 56.9 to 89.7 deg | extracted | met |
 | comparator_threshold | 245 to 255 mV | 249.35 to 249.57 mV | schematic | met |
 | comparator_threshold_mismatch | 235 to 265 mV | 241.5 to 248.5 mV, 6 samples | schematic | met |
 | comparator_filter | 18 to 32 us | 23.5 to 26.5 us | schematic | met |
 | comparator_unbiased (DROP_HI with no VREF) | at most 0.3 V | 2.7 to 7.4 mV | schematic | met |
-| search_late_reference (VREF 0.75 ms after reset release) | 200 to 400 mV | 311.5 mV | extracted | met |
+| search_late_reference (VREF 0.75 ms after reset release) | 200 to 400 mV | 311.8 mV | extracted | met |
 | search_code (3.04 V), search_code_typical and search_code_late_reference (3.65 V) | final code equal to the code due | equal at every corner | extracted | met |
-| model_sweep_least, model_sweep_greatest (3.0 to 5.0 V in 5 mV steps) | 200 to 400 mV | 239.4 to 350.8 mV | model | met |
-| model_mismatch_sweep_least, model_mismatch_sweep_greatest (each sample's own threshold and taps) | 200 to 400 mV | 231.8 to 350.4 mV, 6 samples | model | met |
+| current_limit (VOUT shorted through 0.5 ohm, code 21, 5.0 V) | 75 to 150 mA | 102.1 to 104.1 mA | extracted | met |
+| current_limit_mismatch | 75 to 150 mA | 95.6 to 123.3 mA, 6 samples | extracted | met |
+| short_recovery (10 uF, 20 mA, DONE and the code held) | at most 1000 us | 655 to 692 us | extracted | met |
+| short_ringing (1 and 10 uF) | at most 10 % | 0.05 to 8.5 % (8.5 at ff_hot, 1 uF) | extracted | met |
+| dropout_unclamped (code 21, 20 mA, 3.0 V) | at most 100 mV | 11.6 to 14.7 mV | extracted | met |
+| inrush (power-up to DONE, 10 uF, batteries of final_drop) | at most 150 mA | 99.5 to 110.3 mA | extracted | met |
+| search_hold, search_hold_active (4.9 V, VREF late) | the code due; at least 30 us | equal at every corner; 537 to 555 us | extracted | met |
+| limiter_dropout, limiter_dropout_flag (block bench, 3.0 V) | at most 100 mV; at most 0.3 V | 14.1 to 18.2 mV; under 0.5 mV | schematic, extracted pass | met |
+| quiescent_limiter (quiescent split bench) | at most 5 uA | 2.06 uA | schematic, extracted pass | met |
+| model_sweep_least, model_sweep_greatest (3.0 to 5.0 V in 5 mV steps) | 200 to 400 mV | 239.3 to 350.8 mV | model | met |
+| model_mismatch_sweep_least, model_mismatch_sweep_greatest (each sample's own threshold and taps) | 200 to 400 mV | 232.9 to 350.9 mV, 6 samples | model | met |
 
 Drop-target settings. Each setting other than 00 has its own rows (DSEL 00 is held by the rows above); the window is T - 50 to T + 150 mV. Thresholds come from the comparator bench on the schematic, the searches from one search bench run at tt and 3.65 V with the core extracted, and the sweeps from the model at every corner and with each mismatch sample's own threshold and taps.
 
@@ -114,17 +123,19 @@ Drop-target settings. Each setting other than 00 has its own rows (DSEL 00 is he
 | model_sweep_least_300, _greatest_300, and their _mismatch rows | 10 | 250 to 450 mV | 289.3 to 400.8 mV; 281.2 to 400.4 mV | model | met |
 | model_sweep_least_350, _greatest_350, and their _mismatch rows | 11 | 300 to 500 mV | 339.2 to 450.7 mV; 330.2 to 450.3 mV | model | met |
 
-The four planted faults of this configuration each fail their row in that run: the drop-target register loading DSEL on every clock (logic_bench, 123 failed checks), the logic's rising-edge DROP_HI sampling (logic_bench, 32 failed checks), the comparator's threshold resistor of four units (comparator_threshold, 199.46 to 199.67 mV), and the divider's top string shared among seven gaps instead of eight units (model_sweep_least, where the model's least final drop falls to 158.6 to 161.0 mV at the three corners). In `signoff/core.toml`, the layout fault is caught by LVS.
+The six planted faults of this configuration each fail their row in that run: the drop-target register loading DSEL on every clock and the start hold keeping its count (logic_bench), the logic's rising-edge DROP_HI sampling (logic_bench), the comparator's threshold resistor of four units (comparator_threshold), the divider's top string shared among seven gaps instead of eight units (model_sweep_least), and the limiter's common-gate device with its gate on VSS (limiter_dropout_flag, ILIM at VDDL in dropout). In `signoff/core.toml`, the layout fault is caught by LVS.
 
-`signoff run signoff/core.toml` gives SIGNOFF PASS on the drawn core alone: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold at DSEL 00 of 249.50, 249.57 and 249.82 mV at tt, ss_cold and ff_hot on the extracted netlist (221.7 by 476.86 um, `signoff run signoff/core.toml` on commit 778f1b8).
+`signoff run signoff/core.toml` gives SIGNOFF PASS on the drawn core alone: no DRC errors in KLayout or Magic, an LVS match, and a comparator threshold at DSEL 00 of 249.50, 249.56 and 249.79 mV at tt, ss_cold and ff_hot on the extracted netlist (292.70 by 480.46 um, 0.141 mm2). `signoff run signoff/pass.toml` gives SIGNOFF PASS on the drawn pass device (110 by 156 um), with a drop of 18.29, 40.59 and 12.63 mV at 20 mA with its gate at 1.45 V.
 
 ![Core layout](doc/core_layout.png)
+
+![Pass device layout](doc/pass_layout.png)
 
 The quiescent bench runs the regulator at the tt search's final code (code 7 at 3.6 V) from its operating point with no load, and the control logic as kit cells in a deck of its own, driven through the search to DONE on a clock sixteen times the real one and then measured on its own 32.768 kHz clock. The whole-circuit bench it replaced gave 114.85 uA on the circuits before the lag doublet; the present bench gives 112.10 uA on those circuits (the old bench measured 1 ms after DONE, while the pass device was still charging the 1 uF and the load still decaying), and the doubled amplifier of the present design adds 20.8 uA (`doc/design_notes.md`, Quiescent bench).
 
 The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot with 3.0 V, and passives opposite to the transistors) were run once on the schematic with `make crossings` on commit b5d3e5c. Every row holds there; the least ripple rejection is 40.8 dB (fast and hot with passives high) and the least phase margin 63.1 degrees (slow and cold with a 5.0 V battery). The table is in `doc/design_notes.md`.
 
-The whole `signoff run signoff/headroom.toml` on commit 778f1b8 took 989 s of wall time and 7140 s of CPU (7040 s user, 100 s system) on 8 cores, against a budget of 30 minutes for `.ci/run`. Its longest single run, the quiescent bench at tt, took 389.0 s of CPU (the bench's own count of its two ngspice runs), against our budget of 5 minutes, and it stands in `signoff/pending`. Run twice side by side, once on each commit and each on one thread (signoff sim of that bench at tt), it took 399.5 s on commit 778f1b8 and 314.0 s on commit 6ce7c64, before the drop-target register: a ratio of 1.27. One search run with the extracted core takes about 68 s of CPU.
+That `.ci/run` took 1277 s of wall time and 8411 s of CPU (8296 s user, 115 s system) on 8 cores, 224 unit tests included, against the 20 minutes we aim at; it stands in `signoff/pending` as ci_time, with the run time of one search (124.4 s of CPU for the longest, against 120 s) and of the quiescent bench, which printed 524.0 s of CPU in it against 300 s. The attempts are in `doc/design_notes.md` (Run time with the limiter).
 
 ## Model
 

@@ -192,3 +192,4 @@ The issue's budgets are one search within 2 CPU minutes and `.ci/run` within 20 
 - **Attempt 2: a maximum step of 1 us instead of 0.5 us.** The search above took 130.1 s against 139.7 s, and its final drop moved by 0.4 mV, a setting the circuit cannot feel. Not kept.
 - **Attempt 3: the core's extraction merged like the pass device's.** Magic extracts every finger of the core's devices, 301 devices that merge into 195. The search above took 124.4 s against 139.7 s, with the same final drop (301.79 mV). Kept.
 
+- **Closing figures.** The `.ci/run` on a clean clone of commit 2d45e70 was green (SIGNOFF PASS on all three configurations, 224 unit tests) in 1277 s of wall time and 8411 s of CPU, with the quiescent bench at 524.0 s of CPU. Its figures equal those of the run on commit efcb43e, whose only fault was the divider slip's failure to run.
