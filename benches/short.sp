@@ -11,6 +11,7 @@ short: pass current into a shorted output, and the output's return after the sho
 * A 200 mV target (DSEL 01) ends the search at code 21 at its first decision on a 5.0 V
 * battery, where 250 mV sits within the ripple of the 260 mV drop.
 .param dsel=1
+.include $ROOT/benches/lib/drop_target.inc
 .param waveform=0
 
 * BATTERY, LOGIC SUPPLY AND REFERENCE
@@ -22,44 +23,8 @@ rlogic logic_supply vddl 1
 vrefsrc refsrc 0 pwl(0 0 50u 0 100u 1.2)
 rref refsrc vref 1k
 
-* CLOCK AND RESET
-vclock clock_source 0 pulse(0 {vddl} 10u 5n 5n 15.2538u 30.5176u)
-rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 {release} 0 {release+5n} {vddl})
-rreset reset_source rst_n 1k
-cclk clk 0 5f
-crst_n rst_n 0 5f
-
 * CONTROL LOGIC
-vdsel1 dsel1_source 0 {vddl * floor(dsel / 2)}
-vdsel0 dsel0_source 0 {vddl * (dsel - 2 * floor(dsel / 2))}
-rdsel1 dsel1_source dsel1 1k
-rdsel0 dsel0_source dsel0 1k
-cdsel1 dsel1 0 5f
-cdsel0 dsel0 0 5f
-aanalog_in [dsel1 dsel0 ilim bias_ok drop_hi rst_n clk] [dsel1_d dsel0_d ilim_d bias_ok_d drop_hi_d rst_n_d clk_d] logic_in
-acontrol [dsel1_d dsel0_d ilim_d bias_ok_d drop_hi_d rst_n_d clk_d]
-+ [tsel1_d tsel0_d done_d load_req_d code4_d code3_d code2_d code1_d code0_d] control
-adigital_out [tsel1_d tsel0_d done_d load_req_d code4_d code3_d code2_d code1_d code0_d]
-+ [tsel1_q tsel0_q done_q load_req_q code4_q code3_q code2_q code1_q code0_q] logic_out
-* one threshold, so that Icarus sees no unknown between two
-.model logic_in adc_bridge(in_low={vddl/2} in_high={vddl/2})
-.model logic_out dac_bridge(out_low=0 out_high={vddl} t_rise=20n t_fall=20n)
-.model control d_cosim(delay=100n simulation="ivlng" sim_args=["$ROOT/build/logic/dh_ctrl_cosim.vvp"])
-rcode0 code0_q code0 1k
-rcode1 code1_q code1 1k
-rcode2 code2_q code2 1k
-rcode3 code3_q code3 1k
-rcode4 code4_q code4 1k
-rload_req load_req_q load_req 1k
-rdone done_q done 1k
-cload_req load_req 0 50f
-cdone done 0 50f
-rtsel0 tsel0_q tsel0 1k
-rtsel1 tsel1_q tsel1 1k
-ctsel0 tsel0 0 50f
-ctsel1 tsel1 0 50f
-cilim ilim 0 50f
+.include $ROOT/benches/lib/control_logic.inc
 
 * REGULATOR
 xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi ilim tsel0 tsel1 dh_ldo
