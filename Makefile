@@ -42,6 +42,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(LAYOUT_PYTHON) layout/core_layout.py --out build/layout/dh_core.gds
 	$(LAYOUT_PYTHON) layout/pass_layout.py --out build/layout/dh_pass.gds
+	$(LAYOUT_PYTHON) layout/lvlshift_layout.py --out build/layout/dh_lvlshift.gds
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_core.gds doc/core_layout.png

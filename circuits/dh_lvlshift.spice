@@ -11,8 +11,4 @@ xnu Y ab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xpd YB Y VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpu Y YB VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-cwab ab VSS 2f
-cwy Y VSS 5f
-cwyb YB VSS 5f
 .ends

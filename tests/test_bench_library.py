@@ -113,3 +113,30 @@ def test_final_state_returns_to_the_true_point_nearest_a_false_band():
 def test_final_state_fails_inside_a_wide_false_band():
     with pytest.raises(DeckFailed):
         run_case("final_state_known", false_band(3.0435, 3.0485))
+
+
+RAIL_GAP = str(ROOT / "benches" / "lib" / "rail_gap.ngs")
+
+
+def rail_gap(y_high):
+    return run_case("rail_gap_known", {"RAIL_GAP": RAIL_GAP, "Y_HIGH": y_high})["rail_gap_mv"]
+
+
+def test_rail_gap_takes_the_widest_gap():
+    # the high output 40 mV under its rail, against 30 mV on the low output of the other state
+    assert rail_gap(2.56) == pytest.approx(40.0, abs=1e-6)
+    assert rail_gap(2.59) == pytest.approx(30.0, abs=1e-6)
+
+
+def test_rail_gap_reads_a_swapped_output_as_a_whole_rail():
+    assert rail_gap(0.0) == pytest.approx(2600.0, abs=1e-6)
+
+
+def test_rail_gap_garbled_input_fails():
+    with pytest.raises(DeckFailed):
+        rail_gap("abc")
+
+
+def test_rail_gap_missing_input_fails():
+    with pytest.raises(DeckFailed):
+        run_case("rail_gap_known", {"RAIL_GAP": RAIL_GAP, "let y_high = Y_HIGH": ""})
