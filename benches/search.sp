@@ -6,6 +6,12 @@ search: whole regulator from power-up through the adjustable-dropout search
 .param release=250u
 .param reference_at=50u
 .param dsel=0
+* abnormal sequences, off by default: a stopped clock and a short reset pulse in mid-search
+.param clock_stop_at=1
+.param clock_stop_length=1m
+.param reset_pulse_at=1
+.param reset_pulse_length=10u
+.param run_length=4.2m
 * its pins, and the comparator's threshold there for the code due
 .include $ROOT/benches/lib/drop_target.inc
 .param waveform=0
@@ -37,6 +43,8 @@ rthreshold threshold_level 0 1meg
 * waveform=1 writes search_wave.txt for the datasheet plot
 vwaveform waveform_flag 0 {waveform}
 rwaveform waveform_flag 0 1meg
+.csparam run_stop={run_length}
+.csparam reset_pulse_end={reset_pulse_at+reset_pulse_length}
 
 * REGULATOR
 xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi ilim tsel0 tsel1 dh_ldo
@@ -58,7 +66,7 @@ save v(vin) v(vout) v(rst_n) v(done) v(load_req) v(drop_hi) v(bias_ok) v(vddl)
 + v(done_delay)
 * Every supply starts at 0 V, so the zero initial state is the real one.
 stop when v(done_delay) > 1.0
-tran 0.2u 4.2m 0 0.5u uic
+tran 0.2u $&run_stop 0 0.5u uic
 let waveform_on = v(waveform_flag)[length(v(waveform_flag)) - 1]
 if waveform_on gt 0.5
   wrdata search_wave.txt v(vin) v(vout) v(load_req) v(drop_hi) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(bias_ok) v(rst_n) v(xldo.gate)
@@ -67,5 +75,6 @@ end
 let search_threshold = @vthreshold[dc]
 let pass_current = i(vpass)
 source $ROOT/benches/lib/search_figures.ngs
+source $ROOT/benches/lib/restart_figures.ngs
 .endc
 .end

@@ -8,6 +8,10 @@ short: pass current into a shorted output, and the output's return after the sho
 .param release=250u
 .param short_at=1.0m
 .param short_length=1.0m
+.param clock_stop_at=1
+.param clock_stop_length=1m
+.param reset_pulse_at=1
+.param reset_pulse_length=10u
 * A 200 mV target (DSEL 01) ends the search at code 21 at its first decision on a 5.0 V
 * battery, where 250 mV sits within the ripple of the 260 mV drop.
 .param dsel=1
@@ -63,6 +67,8 @@ tran 0.2u 3.1m 0 0.5u uic
 let short_from = v(short_start)[0]
 let short_to = v(short_stop)[0]
 let pass_current = i(vpass)
+let event_from = short_from
+source $ROOT/benches/lib/held_state.ngs
 source $ROOT/benches/lib/short_figures.ngs
 if waveform_on gt 0.5
   wrdata short_wave.txt v(vin) v(vout) v(xldo.gate) pass_current v(ilim) v(done)

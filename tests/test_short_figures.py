@@ -3,6 +3,7 @@ import pytest
 from spice import ROOT, DeckFailed, run_case
 
 SHORT_FIGURES = str(ROOT / "benches" / "lib" / "short_figures.ngs")
+HELD_STATE = str(ROOT / "benches" / "lib" / "held_state.ngs")
 
 
 def short(done_at=0.7e-3, done_fall=2.9e-3, return_to=4.7, code1_late=0.0, pass_current=True):
@@ -10,7 +11,7 @@ def short(done_at=0.7e-3, done_fall=2.9e-3, return_to=4.7, code1_late=0.0, pass_
     is past the run, the output ramping back to RETURN_TO, and code1 rising to CODE1_LATE
     at 2.8 ms."""
     return run_case("short_known", {
-        "SHORT_FIGURES": SHORT_FIGURES, "DONE_AT": done_at, "DONE_RISE": done_at + 10e-9,
+        "SHORT_FIGURES": SHORT_FIGURES, "HELD_STATE": HELD_STATE, "DONE_AT": done_at, "DONE_RISE": done_at + 10e-9,
         "DONE_FALL_END": done_fall + 10e-9, "DONE_FALL": done_fall, "RETURN_TO": return_to,
         "CODE1_LATE": code1_late, "PASS_LINE": "let pass_current = v(pass)" if pass_current else ""})
 

@@ -19,6 +19,8 @@ tran 0.2u 3m 0 0.2u
 let short_from = 1m
 let short_to = 2m
 PASS_LINE
+let event_from = short_from
+source HELD_STATE
 source SHORT_FIGURES
 .endc
 .end
