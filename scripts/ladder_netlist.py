@@ -63,9 +63,6 @@ def netlist():
         if number in labels:
             lines.append(labels[number])
         lines.append(f"xr{number} {upper} {lower} VSS sky130_fd_pr__res_xhigh_po w={WIDTH_UM} l={length:.3f}")
-    lines.append("* WIRE LOADS")
-    for code in range(CODES):
-        lines.append(f"cw{code} T{code} VSS 3f")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
