@@ -17,6 +17,9 @@ def level_shifter(name="dh_lvlshift"):
     group(col, [[Mos("nhv", 8, 0.5, ["A", "ab"], ["YB", "VSS", "Y"])]], "VSS", "p")
     group(col, [[Mos("phv", 1, 2, ["Y", "YB"], ["YB", "VHIGH", "Y"])]], "VHIGH", "n")
 
+    # power-up keeper, native
+    group(col, [[Mos("nnat", 1, 4, ["Y"], ["YB", "VSS"])]], "VSS", "p")
+
     # pins at the top of the trunks
     trunks = col.channel(PORTS, extend=PORTS)
     top = col.y
