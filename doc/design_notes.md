@@ -193,3 +193,42 @@ The issue's budgets are one search within 2 CPU minutes and `.ci/run` within 20 
 - **Attempt 3: the core's extraction merged like the pass device's.** Magic extracts every finger of the core's devices, 301 devices that merge into 195. The search above took 124.4 s against 139.7 s, with the same final drop (301.79 mV). Kept.
 
 - **Closing figures.** The `.ci/run` on a clean clone of commit 2d45e70 was green (SIGNOFF PASS on all three configurations, 224 unit tests) in 1277 s of wall time and 8411 s of CPU, with the quiescent bench at 524.0 s of CPU. Its figures equal those of the run on commit efcb43e, whose only fault was the divider slip's failure to run.
+
+## Ladder drawn
+
+`layout/ladder_layout.py` draws the 33 segments as 35 parallel res_xhigh_po strips of 5.73 um, 1 um apart, in series order from west to east, with a dummy at each end as long as its neighbour and tied to VSS at both ends. Every length comes from `scripts/ladder_netlist.py`, so the drawing cannot drift from the schematic. Current turns at every joint, so each joint lies in the gap between its two strips and each tap leaves down its own gap to a pin on the south edge, T0 to T21 in code order. The array is 239.55 by 87.25 um (20,901 um2).
+
+- **Magic reads res_xhigh_po 0.16 um longer than its body.** It gives the first 0.08 um of POLYRES at each end to the head and adds 0.16 um back, so the body is drawn at the schematic's length and every device extracts with it.
+- **URPM's spacing rule (0.84 um) does not fit a 1 um gap between strips.** URPM, NPC and PSDM are drawn as one box over the whole array.
+- **T21 carries 11 fF of wire** against 4 to 6 fF on the other taps, since its joint sits at the top of the first 72 um bottom-string strip and its wire runs the array's height. One end of the tap segments must take that joint, because the tall strings lie on both sides of them.
+- **The ladder's own rows** (signoff/ladder.toml, extracted): steps of 99.51 to 99.93 mV at the three corners. The taps sit 3.5 to 5.1 mV above nominal, as on the schematic (entry above).
+
+## Tap tree drawn
+
+`layout/tapmux_layout.py` draws the tree in five levels, each an NMOS row over a PMOS row, with the leaves (T0 to T21 on a 2 um pitch) on the bottom edge facing the ladder and FB on the top edge, the feed-forward MIM beside the top level, select pins on the west side and the VOUT and VSS rails on the east. It is 58.25 by 207.00 um (12,058 um2).
+
+- **The MIM's plate first touched the VOUT rail** (KLayout capm.2b_a, Magic capm.11 and capm.8), with the rail's vias under the MIM's edge. Fix: the bottom plate keeps 1.4 um from every other met3 and reaches VOUT through a 1 um met3 strap.
+- **The tree adds 322 to 329 fF at FB with code 21 (extracted), against 150 fF.** The tap tree's row (signoff/tapmux.toml) drives an AC current into FB, holds each tap at its nominal voltage through the ladder's own Thevenin resistance (76 kohm at T21), and subtracts a lone MIM of the feed-forward capacitor's size. The schematic gives 244 to 250 fF. Of the extracted figure about 168 fF is gate (116 fF in the channels of the five NMOS that conduct in series), 72 fF junction and 82 fF wiring, of which about 25 fF is Magic's met4-over-met3 term under the MIM's own plates, which the kit's MIM model already holds. The bound and the W/L of 10/0.5 or wider come from the same review finding (R3), and they cannot both hold in a five-level tree. Attempts, each read at tt in scratch runs outside the project:
+  1. the tree as drawn, rows by level with the shortest FB wiring: 322 fF;
+  2. the PMOS halves removed (they never conduct, since every tap on the path sits at 1.2 V and their gates at 0 V or VOUT): 241 fF, still over, and not kept;
+  3. narrower end columns of diffusion: 11 fF less.
+  Switches about 3 um wide would meet 150 fF and break the conduction at 2.92 V that R3 asks for. The loop's cost was read instead: at its worst case (ss_cold, 2.3 V drop, 20 mA, 1 uF, code 0) the phase margin goes from 56.8 degrees with the schematic tree to 56.0 with the extracted tree, and at code 21 from 85.5 to 84.7 (loop bench, scratch configuration with the tree's layout key). The row stands in `signoff/pending`.
+
+## Level shifter drawn
+
+`layout/lvlshift_layout.py` draws the shifter as one column of four guard-ringed groups (1.8 V inverter, its PMOS in a VDDL well, the thick-oxide pull-downs, the cross-coupled PMOS in a VHIGH well) and the native keeper below, with every port on a met3 trunk at the top, 21.2 by 73.5 um (1558 um2). Its row (signoff/lvlshift.toml) holds Y and YB within 50 mV of their rails at VOUT 2.6 V and an input at 1.62 V, both input states, loaded by eleven transmission gates on each line: 0.006 to 1.6 mV (extracted). At ss_cold Y crosses half of VOUT 28 ns after the input rises and YB 27 ns after it falls.
+
+- **Without VDDL the regulator stalled with VOUT at 1.23 V** (VDDL-absent deck, ss_cold, 5.0 V battery, 2 ms). Neither pull-down of a shifter acts when its input is unpowered, so both outputs rose with VOUT to about half of it, no switch of the tap tree conducted, and FB rose with VOUT through the feed-forward MIM until it met VREF. At tt the same state ended by leakage after 0.8 ms at code 0, and at ff_hot it ended at once. Fix: a native NMOS (W/L 1/4) from YB to VSS with its gate on Y. It conducts 2.4 uA at half a volt, so Y wins as soon as it rises, and it leaks 23 pA to 41 nA (ss_cold to ff_hot) with Y low. Every shifter then powers up with Y high, the tree sees code 31 and selects T21 through one switch, and VOUT settles at 4.70 to 4.71 V at every corner.
+
+## Abnormal sequences
+
+Each sequence has a row at every corner (signoff/headroom.toml), on the search deck or a short deck of its own.
+
+| Sequence | Deck and setting | Why it is a hard case |
+|---|---|---|
+| VDDL absent | `benches/vddl_absent.sp`, 5.0 V, 10 uF, VDDL and the logic's outputs held at 0 V through 1 kohm | the shifters get no input, and a 5.0 V battery lets the state they power up in reach the top tap |
+| Clock stopped | search deck, 3.65 V, clock held low for 1 ms from 1.25 ms after reset release | the step count stops in mid-step with the code held and resumes after the comparator's filter has long settled |
+| Reset pulse | search deck, 3.65 V, RST_N low for 10 us at 1.5 ms | the pulse falls between clock edges, so only the asynchronous clear acts, and the search must start again from code 21 |
+| Battery step | `benches/battery_step.sp`, 5.0 V, DSEL 01 (code 21 at the first decision), 4.6 V from 1.0 to 2.0 ms | the top tap goes furthest into dropout and its gate furthest to the floor, so the return is the longest |
+
+- **The clock's stop and restart fall in its low phase.** A gate that cut the clock while high would make a short pulse that no clock tree of the chip would make. The stop starts 26 us into a period and 1 ms (32.768 periods) later the restart falls 18.9 us into one, both in the low half.
