@@ -11,7 +11,7 @@ rref vref_src VREF 1k
 .include $ROOT/circuits/dh_bias.spice
 
 * LOOP CUT BETWEEN S AND THE OTA INPUT
-xcore VIN 0 VDDL VREF ib_ea ib_buf ib_cmp BIAS_OK loop_b loop_a dh_bias_core
+xbias VIN 0 VDDL VREF ib_ea ib_buf ib_cmp BIAS_OK loop_b loop_a dh_bias
 vprobe loop_b loop_a dc 0 ac 0
 iprobe 0 loop_b dc 0 ac 0
 

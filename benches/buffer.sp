@@ -23,7 +23,7 @@ rref vref_source vref 1k
 * LOW END
 vbatl batl 0 {vdd - 0.04}
 rbatl batl vinl 2
-xbiasl vinl 0 vddl vref 0 ibl 0 bias_okl dh_bias
+xbiasl vinl 0 vddl vref 0 ibl 0 bias_okl bias_loopl bias_loopl dh_bias
 vinlow inls 0 {input_low}
 rinl inls inl 100k
 xbufl vinl 0 inl gatel ibl dh_buf
@@ -33,7 +33,7 @@ iloadl voutl 0 0.02
 * HIGH END
 vbath bath 0 {vdd + 0.04}
 rbath bath vinh 2
-xbiash vinh 0 vddl vref 0 ibh 0 bias_okh dh_bias
+xbiash vinh 0 vddl vref 0 ibh 0 bias_okh bias_looph bias_looph dh_bias
 vinhigh vinh inhs 0.15
 rinh inhs inh 100k
 xbufh vinh 0 inh gateh ibh dh_buf
@@ -43,7 +43,7 @@ iloadh vouth 0 1e-4
 * DRIVE AT THE LOW END
 vbatdl batdl 0 {pin_low}
 rbatdl batdl vindl 2
-xbiasdl vindl 0 vddl vref 0 ibdl 0 bias_okdl dh_bias
+xbiasdl vindl 0 vddl vref 0 ibdl 0 bias_okdl bias_loopdl bias_loopdl dh_bias
 vindrivel indls 0 {input_low}
 rindl indls indl 100k
 xbufdl vindl 0 indl gatedl ibdl dh_buf
@@ -52,7 +52,7 @@ vgatedl gatedl 0 1
 * DRIVE AT THE HIGH END
 vbatdh batdh 0 {pin_high}
 rbatdh batdh vindh 2
-xbiasdh vindh 0 vddl vref 0 ibdh 0 bias_okdh dh_bias
+xbiasdh vindh 0 vddl vref 0 ibdh 0 bias_okdh bias_loopdh bias_loopdh dh_bias
 vindriveh vindh indhs 0.15
 rindh indhs indh 100k
 xbufdh vindh 0 indh gatedh ibdh dh_buf
@@ -62,7 +62,7 @@ vgatedh gatedh 0 1
 * The pass device has no drop, so the gate carries all of its channel capacitance.
 vbatrl batrl 0 {pin_low}
 rbatrl batrl vinrl 2
-xbiasrl vinrl 0 vddl vref 0 ibrl 0 bias_okrl dh_bias
+xbiasrl vinrl 0 vddl vref 0 ibrl 0 bias_okrl bias_looprl bias_looprl dh_bias
 vinreturnl inrls 0 pwl(0 {input_low} {step_at} {input_low} {step_at + 10n} {middle_low})
 rinrl inrls inrl 100k
 xbufrl vinrl 0 inrl gaterl ibrl dh_buf
@@ -72,7 +72,7 @@ cwirerl gaterl 0 200f
 * RETURN FROM THE HIGH END
 vbatrh batrh 0 {pin_high}
 rbatrh batrh vinrh 2
-xbiasrh vinrh 0 vddl vref 0 ibrh 0 bias_okrh dh_bias
+xbiasrh vinrh 0 vddl vref 0 ibrh 0 bias_okrh bias_looprh bias_looprh dh_bias
 vinreturnh vinrh inrhs pwl(0 0.15 {step_at} 0.15 {step_at + 10n} {pin_high - middle_high})
 rinrh inrhs inrh 100k
 xbufrh vinrh 0 inrh gaterh ibrh dh_buf
@@ -82,7 +82,7 @@ cwirerh gaterh 0 200f
 vbatu batu 0 {vdd + 0.04}
 rbatu batu vinu 2
 vref_off vref_off 0 0
-xbiasu vinu 0 vddl vref_off 0 ibu 0 bias_oku dh_bias
+xbiasu vinu 0 vddl vref_off 0 ibu 0 bias_oku bias_loopu bias_loopu dh_bias
 xloadu vinu inu 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 xbufu vinu 0 inu gateu ibu dh_buf
 xpassu vinu gateu voutu voutu dh_pass

@@ -29,7 +29,7 @@ xshift0 VOUT VDDL 0 tsel0 sel0 selb0 dh_lvlshift
 xshift1 VOUT VDDL 0 tsel1 sel1 selb1 dh_lvlshift
 
 * DEVICES
-xbias vin_bias 0 VDDL VREF ib_ea ib_buf IB_CMP BIAS_OK dh_bias
+xbias vin_bias 0 VDDL VREF ib_ea ib_buf IB_CMP BIAS_OK bias_loop bias_loop dh_bias
 xcmp vin_cmp VOUT 0 VDDL IB_CMP BIAS_OK DROP_HI sel0 selb0 sel1 selb1 dh_cmp
 vea ib_ea ea_diode 0
 xea ea_diode ea_diode 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

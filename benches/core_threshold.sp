@@ -17,7 +17,7 @@ vout vout_src 0 pwl(0 {vdd-0.15} 0.5m {vdd-0.15} 4.5m {vdd-0.35} 8.5m {vdd-0.15}
 rout vout_src VOUT 10
 
 * DEVICES
-xbias VIN 0 VDDL VREF IB_EA IB_BUF IB_CMP BIAS_OK dh_bias
+xbias VIN 0 VDDL VREF IB_EA IB_BUF IB_CMP BIAS_OK bias_loop bias_loop dh_bias
 xcore VIN VOUT 0 VDDL VREF FB GATE ISENSE IB_EA IB_BUF IB_CMP BIAS_OK DROP_HI ILIM 0 VOUT 0 VOUT dh_core
 cdrop DROP_HI 0 10f
 cilim ILIM 0 10f

@@ -13,7 +13,7 @@ vbatg batg 0 dc {vdd} ac 0
 rbatg batg ving 2
 vrefg vrefsg 0 1.2
 rrefg vrefsg vrefg 1k
-xbiasg ving 0 vddl vrefg ibag ibbg 0 bias_okg dh_bias
+xbiasg ving 0 vddl vrefg ibag ibbg 0 bias_okg bias_loopg bias_loopg dh_bias
 vfbg fbsg 0 dc 1.2 ac 0
 rfbg fbsg fbg 100k
 xeag ving 0 vrefg fbg outg ibag dh_ea
@@ -26,7 +26,7 @@ vbatl batl 0 {vdd - 0.04}
 rbatl batl vinl 2
 vrefl vrefsl 0 1.2
 rrefl vrefsl vrefl 1k
-xbiasl vinl 0 vddl vrefl ibal ibbl 0 bias_okl dh_bias
+xbiasl vinl 0 vddl vrefl ibal ibbl 0 bias_okl bias_loopl bias_loopl dh_bias
 vfbl fbsl 0 1.0
 rfbl fbsl fbl 100k
 xeal vinl 0 vrefl fbl outl ibal dh_ea
@@ -39,7 +39,7 @@ vbath bath 0 {vdd + 0.04}
 rbath bath vinh 2
 vrefh vrefsh 0 1.2
 rrefh vrefsh vrefh 1k
-xbiash vinh 0 vddl vrefh ibah ibbh 0 bias_okh dh_bias
+xbiash vinh 0 vddl vrefh ibah ibbh 0 bias_okh bias_looph bias_looph dh_bias
 vfbh fbsh 0 1.4
 rfbh fbsh fbh 100k
 xeah vinh 0 vrefh fbh outh ibah dh_ea

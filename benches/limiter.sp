@@ -13,7 +13,7 @@ rref vref_source vref 1k
 * DROPOUT
 vbatd batd 0 {vdd}
 rbatd batd vind 2
-xbiasd vind 0 vddl vref 0 ibd 0 bias_okd dh_bias
+xbiasd vind 0 vddl vref 0 ibd 0 bias_okd bias_loopd bias_loopd dh_bias
 vinputd inputd_source 0 {input_low}
 rinputd inputd_source inputd 100k
 xbufd vind 0 inputd gated ibd dh_buf
@@ -27,7 +27,7 @@ cilimd ilimd 0 5f
 * SHORT
 vbats bats 0 {vdd}
 rbats bats vins 2
-xbiass vins 0 vddl vref 0 ibs 0 bias_oks dh_bias
+xbiass vins 0 vddl vref 0 ibs 0 bias_oks bias_loops bias_loops dh_bias
 vinputs inputs_source 0 {input_low}
 rinputs inputs_source inputs 100k
 xbufs vins 0 inputs gates ibs dh_buf

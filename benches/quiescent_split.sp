@@ -47,7 +47,7 @@ vout_shifters vout out_shifters 0
 vddl_shifters vddl ddl_shifters 0
 
 * REGULATOR, AS IN dh_ldo WITH THE CORE'S BLOCKS PLACED ONE BY ONE
-xbias in_bias 0 ddl_bias vref ib_ea ib_buf ib_cmp bias_ok dh_bias
+xbias in_bias 0 ddl_bias vref ib_ea ib_buf ib_cmp bias_ok bias_loop bias_loop dh_bias
 xamplifier in_amplifier 0 vref fb drive ib_ea dh_ea
 xbuffer in_buffer 0 drive gate ib_buf dh_buf
 xcomparator in_comparator out_comparator 0 ddl_comparator ib_cmp bias_ok drop_hi ts0 tsb0 ts1 tsb1 dh_cmp

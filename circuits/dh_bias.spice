@@ -1,9 +1,6 @@
-.subckt dh_bias VIN VSS VDDL VREF IB_EA IB_BUF IB_CMP BIAS_OK
-x1 VIN VSS VDDL VREF IB_EA IB_BUF IB_CMP BIAS_OK S S dh_bias_core
-.ends dh_bias
-
-* The loop is closed at S in dh_bias, so that the stability bench can open it at FB.
-.subckt dh_bias_core VIN VSS VDDL VREF IB_EA IB_BUF IB_CMP BIAS_OK FB S
+* The loop closes only where the level above joins FB and S in one net, so that the stability
+* bench can open it at the pins.
+.subckt dh_bias VIN VSS VDDL VREF IB_EA IB_BUF IB_CMP BIAS_OK FB S
 
 * MASTER BRANCH
 * 240 kohm from two 120 kohm units, the unit shared with the comparator threshold
@@ -86,16 +83,4 @@ xmi1p DN D VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 xmi1n DN D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi2p BIAS_OK DN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi2n BIAS_OK DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* WIRE LOADS
-cw1 X VSS 20f
-cw2 VC VSS 20f
-cw3 S VSS 5f
-cw4 G VSS 5f
-cw5 IB_EA VSS 30f
-cw6 IB_BUF VSS 30f
-cw7 IB_CMP VSS 30f
-cw8 VDET VSS 5f
-cw9 D VSS 5f
-cw10 BIAS_OK VSS 20f
-.ends dh_bias_core
+.ends dh_bias

@@ -1,5 +1,5 @@
 .subckt dh_ldo VIN VOUT VSS VDDL VREF CODE0 CODE1 CODE2 CODE3 CODE4 BIAS_OK DROP_HI ILIM TSEL0 TSEL1
-xbias VIN VSS VDDL VREF ib_ea ib_buf ib_cmp BIAS_OK dh_bias
+xbias VIN VSS VDDL VREF ib_ea ib_buf ib_cmp BIAS_OK bias_loop bias_loop dh_bias
 xcore VIN VOUT VSS VDDL VREF fb gate isense ib_ea ib_buf ib_cmp BIAS_OK DROP_HI ILIM ts0 tsb0 ts1 tsb1 dh_core
 xpass VIN gate VOUT isense dh_pass
 

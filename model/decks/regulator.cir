@@ -8,7 +8,7 @@
 .include $ROOT/benches/lib/final_state_conditions.inc
 
 * REGULATOR
-xbias vin 0 vddl vref ib_ea ib_buf ib_cmp bias_ok dh_bias
+xbias vin 0 vddl vref ib_ea ib_buf ib_cmp bias_ok bias_loop bias_loop dh_bias
 xcore vin vout 0 vddl vref fb gate isense ib_ea ib_buf ib_cmp bias_ok drop_hi ilim 0 vout 0 vout dh_core
 xpass vin gate vout isense dh_pass
 xladder vout 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 dh_ladder
