@@ -42,10 +42,12 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(LAYOUT_PYTHON) layout/core_layout.py --out build/layout/dh_core.gds
 	$(LAYOUT_PYTHON) layout/pass_layout.py --out build/layout/dh_pass.gds
+	$(LAYOUT_PYTHON) layout/bias_layout.py --out build/layout/dh_bias.gds
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_core.gds doc/core_layout.png
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_pass.gds doc/pass_layout.png --height 600
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_bias.gds doc/bias_layout.png --height 600
 
 # EXTRACTED BLOCKS FOR THE WHOLE-CIRCUIT BENCHES
 # Magic extracts each finger as a device. The pass device's 600 made a search run 3.4 times
