@@ -53,6 +53,7 @@ layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_ladder.gds doc/ladder_layout.png --height 400
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_tapmux.gds doc/tapmux_layout.png --height 800
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_bias.gds doc/bias_layout.png --height 600
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_lvlshift.gds doc/lvlshift_layout.png --height 400
 
 # EXTRACTED BLOCKS FOR THE WHOLE-CIRCUIT BENCHES
 # Magic extracts each finger as a device. The pass device's 600 made a search run 3.4 times

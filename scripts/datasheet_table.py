@@ -13,24 +13,28 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 # WHERE EACH BENCH'S FIGURES COME FROM
 # The bench is the part of a row's figure before the dot. The CSV's netlist column says
-# "schematic" even for benches that simulate extracted layouts, so it is not used. The
-# whole-circuit benches instantiate dh_core (directly, or through dh_ldo), and with it
-# dh_pass; the sign-off configuration takes both from their layouts. buffer, ea, limiter and
-# quiescent_split instantiate dh_pass beside schematic blocks. Every bench not named here
-# is schematic.
-WHOLE = "extracted core and pass"
-PASS_ONLY = "schematic, extracted pass"
+# "schematic" even for benches that simulate extracted layouts, so it is not used. Every
+# analog block is drawn, and the sign-off configuration takes each from its layout. Only the
+# core's own blocks, which some block benches instantiate alone, stay schematics there.
+EXTRACTED = "extracted layout"
+SCHEMATIC_BLOCKS = {"dh_ea": "amplifier", "dh_buf": "buffer", "dh_cmp": "comparator", "dh_ilim": "limiter"}
 SOURCES = {
-    "search": WHOLE,
-    "psrr": WHOLE,
-    "loop": WHOLE,
-    "load_step": WHOLE,
-    "short": WHOLE,
-    "quiescent": WHOLE,
-    "buffer": PASS_ONLY,
-    "ea": PASS_ONLY,
-    "limiter": PASS_ONLY,
-    "quiescent_split": PASS_ONLY,
+    "search": EXTRACTED,
+    "psrr": EXTRACTED,
+    "loop": EXTRACTED,
+    "load_step": EXTRACTED,
+    "short": EXTRACTED,
+    "battery": EXTRACTED,
+    "logic_supply_off": EXTRACTED,
+    "quiescent": EXTRACTED,
+    "divider": EXTRACTED,
+    "bias": "extracted, comparator as schematic",
+    "startup": "extracted, comparator as schematic",
+    "comparator": "extracted, comparator as schematic",
+    "buffer": "extracted, buffer as schematic",
+    "ea": "extracted, amplifier and buffer as schematic",
+    "limiter": "extracted, limiter and buffer as schematic",
+    "quiescent_split": "extracted, amplifier, buffer, comparator and limiter as schematic",
     "model": "model",
     "logic": "logic simulation",
     "flow": "OpenROAD flow",

@@ -34,11 +34,11 @@ def test_known_answers():
     lines = table(ROOT / "tests" / "cases" / "datasheet_known.csv")
     # min at ss_cold, typ at tt, max at ff_hot: a factor of 2 or swapped ends would show
     assert lines["amplifier_offset"][1:8] == ["tt, ss_cold, ff_hot", "-4.500", "2.500", "8.250",
-                                             "mV", "-20 to 20 mV", "schematic, extracted pass"]
+                                             "mV", "-20 to 20 mV", "extracted, amplifier and buffer as schematic"]
     # two tt runs give a range
     assert lines["final_drop"][1:6] == ["tt, ff_hot; battery 3, 4.941 V", "259.0",
                                         "259.0 to 300.5", "348.0", "mV"]
-    assert lines["final_drop"][7] == "extracted core and pass"
+    assert lines["final_drop"][7] == "extracted layout"
     assert lines["comparator_threshold_mismatch"][1] == "tt, 2 mismatch samples"
     # no runs in the CSV
     assert lines["quiescent"][1:5] == ["not measured", "", "", ""]
@@ -70,17 +70,29 @@ def test_bad_input_fails(tmp_path, text, message):
     assert message in str(failure.value)
 
 
+def instantiated(path):
+    """Subcircuits that a deck and the bench includes under benches/lib instantiate."""
+    text = path.read_text()
+    for include in re.findall(r"^\.include \$ROOT/(benches/lib/\S+\.inc)\s*$", text, re.M):
+        text += "\n" + (ROOT / include).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    return {line.split()[-1].lower() for line in text.splitlines() if re.match(r"^x\S*\s", line, re.I)}
+
+
 def test_sources_follow_the_decks():
     with (ROOT / "signoff" / "headroom.toml").open("rb") as handle:
         benches = tomllib.load(handle)["bench"]
     for bench in benches:
         if "deck" in bench:
-            text = (ROOT / bench["deck"]).read_text()
-            core = re.search(r"^x.*\sdh_(core|ldo)\s*$", text, re.M | re.I) is not None
-            passes = re.search(r"^x.*\sdh_pass\s*$", text, re.M | re.I) is not None
+            cells = {cell for cell in instantiated(ROOT / bench["deck"]) if cell.startswith("dh_")}
+            assert cells, bench["name"]
+            schematic = sorted(datasheet.SCHEMATIC_BLOCKS[cell] for cell in cells if cell in datasheet.SCHEMATIC_BLOCKS)
             source = datasheet.SOURCES.get(bench["name"], datasheet.DEFAULT_SOURCE)
-            expected = datasheet.WHOLE if core else datasheet.PASS_ONLY if passes else datasheet.DEFAULT_SOURCE
-            assert source == expected, bench["name"]
+            if not schematic:
+                assert source == datasheet.EXTRACTED, bench["name"]
+            else:
+                named = re.findall(r"amplifier|buffer|comparator|limiter", source)
+                assert source.startswith("extracted, ") and sorted(named) == schematic, bench["name"]
 
 
 def test_fixture_run(tmp_path):
