@@ -54,6 +54,8 @@ layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_tapmux.gds doc/tapmux_layout.png --height 800
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_bias.gds doc/bias_layout.png --height 600
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_lvlshift.gds doc/lvlshift_layout.png --height 400
+	$(LAYOUT_PYTHON) scripts/place_blocks.py build/layout/dh_blocks.gds $(foreach block,pass core bias ladder tapmux lvlshift,build/layout/dh_$(block).gds)
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/dh_blocks.gds doc/blocks_layout.png --height 500
 
 # EXTRACTED BLOCKS FOR THE WHOLE-CIRCUIT BENCHES
 # Magic extracts each finger as a device. The pass device's 600 made a search run 3.4 times

@@ -9,7 +9,7 @@ each of which was run once as a failing case. A reading of the plan for margin, 
 the drop-target register, against the circuits as built and their measured results, added
 B1 to B6. The register is now built, and B5's row names the rows that run it. A reading of
 the plan for the current limit, the drawn blocks and the macro's views added C1 to C5; the
-limit, its start hold and the drawn pass device are built, and C5 waits for the macro.
+limit, its start hold and every analog block are drawn, and C5 waits for the macro.
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +41,11 @@ limit, its start hold and the drawn pass device are built, and C5 waits for the 
        a narrow tap tree put the feedback pole near 3.5 to 5 MHz.
      - serious
      - Gain bounded to 34 to 40 dB over corners, tap gates W/L 10/0.5 or wider, at most
-       150 fF added at the feedback node.
+       150 fF added at the feedback node. The drawn tree adds 322 to 329 fF (extracted),
+       which five such gates in series cannot get under; the loop pays 0.8 degrees for it.
      - ``phase_margin`` at 3.0 and 5.0 V, drops of 0.2 and 2.3 V, 0.1, 2 and 20 mA,
-       1 and 10 uF, every corner
+       1 and 10 uF, every corner, with every block extracted; ``tapmux_fb_cap`` on the tree
+       extracted alone (``signoff/tapmux.toml``), unmet and pending
    * - R4
      - Final-state benches chose their code from the battery, which left 160 mV at the pin
        at 3.6 V, a state the search never produces, and floating-point taps flipped the choice.
@@ -220,10 +222,11 @@ limit, its start hold and the drawn pass device are built, and C5 waits for the 
      - Drawing the ladder from one unit resistor gave steps of 83 to 116 mV with about 150
        devices, and needed 350 or more for 95 to 105 mV.
      - serious
-     - When the ladder is drawn, it is drawn as built: one width, each segment its own
-       length, dummies at the string ends.
-     - not built: ``divider_steps`` and ``divider_steps_mismatch`` on the extracted ladder,
-       when it is drawn
+     - The ladder is drawn as built: one width (5.73 um), each segment its own length, all
+       strips parallel with the same heads, a dummy strip at each end.
+     - ``ladder_steps_min`` and ``ladder_steps_max`` on the ladder extracted alone
+       (``signoff/ladder.toml``); ``divider_steps`` and ``divider_steps_mismatch`` with the
+       ladder and the tap tree extracted; the planted slip ``ladder_tap_far_end`` (LVS)
    * - B5
      - Scaling the comparator's current to set a threshold of 350 mV moves both inputs to
        1.17 V at a 2.92 V pin, under the 1.7 V that the gate-capacitor filters rely on.
