@@ -232,3 +232,30 @@ Each sequence has a row at every corner (signoff/headroom.toml), on the search d
 | Battery step | `benches/battery_step.sp`, 5.0 V, DSEL 01 (code 21 at the first decision), 4.6 V from 1.0 to 2.0 ms | the top tap goes furthest into dropout and its gate furthest to the floor, so the return is the longest |
 
 - **The clock's stop and restart fall in its low phase.** A gate that cut the clock while high would make a short pulse that no clock tree of the chip would make. The stop starts 26 us into a period and 1 ms (32.768 periods) later the restart falls 18.9 us into one, both in the low half.
+- **Figures at every corner** (schematic of nothing but the core's own blocks, every drawn block extracted; `signoff sim` of the search and battery-step benches at each corner on commit 61ccb57 and the VDDL-absent bench on commit 9d2a6f4, outside CI):
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| VDDL absent: highest VOUT | 4.713 V | 4.709 V | 4.712 V | at most 4.8 V |
+| VDDL absent: settled VOUT from its tap | 4.6 mV (code 21) | 1.7 mV (code 21) | 9.9 mV (code 21) | at most 50 mV |
+| VDDL absent: highest VDDL | 0.15 mV | 0.13 mV | 0.13 mV | at most 1.98 V |
+| Clock stopped: final code less the code due | 0 (code 7) | 0 | 0 | 0 |
+| Reset pulse: code after the pulse; final code less the code due | 21; 0 | 21; 0 | 21; 0 | 21; 0 |
+| Battery step, 10 uF: overshoot over the tap | 11.2 mV | 8.6 mV | 8.3 mV | at most 50 mV |
+| Battery step, 1 uF: overshoot over the tap | not run | 30.7 mV | 39.1 mV | printed |
+
+In the battery step VOUT follows the battery into dropout (it sags 155 to 185 mV), the pass gate falls to its floor, and on the battery's return the limiter flags ILIM while it charges the output back at about 100 mA. DONE and the code hold through it, and VOUT is back on its tap within 0.05 ms.
+
+## Bias drawn
+
+`layout/bias_layout.py` draws the bias in two columns, 142.5 by 204.4 um (29,121 um2). The left column is one array of its 29 res_high_po units with a shorted dummy at each end, the set resistor between the cascode string and the detector string, the 22 by 22 um compensation MIM over the resistor bodies, and the level-shift inverters above. The right column holds the 18 mirror units (16/8) in one VIN well in three rows of source-sharing pairs, with the master, amplifier and buffer units symmetric about the middle, their cascodes in a fourth row, the amplifier's and the detector's input pairs in wells of their own, and one NMOS group for the loads, the sinks, the start-up device and the native follower. The current outputs leave on the top edge toward the core.
+
+- **An extracted netlist cannot be cut open.** The bias's loop is measured by double injection between the follower's source S and the amplifier's input FB, which the schematic reached through a wrapper. Fix: FB and S are pins of the drawn cell, joined by every instance (`bias_loop` in `dh_ldo`) and opened by the bias bench.
+- **Magic's LU.3 (P-diffusion more than 15 um from an N-tap) in the mirror rows.** The shared `group()` draws a tap strip before every row that is not its first row by identity, and one list object served as both outer rows, so the strip between them was missing. Fix: each row is a new list, with a comment in the script.
+- **The start-up bench probed the inner net S**, which became a port. It reads the loop net instead.
+- **Phase margin of the bias loop:** 84.03, 84.95 and 82.99 degrees at tt, ss_cold and ff_hot extracted (`signoff/bias.toml`), against 86.17, 86.87 and 85.36 on the schematic. The crossover moves down about 13 % (to 1.07 to 1.11 MHz) with the capacitance on G and at the mirror gate. Start-up with the extracted bias (scratch run at every corner): start_us 0, and 0.51 us at ss_cold with the 10 us ramp.
+
+## Every block extracted
+
+- **The worst loop lost 6.4 degrees to the drawings.** At ss_cold, a 2.3 V drop, 20 mA and 1 uF (code 0), the phase margin is 62.93 degrees at 1.486 MHz with every block as schematic and 56.48 degrees at 1.407 MHz with every block extracted (loop bench, `signoff sim` with and without `--schematic` on commit 61ccb57). With only the core and the pass device extracted it was 56.88 degrees in the `.ci/run` on commit 2d45e70, so the bias, the ladder, the tree and the level shifters together cost it 0.4 degrees.
+- **The core's amplifier is drawn with other finger widths than its schematic.** xml1 and xml2 are w=64 nf=8 in `dh_ea` but drawn as four fingers of 16 um, and xm1 and xm2 are w=80 nf=4 but drawn as eight fingers of 10 um. LVS compares total widths and passes, but the extracted devices fall in other model bins than the schematic's. The whole-circuit figures come from the extraction, so they hold the drawn devices. Left as it is.
