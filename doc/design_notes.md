@@ -232,7 +232,7 @@ Each sequence has a row at every corner (signoff/headroom.toml), on the search d
 | Battery step | `benches/battery_step.sp`, 5.0 V, DSEL 01 (code 21 at the first decision), 4.6 V from 1.0 to 2.0 ms | the top tap goes furthest into dropout and its gate furthest to the floor, so the return is the longest |
 
 - **The clock's stop and restart fall in its low phase.** A gate that cut the clock while high would make a short pulse that no clock tree of the chip would make. The stop starts 26 us into a period and 1 ms (32.768 periods) later the restart falls 18.9 us into one, both in the low half.
-- **Figures at every corner** (schematic of nothing but the core's own blocks, every drawn block extracted; `signoff sim` of the search and battery-step benches at each corner on commit 61ccb57 and the VDDL-absent bench on commit 9d2a6f4, outside CI):
+- **Figures at every corner** (`signoff sim` outside CI, with every drawn block extracted but the bias, which was drawn beside them: the VDDL-absent bench and the search at tt on commit 7d8f38c, the battery step at tt on commit 3b48782 before the keeper, and the rest on commit ae10a59):
 
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
