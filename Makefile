@@ -59,14 +59,18 @@ layout-plot: layout
 
 # EXTRACTED BLOCKS FOR THE WHOLE-CIRCUIT BENCHES
 # Magic extracts each finger as a device. The pass device's 600 made a search run 3.4 times
-# longer, and the core's fingers cost a search 11 %. The merged netlists keep every
-# extracted capacitor and give each device back its fingers (the pass device's blocks of 50);
-# signoff/headroom.toml points dh_core and dh_pass at them.
+# longer, and the core's fingers cost a search 11 %. With the bias's mirror fingers apart,
+# the final-state benches' operating points landed on false res_xhigh_po solutions at most
+# batteries. The merged netlists keep every extracted capacitor and give each device back
+# its fingers (the pass device's blocks of 50); signoff/headroom.toml points dh_core,
+# dh_pass and dh_bias at them.
 extracted: layout
 	signoff extract signoff/pass.toml dh_pass
 	signoff extract signoff/core.toml dh_core
+	signoff extract signoff/bias.toml dh_bias
 	$(PYTHON) scripts/merge_fingers.py build/extracted/dh_pass.spice build/extracted/dh_pass_merged.spice
 	$(PYTHON) scripts/merge_fingers.py --fingers 1000 build/extracted/dh_core.spice build/extracted/dh_core_merged.spice
+	$(PYTHON) scripts/merge_fingers.py --fingers 1000 build/extracted/dh_bias.spice build/extracted/dh_bias_merged.spice
 
 # TESTS
 venv: $(VENV)/bin/pytest
