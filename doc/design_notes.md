@@ -258,4 +258,5 @@ In the battery step VOUT follows the battery into dropout (it sags 155 to 185 mV
 ## Every block extracted
 
 - **The worst loop lost 6.4 degrees to the drawings.** At ss_cold, a 2.3 V drop, 20 mA and 1 uF (code 0), the phase margin is 62.93 degrees at 1.486 MHz with every block as schematic and 56.48 degrees at 1.407 MHz with every block extracted (loop bench, `signoff sim` with and without `--schematic` on commit 61ccb57). With only the core and the pass device extracted it was 56.88 degrees in the `.ci/run` on commit 2d45e70, so the bias, the ladder, the tree and the level shifters together cost it 0.4 degrees.
+- **With every block extracted, the final-state trim failed at ss_cold, 0.1 mA, 2.3 V drop and 1 uF** (loop bench, both batteries, in the `.ci/run` on a clean clone of commit 137281b, whose only failure this was). Its operating points at batteries from 4.900 to 4.930 V landed on false res_xhigh_po solutions at seven of ten batteries, with VOUT at 0.29 V and the ladder's top tap above it at 2.37 V, or with VOUT near 4.9 V, and the schematic landed on the true point at every one. At 4.911 V, nodesets on the taps and other gmin and source-stepping settings did not help. Swapping one extracted block at a time for its schematic showed the bias as the cause, and with the bias's mirror fingers merged back into devices, as the core's and the pass device's already were, every battery gave the true point. Fix: `make extracted` merges the bias's fingers (78 devices into 60, every capacitor kept), and `signoff/headroom.toml` points dh_bias at that netlist. All 72 cases of the loop bench then gave a figure, with the least margin 56.48 degrees (`signoff sim` of loop, psrr and load_step at every corner on commit 0a557d8).
 - **The core's amplifier is drawn with other finger widths than its schematic.** xml1 and xml2 are w=64 nf=8 in `dh_ea` but drawn as four fingers of 16 um, and xm1 and xm2 are w=80 nf=4 but drawn as eight fingers of 10 um. LVS compares total widths and passes, but the extracted devices fall in other model bins than the schematic's. The whole-circuit figures come from the extraction, so they hold the drawn devices. Left as it is.
