@@ -194,6 +194,8 @@ The issue's budgets are one search within 2 CPU minutes and `.ci/run` within 20 
 
 - **Closing figures.** The `.ci/run` on a clean clone of commit 2d45e70 was green (SIGNOFF PASS on all three configurations, 224 unit tests) in 1277 s of wall time and 8411 s of CPU, with the quiescent bench at 524.0 s of CPU. Its figures equal those of the run on commit efcb43e, whose only fault was the divider slip's failure to run.
 
+- **With every block drawn.** The `.ci/run` on a clean clone of commit 0a557d8 was green (SIGNOFF PASS on every configuration but the tap tree's, whose row is open) in 1346 s of wall time and 8627 s of CPU, with the quiescent bench at 342.5 s of CPU and 15 runs more for the abnormal sequences. The longest search (ss_cold, 3.041 V) took 74.1 s of CPU with every block extracted and 70.2 s on commit 9c8b048, run side by side with one thread each on this machine (ratio 1.06). That is under the 120 s budget, so its pending row was removed. Why the 124.4 s above was higher was not found; runs on this machine have differed by up to two in speed.
+
 ## Ladder drawn
 
 `layout/ladder_layout.py` draws the 33 segments as 35 parallel res_xhigh_po strips of 5.73 um, 1 um apart, in series order from west to east, with a dummy at each end as long as its neighbour and tied to VSS at both ends. Every length comes from `scripts/ladder_netlist.py`, so the drawing cannot drift from the schematic. Current turns at every joint, so each joint lies in the gap between its two strips and each tap leaves down its own gap to a pin on the south edge, T0 to T21 in code order. The array is 239.55 by 87.25 um (20,901 um2).
@@ -232,17 +234,17 @@ Each sequence has a row at every corner (signoff/headroom.toml), on the search d
 | Battery step | `benches/battery_step.sp`, 5.0 V, DSEL 01 (code 21 at the first decision), 4.6 V from 1.0 to 2.0 ms | the top tap goes furthest into dropout and its gate furthest to the floor, so the return is the longest |
 
 - **The clock's stop and restart fall in its low phase.** A gate that cut the clock while high would make a short pulse that no clock tree of the chip would make. The stop starts 26 us into a period and 1 ms (32.768 periods) later the restart falls 18.9 us into one, both in the low half.
-- **Figures at every corner** (`signoff sim` outside CI, with every drawn block extracted but the bias, which was drawn beside them: the VDDL-absent bench and the search at tt on commit 7d8f38c, the battery step at tt on commit 3b48782 before the keeper, and the rest on commit ae10a59):
+- **Figures at every corner** (the `.ci/run` on a clean clone of commit 0a557d8, every block extracted):
 
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | VDDL absent: highest VOUT | 4.713 V | 4.709 V | 4.712 V | at most 4.8 V |
 | VDDL absent: settled VOUT from its tap | 4.6 mV (code 21) | 1.7 mV (code 21) | 9.9 mV (code 21) | at most 50 mV |
-| VDDL absent: highest VDDL | 0.15 mV | 0.13 mV | 0.13 mV | at most 1.98 V |
+| VDDL absent: highest VDDL | 0.16 mV | 0.14 mV | 0.13 mV | at most 1.98 V |
 | Clock stopped: final code less the code due | 0 (code 7) | 0 | 0 | 0 |
 | Reset pulse: code after the pulse; final code less the code due | 21; 0 | 21; 0 | 21; 0 | 21; 0 |
-| Battery step, 10 uF: overshoot over the tap | 11.2 mV | 8.6 mV | 8.3 mV | at most 50 mV |
-| Battery step, 1 uF: overshoot over the tap | not run | 30.7 mV | 39.1 mV | printed |
+| Battery step, 10 uF: overshoot over the tap | 11.3 mV | 8.6 mV | 8.3 mV | at most 50 mV |
+| Battery step, 1 uF: overshoot over the tap | 39.5 mV | 30.7 mV | 39.1 mV | printed |
 
 In the battery step VOUT follows the battery into dropout (it sags 155 to 185 mV), the pass gate falls to its floor, and on the battery's return the limiter flags ILIM while it charges the output back at about 100 mA. DONE and the code hold through it, and VOUT is back on its tap within 0.05 ms.
 
