@@ -144,27 +144,27 @@ plots: all layout-plot extracted $(VENV)/bin/pytest
 	  doc/drop_targets.png
 	signoff sim signoff/headroom.toml search --corner tt --at vdd=3.65 --at waveform=1 --samples 0
 	$(VENV)/bin/python scripts/plot_search.py build/signoff/headroom.sim.search/spec/search/tt_vdd_3.65_waveform_1.0/search_wave.txt \
-	  doc/search_tt.png "Search at tt, 27 C, 3.65 V battery, 20 mA, 10 uF (extracted core)"
+	  doc/search_tt.png "Search at tt, 27 C, 3.65 V battery, 20 mA, 10 uF (every block extracted)"
 	signoff sim signoff/headroom.toml short --corner tt --at vdd=5.0 --at cout=1e-5 --at waveform=1 --samples 0 \
 	  --out build/plots/short_tt
 	$(VENV)/bin/python scripts/plot_short.py build/plots/short_tt/spec/short/tt_cout_1e-05_vdd_5.0_waveform_1.0/short_wave.txt \
-	  doc/short_tt.png "Short through 0.5 ohm, tt, 5.0 V, code 21, 20 mA, 10 uF (extracted)"
+	  doc/short_tt.png "Short through 0.5 ohm, tt, 5.0 V, code 21, 10 uF (every block extracted)"
 	signoff sim signoff/headroom.toml psrr --corner tt --at vdd=3.0 --at drop=0.4 --at iload=0.02 --at cout=1e-6 \
 	  --at waveform=1 --out build/plots/psrr_code0
 	signoff sim signoff/headroom.toml psrr --corner tt --at vdd=5.0 --at drop=0.2 --at iload=0.02 --at cout=1e-6 \
 	  --at waveform=1 --out build/plots/psrr_code21
-	$(VENV)/bin/python scripts/plot_final_state.py psrr doc/psrr_tt.png "Ripple rejection at tt, 27 C, 20 mA, 1 uF (extracted core)" \
+	$(VENV)/bin/python scripts/plot_final_state.py psrr doc/psrr_tt.png "Ripple rejection at tt, 27 C, 20 mA, 1 uF (every block extracted)" \
 	  build/plots/psrr_code0/spec/psrr/tt_cout_1e-06_drop_0.4_iload_0.02_vdd_3.0_waveform_1.0/psrr_wave.txt \
 	  build/plots/psrr_code21/spec/psrr/tt_cout_1e-06_drop_0.2_iload_0.02_vdd_5.0_waveform_1.0/psrr_wave.txt
 	signoff sim signoff/headroom.toml loop --corner ss_cold --at vdd=3.0 --at iload=0.02 --at cout=1e-6 --at drop=2.3 \
 	  --at waveform=1 --out build/plots/loop_ss_cold
 	$(VENV)/bin/python scripts/plot_final_state.py loop doc/loop_ss_cold.png \
-	  "Loop gain at ss_cold, -40 C, 20 mA, 1 uF, 2.3 V drop (extracted core)" \
+	  "Loop gain at ss_cold, -40 C, 20 mA, 1 uF, 2.3 V drop (every block extracted)" \
 	  build/plots/loop_ss_cold/spec/loop/ss_cold_cout_1e-06_drop_2.3_iload_0.02_vdd_3.0_waveform_1.0/loop_wave.txt
 	signoff sim signoff/headroom.toml load_step --corner tt --at vdd=3.0 --at ilow=1e-3 --at ihigh=0.02 --at tedge=1e-6 \
 	  --at cout=1e-6 --at drop=0.2 --at waveform=1 --out build/plots/load_step_tt
 	$(VENV)/bin/python scripts/plot_final_state.py load_step doc/load_step_tt.png \
-	  "Load step 1 to 20 mA in 1 us at tt, 27 C, 1 uF, 200 mV drop (extracted core)" \
+	  "Load step 1 to 20 mA in 1 us at tt, 27 C, 1 uF, 200 mV drop (every block extracted)" \
 	  build/plots/load_step_tt/spec/load_step/tt_cout_1e-06_drop_0.2_ihigh_0.02_ilow_0.001_tedge_1e-06_vdd_3.0_waveform_1.0/load_step_wave.txt
 
 clean:

@@ -64,7 +64,7 @@ def main():
         print(f"quiescent: {error}", file=sys.stderr)
         return 1
 
-    print(f"# regulator at code {code} with no load, extracted core; logic as kit cells alone")
+    print(f"# regulator at code {code} with no load, every block extracted; logic as kit cells alone")
     print(f"code = {code}")
     for name, value in parts.items():
         print(f"{name} = {value:.6g}")

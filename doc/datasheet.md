@@ -71,8 +71,8 @@ Electrical characteristics from the .ci/run on a clean clone of commit 0a557d8 (
 | Time for the pass gate to come within 10% of its move after the amplifier steps from its low end to the middle of its swing | tt, ss_cold, ff_hot | 0.9328 | 1.096 | 1.418 | us | at most 5 us | extracted, buffer as schematic |
 | Time for the pass gate to come within 10% of its move after the amplifier steps from 150 mV under VIN to the middle of its swing | tt, ss_cold, ff_hot | 0.4163 | 0.6099 | 1.076 | us | at most 5 us | extracted, buffer as schematic |
 | Gain of the error amplifier into the gate buffer at 400 kHz, above its lag doublet, where it sets the loop's crossover | tt, ss_cold, ff_hot | 34.91 | 36.25 | 36.25 | dB | 34 to 40 dB | extracted, amplifier and buffer as schematic |
-| Ripple rejection at 20 kHz in every case of the ripple rejection row, at every corner, with the core extracted | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.54 | 46.45 to 58.69 | 58.69 | dB | at least 40 dB | extracted layout |
-| Regulator loop phase margin in all 72 cases of the phase margin row, with the core extracted | tt, ss_cold, ff_hot; battery 3, 5 V; load 0.1, 2, 20 mA; COUT 1, 10 uF; drop 0.2, 2.3 V | 56.48 | 60.58 to 89.15 | 89.73 | deg | at least 50 deg | extracted layout |
+| Ripple rejection at 20 kHz in every case of the ripple rejection row, at every corner, with every block extracted | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.54 | 46.45 to 58.69 | 58.69 | dB | at least 40 dB | extracted layout |
+| Regulator loop phase margin in all 72 cases of the phase margin row, with every block extracted | tt, ss_cold, ff_hot; battery 3, 5 V; load 0.1, 2, 20 mA; COUT 1, 10 uF; drop 0.2, 2.3 V | 56.48 | 60.58 to 89.15 | 89.73 | deg | at least 50 deg | extracted layout |
 | Gain of the error amplifier at 100 Hz, below its lag doublet, which carries the ripple rejection and the input error | tt, ss_cold, ff_hot | 41.68 | 43.17 | 43.17 | dB | at least 40 dB | extracted, amplifier and buffer as schematic |
 | Amplifier input error at a 200 mV drop and 20 mA, referred to VOUT through the divider ratio of that output | tt, ss_cold, ff_hot | -0.4123 | -0.3204 | -0.3204 | mV | -20 to 20 mV | extracted, amplifier and buffer as schematic |
 | Amplifier input error referred to VOUT, as above, under mismatch | tt, 6 mismatch samples | -8.938 | -8.938 to -0.9609 | -0.9609 | mV | -20 to 20 mV | extracted, amplifier and buffer as schematic |
@@ -146,7 +146,7 @@ The logic resets to code 21 with LOAD_REQ and DONE low. RST_N is released throug
 | first decision | 16 | 0.49 ms |
 | DONE at code 1 or 0, longest search | 116 | 3.51 ms |
 
-The search at the typical corner is shown below (search bench at tt, 27 C, 3.65 V battery through 2 ohm with 80 mVpp of 20 kHz ripple, 20 mA, 10 uF, core extracted, `make plots`). RST_N is released at 0.25 ms, with DSEL at 00, so TSEL stays low. DROP_HI rises once the drop passes 250 mV at code 7, and DONE follows at the next decision, 2.60 ms after reset release, with a final drop of 311.6 mV (`make plots` on commit 778f1b8).
+The search at the typical corner is shown below (search bench at tt, 27 C, 3.65 V battery through 2 ohm with 80 mVpp of 20 kHz ripple, 20 mA, 10 uF, every block extracted, `make plots` on the circuits of commit 0a557d8). RST_N is released at 0.25 ms, with DSEL at 00, so TSEL stays low. DROP_HI is high while the output charges at the current limit, and low again before LOAD_REQ. It rises once the drop passes 250 mV at code 7, and DONE follows at the next decision, 2.60 ms after reset release, with a final drop of 311.5 mV.
 
 ![Search at the typical corner](search_tt.png)
 
@@ -164,12 +164,12 @@ DSEL[1:0] sets the comparator's threshold T, and with it the final drop. The log
 
 | DSEL | T | Final-drop window | Threshold at tt, ss_cold, ff_hot | Threshold under mismatch, 6 samples at tt | Search at tt, 3.65 V: code, final drop | Model's final drop over 3.0 to 5.0 V, every corner and mismatch sample |
 |---|---|---|---|---|---|---|
-| 00 | 250 mV | 200 to 400 mV | 249.35, 249.45, 249.57 mV | 241.5 to 248.5 mV | 7, 311.6 mV | 231.8 to 350.8 mV |
-| 01 | 200 mV | 150 to 350 mV | 199.74, 199.82, 199.94 mV | 192.9 to 199.2 mV | 8, 211.8 mV | 185.4 to 305.6 mV |
-| 10 | 300 mV | 250 to 450 mV | 299.39, 299.51, 299.62 mV | 291.1 to 299.1 mV | 7, 311.6 mV | 281.2 to 400.8 mV |
-| 11 | 350 mV | 300 to 500 mV | 348.99, 349.14, 349.25 mV | 339.6 to 349.4 mV | 6, 411.4 mV | 330.2 to 450.7 mV |
+| 00 | 250 mV | 200 to 400 mV | 249.35, 249.45, 249.58 mV | 247.3 to 257.3 mV | 7, 311.5 mV | 237.6 to 357.4 mV |
+| 01 | 200 mV | 150 to 350 mV | 199.74, 199.82, 199.95 mV | 198.2 to 205.7 mV | 8, 211.8 mV | 189.8 to 307.5 mV |
+| 10 | 300 mV | 250 to 450 mV | 299.39, 299.51, 299.62 mV | 296.7 to 309.1 mV | 7, 311.5 mV | 287.5 to 412.4 mV |
+| 11 | 350 mV | 300 to 500 mV | 348.99, 349.14, 349.25 mV | 345.8 to 360.7 mV | 6, 411.4 mV | 335.5 to 462.3 mV |
 
-The thresholds come from the comparator bench (schematic), the searches from the search bench with the core extracted, each ending at the code due from its threshold, and the sweeps from the model; all are from the signoff run on commit 778f1b8. At 3.65 V the search with DSEL 10 stops at the same code as with 00, since code 7 leaves 311.6 mV, over both thresholds. The threshold of the specified setting moved down by 0.27 to 0.28 mV at the three corners when the setting switches were added (249.63, 249.73 and 249.84 mV before, comparator bench).
+The thresholds come from the comparator bench (the comparator as schematic, its bias extracted), the searches from the search bench with every block extracted, each ending at the code due from its threshold, and the sweeps from the model; all are from the `.ci/run` on a clean clone of commit 0a557d8. At 3.65 V the search with DSEL 10 stops at the same code as with 00, since code 7 leaves 311.5 mV, over both thresholds. The threshold of the specified setting moved down by 0.27 to 0.28 mV at the three corners when the setting switches were added (249.63, 249.73 and 249.84 mV before, comparator bench).
 
 The plot shows the model's sweep at each setting and corner (`make model` on commit 778f1b8) with each setting's search on transistors at tt and 3.65 V, and at DSEL 00 the transistor points of the plot above (signoff run on commit 778f1b8, core extracted). The model and the transistors agree within 0.11 mV at the three points of the other settings.
 
@@ -194,7 +194,7 @@ All figures are from the `.ci/run` on a clean clone of commit 0a557d8 (every blo
 | Pin drop at code 21, 20 mA, 3.0 V battery (dropout) | tt, ss_cold, ff_hot | 11.6 | 12.9 | 14.7 | mV |
 | Limiter supply current at no load | tt, code 7, 3.6 V | | 2.06 | | uA |
 
-The limit, the recovery and the overshoot come from the short bench, which starts the whole circuit on a 5.0 V battery with DSEL at 01, so that the search ends at code 21 at its first decision, and then shorts VOUT to ground through 0.5 ohm for 1 ms. Code 21 is the final state only on a battery of 4.9 V or more, and 5.0 V gives the pass device its largest drain voltage. DONE stays high and the code is held through the short and after it. The short at tt is shown below (the short bench of `make plots` at tt, run on commit 2d45e70, extracted core and pass device).
+The limit, the recovery and the overshoot come from the short bench, which starts the whole circuit on a 5.0 V battery with DSEL at 01, so that the search ends at code 21 at its first decision, and then shorts VOUT to ground through 0.5 ohm for 1 ms. Code 21 is the final state only on a battery of 4.9 V or more, and 5.0 V gives the pass device its largest drain voltage. DONE stays high and the code is held through the short and after it. The short at tt is shown below (the short bench of `make plots` at tt on the circuits of commit 0a557d8, every block extracted: 102.5 mA, back within 20 mV in 679 us).
 
 ![Short at the typical corner](short_tt.png)
 
@@ -218,21 +218,19 @@ Four sequences outside the normal one are run at every corner with every block e
 
 ## Ripple rejection
 
-Ripple rejection from the VIN pin to VOUT at tt, 20 mA and 1 uF, at code 0 (3.044 V battery, 400 mV drop) and code 21 (4.947 V battery, 200 mV drop), from the psrr bench with the core extracted (`make plots` on commit 778f1b8). At 20 kHz it is 58.7 and 46.4 dB. The amplifier's lag doublet lifts its gain below about 20 kHz (43.2 dB at 100 Hz against 36.3 dB at 400 kHz, ea bench at tt), and the 12 mm pass device lets the gate move less for the same ripple. The worst case of each corner is 41.5 dB at ff_hot, 46.4 dB at tt and 48.6 dB at ss_cold, each at code 21 with a 200 mV drop (signoff run on commit 778f1b8), so the stretch row of 40 dB is met at every corner, and the project row ripple_rejection_held keeps it. The ripple rejection and loop rows run at DSEL 00; the setting changes only the comparator, which is not in the regulator's loop.
+Ripple rejection from the VIN pin to VOUT at tt, 20 mA and 1 uF, at code 0 (3.044 V battery, 400 mV drop) and code 21 (4.947 V battery, 200 mV drop), from the psrr bench with every block extracted (`make plots` on the circuits of commit 0a557d8). At 20 kHz it is 58.7 and 46.5 dB. The amplifier's lag doublet lifts its gain below about 20 kHz (43.2 dB at 100 Hz against 36.3 dB at 400 kHz, ea bench at tt), and the 12 mm pass device lets the gate move less for the same ripple. The worst case of each corner is 41.5 dB at ff_hot, 46.5 dB at tt and 48.6 dB at ss_cold, each at code 21 with a 200 mV drop (the `.ci/run` on a clean clone of commit 0a557d8), so the stretch row of 40 dB is met at every corner, and the project row ripple_rejection_held keeps it. The ripple rejection and loop rows run at DSEL 00; the setting changes only the comparator, which is not in the regulator's loop.
 
 ![Ripple rejection](psrr_tt.png)
 
 ## Loop stability
 
-Loop gain and phase at the worst case of the phase_margin row, ss_cold with a 2.3 V drop, 20 mA and 1 uF (code 0, 4.946 V battery), by double injection at FB with the core extracted (loop bench, `make plots` on commit 778f1b8). The phase margin is 58.3 degrees at 1.41 MHz. The least margin of each corner is 58.3 degrees at ss_cold, 62.7 at tt and 68.3 at ff_hot, all with a 2.3 V drop, 20 mA and 1 uF (signoff run on commit 778f1b8), and the project row phase_margin_held keeps 50 degrees in all 72 cases. The lag doublet's dip in phase lies between about 20 and 80 kHz, far under this crossover; it costs most where a 10 uF loop crosses there, and those cases keep 68.7 degrees or more.
-
-With every block extracted (the `.ci/run` on a clean clone of commit 0a557d8) the least margins are 56.5 degrees at ss_cold, 60.6 at tt and 66.7 at ff_hot, in the same cases, and the least ripple rejection is 41.5 dB at ff_hot, 46.5 dB at tt and 48.6 dB at ss_cold.
+Loop gain and phase at the worst case of the phase_margin row, ss_cold with a 2.3 V drop, 20 mA and 1 uF (code 0, 4.946 V battery), by double injection at FB with every block extracted (loop bench, `make plots` on the circuits of commit 0a557d8). The phase margin is 56.5 degrees at 1.41 MHz. The least margin of each corner is 56.5 degrees at ss_cold, 60.6 at tt and 66.7 at ff_hot, all with a 2.3 V drop, 20 mA and 1 uF (the `.ci/run` on a clean clone of commit 0a557d8), and the project row phase_margin_held keeps 50 degrees in all 72 cases. The lag doublet's dip in phase lies between about 20 and 80 kHz, far under this crossover; it costs most where a 10 uF loop crosses there, and those cases keep 68.5 degrees or more.
 
 ![Loop gain and phase](loop_ss_cold.png)
 
 ## Load step
 
-VOUT for a load step from 1 to 20 mA in 1 us at tt, 1 uF, 200 mV drop, 3.0 V battery (code 2), with the core extracted (load_step bench, `make plots` on commit 778f1b8). The output falls 7.6 mV at its lowest, about 1 us after the step, and is back within about 4 mV of its level before the step some 5 us later; those 4 mV are the load regulation, with the ripple on VOUT on top.
+VOUT for a load step from 1 to 20 mA in 1 us at tt, 1 uF, 200 mV drop, 3.0 V battery (code 2), with every block extracted (load_step bench, `make plots` on the circuits of commit 0a557d8). The output falls 7.6 mV at its lowest, about 1 us after the step, and is back within about 4 mV of its level before the step some 5 us later; those 4 mV are the load regulation, with the ripple on VOUT on top.
 
 ![Load step](load_step_tt.png)
 
