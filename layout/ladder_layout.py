@@ -21,7 +21,6 @@ PIN_DROP = 1.5          # met2 pin stubs below the ring
 # res_xhigh_po is read by Magic where URPM, POLYRES, POLY and NPC meet. PSDM is what Magic
 # itself writes over it, so it is drawn too. Magic gives the first 0.08 um of POLYRES at each end
 # to the head and adds 0.16 um back, so the POLYRES length is the schematic's l.
-LAYERS = {"urpm": (79, 20)}
 
 
 def strip(c, x, length):
@@ -58,7 +57,6 @@ def plan():
 
 def ladder(name="dh_ladder"):
     c = Canvas(name)
-    c.layers.update({key: c.layout.layer(*pair) for key, pair in LAYERS.items()})
     units = plan()
     half = WIDTH_UM / 2
 
