@@ -6,11 +6,7 @@ search: whole regulator from power-up through the adjustable-dropout search
 .param release=250u
 .param reference_at=50u
 .param dsel=0
-* abnormal sequences, off by default: a stopped clock and a short reset pulse in mid-search
-.param clock_stop_at=1
-.param clock_stop_length=1m
-.param reset_pulse_at=1
-.param reset_pulse_length=10u
+* longer for a stopped clock or a reset pulse in mid-search (control_logic.inc)
 .param run_length=4.2m
 * its pins, and the comparator's threshold there for the code due
 .include $ROOT/benches/lib/drop_target.inc

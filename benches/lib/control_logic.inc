@@ -1,13 +1,16 @@
 * CONTROL LOGIC AND ITS PINS
 * Clock, reset and the drop-target pins driven through real source impedances, and the
-* logic in Icarus through d_cosim, shared by the search and short decks. Expects release,
-* clock_stop_at, clock_stop_length, reset_pulse_at, reset_pulse_length, dsel_bit0 and
-* dsel_bit1 (drop_target.inc) and the nodes bias_ok, drop_hi and ilim; gives
+* logic in Icarus through d_cosim, shared by the whole-circuit decks. Expects release,
+* dsel_bit0 and dsel_bit1 (drop_target.inc) and the nodes bias_ok, drop_hi and ilim; gives
 * code0 to code4, load_req, done, tsel0 and tsel1.
 
 * CLOCK AND RESET
 * The clock stops low from clock_stop_at for clock_stop_length, and RST_N falls for
 * reset_pulse_length at reset_pulse_at. Both times default past the end of the run.
+.param clock_stop_at=1
+.param clock_stop_length=1m
+.param reset_pulse_at=1
+.param reset_pulse_length=10u
 vclock clock_free 0 pulse(0 {vddl} 10u 5n 5n 15.2538u 30.5176u)
 vclock_gate clock_gate 0 pwl(0 1 {clock_stop_at} 1 {clock_stop_at+5n} 0
 + {clock_stop_at+clock_stop_length} 0 {clock_stop_at+clock_stop_length+5n} 1)
