@@ -194,7 +194,7 @@ The issue's budgets are one search within 2 CPU minutes and `.ci/run` within 20 
 
 - **Closing figures.** The `.ci/run` on a clean clone of commit 2d45e70 was green (SIGNOFF PASS on all three configurations, 224 unit tests) in 1277 s of wall time and 8411 s of CPU, with the quiescent bench at 524.0 s of CPU. Its figures equal those of the run on commit efcb43e, whose only fault was the divider slip's failure to run.
 
-- **With every block drawn.** The `.ci/run` on a clean clone of commit 0a557d8 was green (SIGNOFF PASS on every configuration but the tap tree's, whose row is open) in 1346 s of wall time and 8627 s of CPU, with the quiescent bench at 342.5 s of CPU and 15 runs more for the abnormal sequences. The longest search (ss_cold, 3.041 V) took 74.1 s of CPU with every block extracted and 70.2 s on commit 9c8b048, run side by side with one thread each on this machine (ratio 1.06). That is under the 120 s budget, so its pending row was removed. Why the 124.4 s above was higher was not found; runs on this machine have differed by up to two in speed.
+- **With every block drawn.** The `.ci/run` on a clean clone of commit 0a557d8 was green (SIGNOFF PASS on every configuration but the tap tree's, whose row is open) in 1346 s of wall time and 8627 s of CPU, with the quiescent bench at 342.5 s of CPU and 15 runs more for the abnormal sequences. The longest search (ss_cold, 3.041 V) took 74.1 s of CPU with every block extracted and 70.2 s on commit 9c8b048, run side by side with one thread each on this machine (ratio 1.06). That is under the 120 s budget, so its pending row was removed. Why the 124.4 s above was higher was not found; runs on this machine have differed by up to two in speed. The final `.ci/run`, on commit e42bbab with the same 513 figures, took 1495 s of wall time and 9791 s of CPU, with the quiescent bench at 461.5 s.
 
 ## Ladder drawn
 
