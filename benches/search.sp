@@ -5,6 +5,7 @@ search: whole regulator from power-up through the adjustable-dropout search
 .param idle=0.1m
 .param release=250u
 .param reference_at=50u
+.param reference_ramp=50u
 .param dsel=0
 * longer for a stopped clock or a reset pulse in mid-search (control_logic.inc)
 .param run_length=4.2m
@@ -18,7 +19,7 @@ vripple battery bat_ripple dc 0 sin(0 40m 20k)
 rbat bat_ripple vin 2
 vlogic logic_supply 0 pwl(0 0 50u {vddl})
 rlogic logic_supply vddl 1
-vrefsrc refsrc 0 pwl(0 0 {reference_at} 0 {reference_at+50u} 1.2)
+vrefsrc refsrc 0 pwl(0 0 {reference_at} 0 {reference_at+reference_ramp} 1.2)
 rref refsrc vref 1k
 
 .include $ROOT/benches/lib/control_logic.inc
@@ -46,13 +47,17 @@ rwaveform waveform_flag 0 1meg
 xldo vin vout 0 vddl vref code0 code1 code2 code3 code4 bias_ok drop_hi ilim tsel0 tsel1 dh_ldo
 
 * AMPLIFIER LOAD
-* Idle until LOAD_REQ, then full current, held after DONE while it transmits.
+* Idle until LOAD_REQ, then full current, held after DONE while it transmits. idle may be
+* the full current, drawn from power-up. Like any amplifier, it draws its current only from
+* a supply that is up: below 0.3 V its current falls in proportion, so that a load drawn
+* from power-up does not pull the dead rail under ground.
 bload_control load_control 0 v=max(v(load_req), v(done)) / {vddl}
 rload_edge load_control load_edge 1k
 cload_edge load_edge 0 1n
 * The pass current is read in vpass, ahead of the load and the capacitor.
 vpass vout load_node 0
-bamplifier load_node 0 i={idle} + ({iload} - {idle}) * min(1, max(0, v(load_edge)))
+bamplifier load_node 0 i=({idle} + ({iload} - {idle}) * min(1, max(0, v(load_edge))))
++ * min(1, max(0, v(load_node)) / 0.3)
 cout load_node cesr 10u
 resr cesr 0 10m
 

@@ -17,15 +17,17 @@ xmsd sensed sensed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=104 l=1 nf=26 ad=15.08
 xmsm excess sensed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REFERENCE
-* 0.4 IB sets where the clamp starts, at about 37 mA, well over the 20 mA load.
-xmrn refp IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.6 IB sets where the clamp starts, at about 48 mA, well over the 20 mA load, and sets
+* the limit high enough that 10 uF, with 20 mA drawn, charges to a 3.0 V battery about ten
+* clocks after a prompt reset release (design notes, Start hold).
+xmrn refp IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmrp refp refp VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrs excess refp VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CLAMP
 * The sensed current beyond the reference is mirrored ten times into the gate. The
 * buffer's sink takes 6 IB before the gate moves, so the limit sits at about
-* 26 (0.4 + 0.75) IB of sense current.
+* 26 (0.6 + 0.75) IB of sense current.
 xmxd excess excess VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcl GATE excess VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

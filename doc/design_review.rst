@@ -205,9 +205,9 @@ limit, its start hold and every analog block are drawn, and C5 waits for the mac
      - A soft start that limits the inrush to 40 mA brings 10 uF to 3.4 V only after the first
        decision, so the search ends at code 21 in dropout.
      - serious
-     - The limit is 75 mA or more, so the charge of 10 uF ends before LOAD_REQ at the low
-       batteries, and the limiter's flag ILIM holds the search while it clamps (C1). A hold
-       through BIAS_OK, as first planned, holds nothing (C1).
+     - The limit is 75 mA or more, and the limiter's flag ILIM holds the search while it
+       clamps (C1), so no decision falls in the charge. A hold through BIAS_OK, as first
+       planned, holds nothing (C1).
      - ``search_hold`` and ``search_hold_active`` (4.9 V, VREF late, every corner);
        ``search_code`` at 3.04 V and ``search_time`` at every corner with the limit built
    * - B3
@@ -261,18 +261,18 @@ limit, its start hold and every analog block are drawn, and C5 waits for the mac
      - A decision on the clock after the clamp lets go reads the filter's lag, about 160 mV
        at 70 mA, 4.939 V and a 32 us filter, and ends at code 21 where code 20 is due.
      - serious
-     - When ILIM falls the step's five clocks start again, so the next decision comes six
-       to seven clocks after the flag falls.
+     - When ILIM falls the step's five clocks start again, so the next decision comes five
+       to six clocks after the flag falls.
      - ``search_hold`` and ``search_hold_active`` at every corner; the logic bench's
        release case
    * - C3
      - A standing reference at I_LIM/N (N = 600) flows at no load, 193 to 383 uA against the
        150 uA row.
      - serious
-     - The sense current is mirrored down 26:1 against a 0.4 IB reference, and the excess
+     - The sense current is mirrored down 26:1 against a 0.6 IB reference, and the excess
        reaches the gate through a 10:1 mirror, which must also overcome the buffer's 6 IB
-       sink. At no load only the reference's own 0.4 IB leg flows, and the limiter draws
-       2.1 uA.
+       sink. At no load only the reference's own 0.6 IB leg flows, and the limiter draws
+       3.1 uA.
      - ``quiescent_limiter`` (the quiescent split bench); ``quiescent``
    * - C4
      - At a 60 mA limit, 10 uF charges back to a 4.7 V tap at 40 mA in 1.16 ms after a short,
@@ -287,3 +287,9 @@ limit, its start hold and every analog block are drawn, and C5 waits for the mac
      - The straps are drawn for at most 50 mOhm each, and their estimates are printed by
        the pass device's script, not added to a netlist.
      - the pass device's script's printed estimates; the macro's LVS, not built yet
+   * - D1
+     - RST_N 10 us after VREF, ss_cold, 3.0 V, 20 mA from power-up: the charge outlasts
+       the wait; DONE at 3.69 ms.
+     - minor
+     - Limiter reference 0.6 IB; ILIM's second flop on the falling edge.
+     - ``search_time_prompt`` and ``_loaded``, every corner

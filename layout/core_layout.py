@@ -154,7 +154,7 @@ def limiter(c, x, y):
     group(col, [
         [Mos("nhv", 4, 1, ["VSS"] + ["sensed"] * 13, half), Mos("nhv", 4, 1, ["sensed"], ["excess", "VSS"]),
          Mos("nhv", 4, 1, ["sensed"] * 13 + ["VSS"], half[::-1])],
-        [Mos("nhv", 0.5, 8, ["IB"], ["hold", "VSS"]), Mos("nhv", 4, 2, ["IB"], ["refp", "VSS"]),
+        [Mos("nhv", 0.5, 8, ["IB"], ["hold", "VSS"]), Mos("nhv", 6, 2, ["IB"], ["refp", "VSS"]),
          Mos("nhv", 5, 2, ["IB"], ["flag", "VSS"]),
          Mos("nhv", 4, 1, ["sensed"] * 6, ["hold", "VSS"] * 3 + ["hold"]),
          Mos("nhv", 1, 0.5, ["flag"], ["flagb", "VSS"])],

@@ -34,12 +34,18 @@ module dh_ctrl (
         if (!RST_N) {bias_sync, bias_meta} <= 2'b00;
         else        {bias_sync, bias_meta} <= {bias_meta, BIAS_OK};
 
-    // Current limit flag
+    // The limit flag's second stage takes the falling edge, so the state machine
+    // sees the flag one clock after the rising edge that samples it, and each
+    // stage still has half a clock to settle.
     logic ilim_meta, ilim_sync;
 
     always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) {ilim_sync, ilim_meta} <= 2'b00;
-        else        {ilim_sync, ilim_meta} <= {ilim_meta, ILIM};
+        if (!RST_N) ilim_meta <= 1'b0;
+        else        ilim_meta <= ILIM;
+
+    always_ff @(negedge CLK or negedge RST_N)
+        if (!RST_N) ilim_sync <= 1'b0;
+        else        ilim_sync <= ilim_meta;
 
     // The first stage takes the falling edge, so the last sample of a step
     // sees the comparator half a clock later than a rising-edge pair would.
@@ -85,7 +91,8 @@ module dh_ctrl (
                 started <= bias_sync;
             end else if (!LOAD_REQ) begin
                 // The wait runs on through a hold and only LOAD_REQ waits for the
-                // clamp to let go, so the longest search keeps its two clocks of margin.
+                // clamp to let go, so a hold costs the search only the clocks by
+                // which the output's charge outlasts the wait.
                 if (count != WAIT_LAST) begin
                     count <= count + 3'd1;
                 end else if (!ilim_sync) begin

@@ -37,8 +37,8 @@ module dh_ctrl_tb;
 
     // REFERENCE MODEL
     // Edges are counted from the first rising clock after RST_N rises. The
-    // bias and limit flags seen at edge n were sampled at edge n - 2, and the
-    // comparator samples used at a decision are those of the falling edges 1.5
+    // bias flag seen at edge n was sampled at edge n - 2 and the limit flag at
+    // edge n - 1, and the comparator samples used at a decision are those of the falling edges 1.5
     // and 2.5 clocks earlier. TSEL takes DSEL at edges 1 and 2, the second
     // being the one where the synchronised reset releases. A decision falls
     // five edges after the step's origin, which is LOAD_REQ's rise, the last
@@ -81,7 +81,7 @@ module dh_ctrl_tb;
         edge_count++;
         bias_at_rise[edge_count] = bias_ok;
         ilim_at_rise[edge_count] = ilim;
-        held = edge_count >= 3 && ilim_at_rise[edge_count - 2];
+        held = edge_count >= 2 && ilim_at_rise[edge_count - 1];
 
         if (edge_count <= 2)
             model_tsel = dsel;
@@ -368,7 +368,7 @@ module dh_ctrl_tb;
             int last_high;
             int load_due;
             last_high = wait_releases[i];
-            load_due = last_high + 3 > 11 ? last_high + 3 : 11;
+            load_due = last_high + 2 > 11 ? last_high + 2 : 11;
             assert_reset();
             drop_hi = 1'b0;
             ilim = 1'b1;
@@ -392,12 +392,12 @@ module dh_ctrl_tb;
         drop_hi = 1'b0;
         wait_edge(27);
         ilim = 1'b0;
-        wait_edge(33);
+        wait_edge(32);
         expect_equal("code, decision held", code, 19);
-        wait_edge(34);
+        wait_edge(33);
         expect_equal("code, decision after hold", code, 18);
         wait_edge(130);
-        expect_equal("done edge, decision held", done_edge, 124);
+        expect_equal("done edge, decision held", done_edge, 123);
         expect_equal("final code, decision held", code, 0);
 
         // Release from two clocks before the decision due at edge 31 to one after
@@ -407,13 +407,13 @@ module dh_ctrl_tb;
             ilim = 1'b1;
             wait_edge(29 + offset);
             ilim = 1'b0;
-            wait_edge(35 + offset);
+            wait_edge(34 + offset);
             expect_equal("code, before release decision", code, 18);
-            wait_edge(36 + offset);
+            wait_edge(35 + offset);
             expect_equal("code, release decision", code, 17);
-            expect_equal("release decision edge", last_decision_edge, 36 + offset);
+            expect_equal("release decision edge", last_decision_edge, 35 + offset);
             wait_edge(130);
-            expect_equal("done edge, release", done_edge, 121 + offset);
+            expect_equal("done edge, release", done_edge, 120 + offset);
         end
 
         // Reset asserted during a hold
@@ -436,7 +436,7 @@ module dh_ctrl_tb;
         start_search(0.2);
         wait_edge(62);
         drop_hi = 1'b1;
-        wait_edge(64);
+        wait_edge(65);
         ilim = 1'b1;
         wait_edge(70);
         drop_hi = 1'b0;
@@ -462,7 +462,7 @@ module dh_ctrl_tb;
         wait_edge(115);
         drop_hi = 1'b1;
         wait_edge(180);
-        expect_equal("done edge after pulses", done_edge, 121);
+        expect_equal("done edge after pulses", done_edge, 120);
         expect_equal("code after pulses", code, 4);
 
         if (checks < 1000) begin

@@ -138,13 +138,16 @@ The model's final drop at tt and 3.65 V is within 0.03 mV of the transistors' (t
 
 ## Search
 
-The logic resets to code 21 with LOAD_REQ and DONE low. RST_N is released through a two-stage synchroniser, and the logic waits for BIAS_OK. Eight clocks later LOAD_REQ rises with the code still at 21. A step lasts five clocks. At its fifth clock the search ends if DROP_HI, sampled on a falling edge and synchronised, was high at that clock or the one before. Otherwise the code falls by one. When the code reaches 0, DONE rises at once. On DONE, LOAD_REQ falls and the code is held until the next reset. Codes never rise during a search. While the current limiter clamps the pass current (ILIM, an internal flag) before DONE, the search is held: at the end of the wait LOAD_REQ does not rise, and after LOAD_REQ each step starts again from its first clock, so the next decision comes five clocks after the logic sees the flag fall. After DONE the flag is ignored, so a short or a battery step starts no new search.
+The logic resets to code 21 with LOAD_REQ and DONE low. RST_N is released through a two-stage synchroniser, and the logic waits for BIAS_OK. Eight clocks later LOAD_REQ rises with the code still at 21. A step lasts five clocks. At its fifth clock the search ends if DROP_HI, sampled on a falling edge and synchronised, was high at that clock or the one before. Otherwise the code falls by one. When the code reaches 0, DONE rises at once. On DONE, LOAD_REQ falls and the code is held until the next reset. Codes never rise during a search. While the current limiter clamps the pass current (ILIM, an internal flag) before DONE, the search is held: at the end of the wait LOAD_REQ does not rise, and after LOAD_REQ each step starts again from its first clock, so the next decision comes five clocks after the logic sees the flag fall. The logic sees the flag one clock after the rising edge that samples it. After DONE the flag is ignored, so a short or a battery step starts no new search.
 
 | Event | Clocks after RST_N rises | Time |
 |---|---|---|
 | LOAD_REQ rises, code 21 | 11 | 0.34 ms |
 | first decision | 16 | 0.49 ms |
-| DONE at code 1 or 0, longest search | 116 | 3.51 ms |
+| DONE at code 1 or 0, longest search | 116 | 3.51 to 3.54 ms, with the clock's phase |
+| the same, RST_N released 10 us after VREF, 20 mA drawn from power-up, ss_cold, 3.0 V | 117 | 3.571 ms |
+
+RST_N may be released as soon as VIN and VREF have settled. The output then charges 10 uF at the current limit through most of the eight-clock wait, and LOAD_REQ waits until the logic sees ILIM low. With 20 mA drawn from power-up at ss_cold this costs one clock (search bench, row search_time_prompt_loaded, in the run that the table below names); with the load idle until LOAD_REQ, or at tt and ff_hot, the longest search takes 116 clocks.
 
 The search at the typical corner is shown below (search bench at tt, 27 C, 3.65 V battery through 2 ohm with 80 mVpp of 20 kHz ripple, 20 mA, 10 uF, every block extracted, `make plots` on the circuits of commit 0a557d8). RST_N is released at 0.25 ms, with DSEL at 00, so TSEL stays low. DROP_HI is high while the output charges at the current limit, and low again before LOAD_REQ. It rises once the drop passes 250 mV at code 7, and DONE follows at the next decision, 2.60 ms after reset release, with a final drop of 311.5 mV.
 
@@ -177,7 +180,7 @@ The plot shows the model's sweep at each setting and corner (`make model` on com
 
 ## Current limit
 
-A current limiter in the core holds the pass current under about 100 mA when the output is shorted or the output capacitor charges. One finger of the pass device's 600 is its sense device, drawn inside the array with a pass finger's neighbours. A common-gate device holds the finger's drain at VOUT, so that the finger reads the pass current in dropout as well as in saturation. The sense current is mirrored down 26 times against a reference of 0.4 IB (2 uA), and the excess is mirrored ten times into a PMOS that pulls the pass gate up against the buffer's sink. Below about 37 mA the clamp is off, so the loop, the load step and the ripple rejection do not see it. With no load the limiter draws only its reference's 2 uA.
+A current limiter in the core holds the pass current under about 120 mA when the output is shorted or the output capacitor charges. One finger of the pass device's 600 is its sense device, drawn inside the array with a pass finger's neighbours. A common-gate device holds the finger's drain at VOUT, so that the finger reads the pass current in dropout as well as in saturation. The sense current is mirrored down 26 times against a reference of 0.6 IB (3 uA), and the excess is mirrored ten times into a PMOS that pulls the pass gate up against the buffer's sink. Until the sense current passes 26 times the reference, about 48 mA of pass current at the finger's ratio, the clamp is off, so the loop, the load step and the ripple rejection do not see it. With no load the limiter draws only its reference's 3 uA.
 
 While the clamp acts, the limiter raises the internal flag ILIM to the logic, which holds the search (Search). At power-up into 10 uF the output therefore charges at the limit while the logic waits, and the first decision comes five clocks after the charge ends, when the comparator's filter has caught up with the settled drop.
 

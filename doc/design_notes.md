@@ -154,7 +154,7 @@ DSEL[1:0] is loaded into a two-flop register on each clock edge between RST_N ri
 
 ## Current limit
 
-The limiter (`circuits/dh_ilim.spice`) sits in the core beside the buffer. One finger of the pass device (1/600) is its sense device. A PMOS common-gate device holds the finger's drain at VOUT, so the finger reads the pass current in dropout as well as in saturation, and passes the sense current to an NMOS mirror. One 1/26 branch of the mirror meets a 0.4 IB reference, and the excess drives a PMOS diode whose 10:1 mirror pulls the gate up against the buffer's 6 IB net sink. A third branch (6/26) feeds the hold diode, one finger of the common-gate device's four, so the two run at about one current density at every load. A copy of the excess raises the flag once it passes IB/2, and an open-drain NMOS into a weak VDDL load and a 1.8 V inverter turn it into ILIM. With no load only the reference's 0.4 IB leg flows (2.06 uA at tt, quiescent split bench, schematic).
+The limiter (`circuits/dh_ilim.spice`) sits in the core beside the buffer. One finger of the pass device (1/600) is its sense device. A PMOS common-gate device holds the finger's drain at VOUT, so the finger reads the pass current in dropout as well as in saturation, and passes the sense current to an NMOS mirror. One 1/26 branch of the mirror meets a 0.6 IB reference, and the excess drives a PMOS diode whose 10:1 mirror pulls the gate up against the buffer's 6 IB net sink. A third branch (6/26) feeds the hold diode, one finger of the common-gate device's four, so the two run at about one current density at every load. A copy of the excess raises the flag once it passes IB/2, and an open-drain NMOS into a weak VDDL load and a 1.8 V inverter turn it into ILIM. With no load only the reference's 0.6 IB leg flows (3.07 uA at tt, quiescent split bench, the core's blocks as schematics). The reference was 0.4 IB until a prompt reset release showed the charge of 10 uF too slow for the search (Start hold).
 
 - **The first sizing limited at 137 to 151 mA** (limiter with buffer and pass device into 0.5 ohm, DC, schematic), against the 105 mA we aimed at. The pass device carried 683 to 745 times the sense current, not 600, because in a short its drain sits near 0 V while the sense finger's sits about 1.2 V higher, above the common-gate device, and channel-length modulation favours the pass device. The clamp mirror also gave 6.3 rather than 8 of gain. Fix: the reference went from 0.6 to 0.4 IB and the clamp mirror from 8:1 to 10:1, which gives 106 to 117 mA in the same DC bench and 106.0 to 108.4 mA in the short deck at every corner (whole circuit, schematic core, 5.0 V battery).
 - **With the hold diode on a fixed IB/10, a short gave a 440 mA spike** (313 % over the settled 107 mA, short deck, tt, 5.0 V, 10 uF, schematic core), and the end of the power-up charge a 257 mA spike. Two faults of the same hold showed in the waveforms. When VOUT fell by 4.7 V in a few microseconds, the 0.5 uA sink could not pull the hold node after it, so the sense finger's drain stayed high and the finger read far less than the pass device while the buffer drove the gate from 3.9 to 1.6 V. Near the end of the charge, with 100 to 300 mV across the pass device, the common-gate device carried 300 times the diode's current density at 175 uA and set the finger's drain 100 mV or more above VOUT, so the finger again read low, the clamp let go and the gate fell to its floor. Fix: the hold diode takes a mirrored share of the sense current, so both devices run at one current density at every load and the hold node follows VOUT at the speed of the sense current.
@@ -167,7 +167,11 @@ The limiter (`circuits/dh_ilim.spice`) sits in the core beside the buffer. One f
 
 ## Start hold
 
-While the synchronised ILIM is high after LOAD_REQ, the step counter returns to the step's first clock and the code is held, so the next decision comes five clocks after the clock that first sees ILIM low, six to seven clocks (183 to 214 us) after the flag falls. During the eight-clock wait before LOAD_REQ the counter runs on, and only LOAD_REQ waits for ILIM, because the longest search (21 steps at 3.0 V) has two clocks of margin to its 3.6 ms row and the charge at low batteries ends before the wait does. After DONE, ILIM is ignored. The synthesised logic grew from 57 to 63 kit cells and from 20 to 22 flip-flops.
+ILIM's synchroniser samples the flag on a rising edge and passes it on at the next falling edge, so the state machine sees it one clock after the edge that sampled it, and each stage has half a clock to settle. While the synchronised ILIM is high after LOAD_REQ, the step counter returns to the step's first clock and the code is held, so the next decision comes five clocks after the clock that first sees ILIM low, five to six clocks (153 to 183 us) after the flag falls. During the eight-clock wait before LOAD_REQ the counter runs on, and only LOAD_REQ waits for ILIM, so a hold adds to the search only the clocks by which the charge outlasts the wait. The longest search without a hold is 116 clocks. With RST_N released 10 us after VREF on a 3.0 V battery, 10 uF charges at the limit through most of the wait. At ss_cold with 20 mA drawn from power-up the flag falls 308.8 us (10.1 clocks) after release, and the synchroniser puts LOAD_REQ one clock late, at clock 12, so the search takes 117 clocks (3.571 ms); with the load idle, and at tt and ff_hot, it takes 116 (search bench, rows search_time_prompt and search_time_prompt_loaded). LOAD_REQ comes at most two clocks after the flag falls, so DONE comes at most 107 clocks after it, 26 us under the 3.6 ms row at any clock phase. After DONE, ILIM is ignored. The synthesised logic grew from 57 to 63 kit cells and from 20 to 22 flip-flops with the hold, and to 65 cells with the falling-edge stage.
+
+- **A prompt reset release made the longest search miss 3.6 ms.** With the battery up, VREF rising in 2 us and RST_N released 10 us later, 0.1 us after a rising clock edge, a 3.0 V battery and 10 uF gave 3.540, 3.601 and 3.571 ms at tt, ss_cold and ff_hot with the load idle until LOAD_REQ, and 3.662, 3.693 and 3.662 ms with 20 mA drawn from power-up (search bench, every block extracted, commit 535884d). The search bench had released RST_N 0.2 ms after VREF, so the charge ended inside the eight-clock wait. Cause, from the waveforms at ss_cold: at a 3.0 V battery the limit during the charge is only 88 mA once VOUT passes about 1.3 V (112 mA near 0 V, where the hold cannot set the sense finger's drain at VOUT), so the charge with 20 mA drawn ended 413 us after release, and LOAD_REQ came two clocks after the first edge that saw the flag low, at clock 16 where 11 was due. Each clock of that hold adds to the search.
+- **The load drawn from power-up pulled the dead rail to -0.24 V** before VREF rose (search bench, ss_cold), since the bench's amplifier was a current sink at any supply. It then draws in proportion below 0.3 V, as an amplifier with its supply down would. With the falling-edge stage of attempt 1 below, this moved the loaded search at ss_cold from 3.662 to 3.632 ms (scratch runs).
+- **Attempts**, each on the loaded case at ss_cold with every block extracted, in scratch runs of the search deck: (1) the synchroniser's second stage on the falling edge, one clock less from the flag's fall to LOAD_REQ: 3.632 ms, the idle case 3.571 ms; (2) with it, a reference of 0.5 IB: the flag fell 347.0 us after release, 3.601 ms; (3) 0.6 IB: 308.8 us, 3.571 ms, with 128.3 mA of inrush. Kept. A reference of 0.8 IB gave 3.540 ms but 152.1 mA of inrush, over its 150 mA row (before the load's change above). With 0.6 IB the limit in a short is 118.1 to 120.7 mA over the corners (102.1 to 104.1 before) and 105.8 to 129.7 mA over six mismatch samples at each corner (short deck, scratch runs).
 
 - **Icarus refused the self-checking bench's case tables** as unpacked array parameters. They became module variables.
 - **The bench's phase helper worked only for targets two or more edges ahead.** For the next edge it landed on a rising edge itself. It now waits for the rising edge, adds the fraction, and counts a failure if it lands on the wrong edge. The existing cases kept their timing and check count.
