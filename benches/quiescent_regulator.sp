@@ -18,6 +18,16 @@ quiescent regulator: supply current of the regulator at its final code with no l
 + v(xldo.t6)={1.2*tap/3.2} v(xldo.t7)={1.2*tap/3.3} v(xldo.t8)={1.2*tap/3.4} v(xldo.t9)={1.2*tap/3.5} v(xldo.t10)={1.2*tap/3.6} v(xldo.t11)={1.2*tap/3.7}
 + v(xldo.t12)={1.2*tap/3.8} v(xldo.t13)={1.2*tap/3.9} v(xldo.t14)={1.2*tap/4.0} v(xldo.t15)={1.2*tap/4.1} v(xldo.t16)={1.2*tap/4.2} v(xldo.t17)={1.2*tap/4.3}
 + v(xldo.t18)={1.2*tap/4.4} v(xldo.t19)={1.2*tap/4.5} v(xldo.t20)={1.2*tap/4.6} v(xldo.t21)={1.2*tap/4.7}
+* The joints of the top string (VOUT to T0, eight equal units) and the bottom string (T21
+* to VSS, four), which the extracted ladder names as the schematic does. Without them the
+* gmin stepping printed such an error in the top string once the limiter's reference was
+* raised to 0.6 IB.
+.nodeset v(xldo.xladder.top1)={tap - 1*(tap - 1.2*tap/2.6)/8} v(xldo.xladder.top2)={tap - 2*(tap - 1.2*tap/2.6)/8}
++ v(xldo.xladder.top3)={tap - 3*(tap - 1.2*tap/2.6)/8} v(xldo.xladder.top4)={tap - 4*(tap - 1.2*tap/2.6)/8}
++ v(xldo.xladder.top5)={tap - 5*(tap - 1.2*tap/2.6)/8} v(xldo.xladder.top6)={tap - 6*(tap - 1.2*tap/2.6)/8}
++ v(xldo.xladder.top7)={tap - 7*(tap - 1.2*tap/2.6)/8}
+.nodeset v(xldo.xladder.bottom1)={0.75*1.2*tap/4.7} v(xldo.xladder.bottom2)={0.5*1.2*tap/4.7}
++ v(xldo.xladder.bottom3)={0.25*1.2*tap/4.7}
 .nodeset v(xldo.s0)={bit0*tap} v(xldo.s1)={bit1*tap} v(xldo.s2)={bit2*tap} v(xldo.s3)={bit3*tap} v(xldo.s4)={bit4*tap}
 + v(xldo.sb0)={(1-bit0)*tap} v(xldo.sb1)={(1-bit1)*tap} v(xldo.sb2)={(1-bit2)*tap} v(xldo.sb3)={(1-bit3)*tap} v(xldo.sb4)={(1-bit4)*tap}
 

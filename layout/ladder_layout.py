@@ -95,6 +95,10 @@ def ladder(name="dh_ladder"):
             if net in taps:
                 c.box("met1", middle - WIRE / 2, via_y, middle + WIRE / 2, low)
                 pins.append((net, middle))
+            else:
+                # the joints of the top and bottom strings keep the schematic's names when
+                # extracted, so that a bench can set their operating point by name
+                c.label("met1", net, middle, (low + high) / 2)
 
     # VOUT from the first strip's foot
     assert units[1][0] == "VOUT"

@@ -95,6 +95,7 @@ Then, with the bench split in two decks (each run below is the logic deck at tt,
 - **Longer steps or looser tolerances miscounted.** With steps of at most 1 us the run took 266 s and DONE rose 14.8 steps after LOAD_REQ, one clock early, which the sequence check stopped; with 0.2 us the logic ended at code 9. reltol=1e-3 with 1 us steps ended at code 0, and chgtol=1e-15 with 1 us steps at 14.8 steps. The bench keeps chgtol=1e-16, reltol=1e-4 and 0.1 us.
 - **A faster search clock saved less than its length.** With the search on a clock eight times the real one and the real clock taking over after DONE, the run is 0.74 ms long but took 326 s, 12 % less, because the number of edges stays. The count and the figure stayed: 15 steps and 0.00846 uA.
 - **The last savings.** A window of four clocks in place of ten gives the same mean (0.008467 against 0.008463 uA) and 15 s less. The five level shifters as their 15 fF input capacitance, since their own current is counted in the regulator deck, took about a fifth off (273 s) and left the figure within 0.01 nA. With those, 1 ns clock edges in place of 5 ns gave 241 s, and a search clock sixteen times the real one 253 s, each counting 15 steps. The bench uses both: 286 s for the whole bench at tt, of which the regulator deck takes about 8 s. The logic's current with the search at the real clock was 0.00884 uA and is now 0.00838 uA, 0.5 nA apart, 4 parts in a million of the sum.
+- **With the limiter's reference at 0.6 IB the regulator deck's operating point printed an error** ("out of range for ^" in a res_xhigh_po body of the ladder's top string during dynamic gmin stepping, the quiescent bench at tt in the `.ci/run` on a clean clone of commit 17d3321), and the bench refused the run, although true gmin stepping then reached the right point (135.98 uA from the battery, VOUT 3.308 V). The top and bottom strings' joints had no nodesets, since the extracted ladder named them only by their coordinates. Fix: the ladder's script labels each joint with the schematic's name (top1 to top7, bottom1 to bottom3), and the deck sets each joint's voltage from the strings' equal units. The deck then runs without an error and gives 135.995 uA (signoff sim of the quiescent bench at tt). The logic deck with the falling-edge ILIM stage (65 cells) took 577 s of CPU against 606 s with the 63 cells before it, run side by side on one thread each, so the new stage does not slow the bench.
 
 ## Crossings
 
