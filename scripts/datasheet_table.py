@@ -54,6 +54,12 @@ PARAMETERS = {
     "drop": ("drop", 1, "V"),
     "ramp": ("battery ramp", 1e3, "ms"),
     "reference_at": ("VREF at", 1e3, "ms"),
+    "reference_ramp": ("VREF's rise", 1e6, "us"),
+    "release": ("RST_N released at", 1e3, "ms"),
+    "idle": ("load before LOAD_REQ", 1e3, "mA"),
+    "clock_stop_at": ("clock stopped at", 1e3, "ms"),
+    "reset_pulse_at": ("RST_N pulse at", 1e3, "ms"),
+    "run_length": ("run", 1e3, "ms"),
 }
 
 

@@ -52,26 +52,26 @@ DSEL is read only at reset release: the logic loads it on the clock edges while 
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 0a557d8 (2026-12-25), with an empty HOME, unless a line names another run. It gave SIGNOFF PASS on `signoff/headroom.toml` and on the configurations of five of the six drawn blocks (`bias`, `core`, `ladder`, `lvlshift`, `pass`), and SIGNOFF OPEN on the sixth, `signoff/tapmux.toml`, whose capacitance row is the one open item of `signoff/pending` that is a figure of the design (below). Every analog block is drawn, and the whole-circuit benches (search, psrr, loop, load_step, short, battery_step, vddl_absent, and the regulator deck of quiescent) simulate every one as extracted from its layout, with the fingers of the core, the pass device and the bias merged back into devices (`make extracted`): these are marked extracted. Only the wires between the blocks are still estimated capacitors in `dh_ldo`. Block benches use the extracted blocks too, with the core's own blocks (amplifier, buffer, comparator, limiter) as schematics where they place them alone; these are marked extracted with the schematic part named. The model bench runs its own decks at each corner, with every block extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row of the specification is open, and the drop-target register that it names as later work is built (Drop-target settings, below). `signoff/pending` lists the tap tree's capacitance row and two run-time budgets of ours. Rows without a setting run at DSEL 00, the specified 250 mV threshold. The sign-off's own table marks every row "configured", since a configuration of kind models does not tell an extracted block from a schematic; the sources here are read from the decks.
+Every figure below comes from the `.ci/run` on a clean clone of commit fde5d43 (2026-12-26), with an empty HOME, unless a line names another run. It gave SIGNOFF PASS on `signoff/headroom.toml` and on the configurations of five of the six drawn blocks (`bias`, `core`, `ladder`, `lvlshift`, `pass`), and SIGNOFF OPEN on the sixth, `signoff/tapmux.toml`, whose capacitance row is the one open item of `signoff/pending` that is a figure of the design (below). Every analog block is drawn, and the whole-circuit benches (search, psrr, loop, load_step, short, battery_step, vddl_absent, and the regulator deck of quiescent) simulate every one as extracted from its layout, with the fingers of the core, the pass device and the bias merged back into devices (`make extracted`): these are marked extracted. Only the wires between the blocks are still estimated capacitors in `dh_ldo`. Block benches use the extracted blocks too, with the core's own blocks (amplifier, buffer, comparator, limiter) as schematics where they place them alone; these are marked extracted with the schematic part named. The model bench runs its own decks at each corner, with every block extracted in its regulator deck, and its figures are marked model. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, passives high) and ff_hot (ff, 125 C, 5.0 V, passives low). Mismatch rows run six fixed-seed samples at tt, and one project row runs them at ff_hot. No row of the specification is open, and the drop-target register that it names as later work is built (Drop-target settings, below). `signoff/pending` lists the tap tree's capacitance row and three run-time budgets of ours. Rows without a setting run at DSEL 00, the specified 250 mV threshold. The sign-off's own table marks every row "configured", since a configuration of kind models does not tell an extracted block from a schematic; the sources here are read from the decks.
 
 | Row | Limit | Result over tt, ss_cold and ff_hot | Worst case | Source | State |
 |---|---|---|---|---|---|
 | drop_typical | 200 to 400 mV | 311.5 mV | tt, 3.65 V, code 7 | extracted | met |
-| final_drop | 200 to 400 mV | 259.0 to 306.1 mV | 259.0 at ff_hot, 3.0 V; 306.1 at ss_cold, 4.941 V | extracted | met |
-| final_drop_mismatch | 200 to 400 mV | 286.9 to 310.9 mV, 6 samples at 3.039 and 3.041 V | tt, 3.039 V, sample 3 | extracted | met |
-| search_time | at most 3.6 ms | 0.74 to 3.51 ms | 3.0 to 3.041 V, every corner | extracted | met |
+| final_drop | 200 to 400 mV | 259.0 to 305.9 mV | 259.0 at ff_hot, 3.0 V; 305.9 at ss_cold, 4.941 V | extracted | met |
+| final_drop_mismatch | 200 to 400 mV | 292.5 to 316.2 mV, 6 samples at 3.039 and 3.041 V | tt, 3.039 V, sample 3 | extracted | met |
+| search_time | at most 3.6 ms | 0.61 to 3.51 ms | 3.0 to 3.041 V, every corner | extracted | met |
 | ripple_rejection | at least 30 dB | 41.5 to 58.7 dB | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
 | ripple_rejection_stretch | at least 40 dB | least 41.5 dB at ff_hot, 46.4 at tt, 48.6 at ss_cold | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
 | phase_margin | at least 45 deg | 56.5 to 89.7 deg, all 72 cases | ss_cold, 2.3 V drop, 20 mA, 1 uF (tt 60.6, ff_hot 66.7) | extracted | met |
 | load_step_dip | at most 60 mV | 5.8 to 15.7 mV | ff_hot, 5.0 V, 0.2 V drop | extracted | met |
-| quiescent | at most 150 uA | 134.99 uA: 134.98 from the battery, the rest from VDDL | tt, 3.6 V, code 7, logic as kit cells | extracted | met |
+| quiescent | at most 150 uA | 136.00 uA: 135.98 from the battery, the rest from VDDL | tt, 3.6 V, code 7, logic as kit cells | extracted | met |
 | bias_phase_margin | at least 45 deg | 83.0 to 85.0 deg | ff_hot | extracted, comparator as schematic | met |
 | bias_startup | at most 100 us | 0 to 0.64 us | ss_cold, 10 us ramp | extracted, comparator as schematic | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | Icarus | RTL | met |
 | flow_violations | 0 | 0 | OpenROAD, sky130hd | gate level | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 9154.9 and 0.253 ns | slow and fast Liberty, each with the kit's minimum and maximum wiring, 5 % derate | gate level | met |
-| model_drop_typical | reported | 311.48 mV | tt, 3.65 V | model | reported |
-| goal model_error_mv | at most 30 mV | 0.025 mV | tt, 3.65 V | model and extracted | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 9154.9 and 0.248 ns | slow and fast Liberty, each with the kit's minimum and maximum wiring, 5 % derate | gate level | met |
+| model_drop_typical | reported | 311.50 mV | tt, 3.65 V | model | reported |
+| goal model_error_mv | at most 30 mV | 0.024 mV | tt, 3.65 V | model and extracted | met |
 | output_noise | reported | 41.8 to 71.9 uVrms (52.6 at tt) | ff_hot | model | reported |
 
 The project adds its own rows for the blocks, the search and the model:
@@ -95,25 +95,26 @@ The project adds its own rows for the blocks, the search and the model:
 | comparator_threshold_mismatch | 235 to 265 mV | 247.3 to 257.3 mV, 6 samples | extracted, comparator as schematic | met |
 | comparator_filter | 18 to 32 us | 23.5 to 26.5 us | extracted, comparator as schematic | met |
 | comparator_unbiased (DROP_HI with no VREF) | at most 0.3 V | 2.7 to 7.4 mV | extracted, comparator as schematic | met |
-| search_late_reference (VREF 0.75 ms after reset release) | 200 to 400 mV | 311.8 mV | extracted | met |
+| search_late_reference (VREF 0.75 ms after reset release) | 200 to 400 mV | 311.7 mV | extracted | met |
 | search_code (3.04 V), search_code_typical and search_code_late_reference (3.65 V) | final code equal to the code due | equal at every corner | extracted | met |
-| current_limit (VOUT shorted through 0.5 ohm, code 21, 5.0 V) | 75 to 150 mA | 102.1 to 104.1 mA | extracted | met |
-| current_limit_mismatch | 75 to 150 mA | 92.0 to 110.6 mA, 6 samples | extracted | met |
-| short_recovery (10 uF, 20 mA, DONE and the code held) | at most 1000 us | 655 to 692 us | extracted | met |
-| short_ringing (1 and 10 uF) | at most 10 % | 0.05 to 8.5 % (8.5 at ff_hot, 1 uF) | extracted | met |
+| current_limit (VOUT shorted through 0.5 ohm, code 21, 5.0 V) | 75 to 150 mA | 118.1 to 120.7 mA | extracted | met |
+| current_limit_mismatch | 75 to 150 mA | 107.9 to 127.9 mA, 6 samples | extracted | met |
+| short_recovery (10 uF, 20 mA, DONE and the code held) | at most 1000 us | 539 to 568 us | extracted | met |
+| short_ringing (1 and 10 uF) | at most 10 % | 0.05 to 6.4 % (6.4 at ff_hot, 1 uF) | extracted | met |
 | dropout_unclamped (code 21, 20 mA, 3.0 V) | at most 100 mV | 11.6 to 14.7 mV | extracted | met |
-| inrush (power-up to DONE, 10 uF, batteries of final_drop) | at most 150 mA | 99.5 to 110.3 mA | extracted | met |
-| search_hold, search_hold_active (4.9 V, VREF late) | the code due; at least 30 us | equal at every corner; 537 to 554 us | extracted | met |
+| inrush (power-up to DONE, 10 uF, batteries of final_drop) | at most 150 mA | 115.1 to 128.7 mA | extracted | met |
+| search_hold, search_hold_active (4.9 V, VREF late) | the code due; at least 30 us | equal at every corner; 462 to 476 us | extracted | met |
+| search_time_prompt, search_time_prompt_loaded (3.0 V, RST_N 10 us after VREF, load idle until LOAD_REQ or 20 mA from power-up) | at most 3.6 ms | 3.540 ms, and 3.571 ms at ss_cold with 20 mA from power-up | extracted | met |
 | limiter_dropout, limiter_dropout_flag (block bench, 3.0 V) | at most 100 mV; at most 0.3 V | 14.1 to 18.2 mV; under 0.5 mV | extracted, limiter and buffer as schematic | met |
-| quiescent_limiter (quiescent split bench) | at most 5 uA | 2.06 uA | extracted, the core's blocks as schematics | met |
-| battery_step (5.0 V to 4.6 V and back after DONE, code 21, 10 uF) | at most 50 mV over the tap | 8.3 to 11.3 mV, code and DONE held | extracted | met |
+| quiescent_limiter (quiescent split bench) | at most 5 uA | 3.07 uA | extracted, the core's blocks as schematics | met |
+| battery_step (5.0 V to 4.6 V and back after DONE, code 21, 10 uF) | at most 50 mV over the tap | 9.3 to 12.6 mV, code and DONE held | extracted | met |
 | battery_step_return (0.7 ms after the return) | at most 10 mV | under 0.001 mV | extracted | met |
-| battery_step_1uF | printed | 30.7 to 39.5 mV | extracted | printed |
+| battery_step_1uF | printed | 30.8 to 39.8 mV | extracted | printed |
 | clock_stopped (clock low for 1 ms in mid-search, 3.65 V) | the code due | equal at every corner | extracted | met |
 | reset_mid_search, reset_mid_search_restart (RST_N low for 10 us in mid-search, 3.65 V) | code 21 20 us after the pulse, then the code due | 21, then equal, at every corner | extracted | met |
-| vddl_absent, vddl_absent_tap, vddl_absent_supply (VDDL held at 0 V, 5.0 V) | at most 4.8 V; 50 mV from a tap; VDDL at most 1.98 V | 4.709 to 4.713 V; code 21, 1.7 to 9.9 mV; under 0.16 mV | extracted | met |
+| vddl_absent, vddl_absent_tap, vddl_absent_supply (VDDL held at 0 V, 5.0 V) | at most 4.8 V; 50 mV from a tap; VDDL at most 1.98 V | 4.709 to 4.715 V; code 21, 1.7 to 9.9 mV; under 0.18 mV | extracted | met |
 | model_sweep_least, model_sweep_greatest (3.0 to 5.0 V in 5 mV steps) | 200 to 400 mV | 239.3 to 350.8 mV | model | met |
-| model_mismatch_sweep_least, model_mismatch_sweep_greatest (each sample's own threshold and taps) | 200 to 400 mV | 237.6 to 357.4 mV, 6 samples | model | met |
+| model_mismatch_sweep_least, model_mismatch_sweep_greatest (each sample's own threshold and taps) | 200 to 400 mV | 239.1 to 361.2 mV, 6 samples | model | met |
 
 Drop-target settings. Each setting other than 00 has its own rows (DSEL 00 is held by the rows above); the window is T - 50 to T + 150 mV. Thresholds come from the comparator bench (the comparator as schematic, its bias extracted), the searches from one search bench run at tt and 3.65 V with every block extracted, and the sweeps from the model at every corner and with each mismatch sample's own threshold and taps.
 
@@ -125,9 +126,9 @@ Drop-target settings. Each setting other than 00 has its own rows (DSEL 00 is he
 | search_drop_200, search_code_200 | 01 | 150 to 350 mV; the code due | 211.8 mV at code 8; equal | extracted | met |
 | search_drop_300, search_code_300 | 10 | 250 to 450 mV; the code due | 311.5 mV at code 7; equal | extracted | met |
 | search_drop_350, search_code_350 | 11 | 300 to 500 mV; the code due | 411.4 mV at code 6; equal | extracted | met |
-| model_sweep_least_200, _greatest_200, and their _mismatch rows | 01 | 150 to 350 mV | 189.8 to 305.6 mV; 191.2 to 307.5 mV, 6 samples | model | met |
-| model_sweep_least_300, _greatest_300, and their _mismatch rows | 10 | 250 to 450 mV | 289.3 to 400.7 mV; 287.5 to 412.4 mV | model | met |
-| model_sweep_least_350, _greatest_350, and their _mismatch rows | 11 | 300 to 500 mV | 339.2 to 450.7 mV; 335.5 to 462.3 mV | model | met |
+| model_sweep_least_200, _greatest_200, and their _mismatch rows | 01 | 150 to 350 mV | 189.8 to 305.5 mV; 189.2 to 309.6 mV, 6 samples | model | met |
+| model_sweep_least_300, _greatest_300, and their _mismatch rows | 10 | 250 to 450 mV | 289.3 to 400.7 mV; 287.9 to 411.4 mV | model | met |
+| model_sweep_least_350, _greatest_350, and their _mismatch rows | 11 | 300 to 500 mV | 339.2 to 450.7 mV; 336.4 to 461.3 mV | model | met |
 
 The six planted faults of `signoff/headroom.toml` each fail their row in that run: the drop-target register loading DSEL on every clock and the start hold keeping its count (logic_bench), the logic's rising-edge DROP_HI sampling (logic_bench), the comparator's threshold resistor of four units (comparator_threshold), the divider's top string shared among seven gaps instead of eight units, in its script, its netlist and so its drawing (model_sweep_least), and the limiter's common-gate device with its gate on VSS (limiter_dropout_flag, ILIM at VDDL in dropout).
 
@@ -135,7 +136,7 @@ Each drawn block has a configuration of its own, which checks DRC in KLayout and
 
 | Configuration | Block | Size | Own row | Result, extracted | State |
 |---|---|---|---|---|---|
-| `signoff/core.toml` | error amplifier, gate buffer, comparator, current limiter | 292.70 by 480.46 um | comparator threshold at DSEL 00, 245 to 255 mV | 249.50, 249.56, 249.79 mV | SIGNOFF PASS |
+| `signoff/core.toml` | error amplifier, gate buffer, comparator, current limiter | 292.70 by 480.46 um | comparator threshold at DSEL 00, 245 to 255 mV | 249.50, 249.57, 249.78 mV | SIGNOFF PASS |
 | `signoff/pass.toml` | pass device with its sense finger | 110 by 156 um | drop at 20 mA, gate at 1.45 V, at most 100 mV | 18.29, 40.59, 12.63 mV | SIGNOFF PASS |
 | `signoff/bias.toml` | bias, with FB and S of its loop as pins | 142.50 by 204.36 um | loop phase margin, at least 45 deg | 84.03, 84.95, 82.99 deg | SIGNOFF PASS |
 | `signoff/ladder.toml` | tapped res_xhigh_po divider | 239.55 by 87.25 um | steps between taps at a 3.6 V output, 95 to 105 mV | 99.51 to 99.93 mV | SIGNOFF PASS |
@@ -152,7 +153,7 @@ The quiescent bench runs the regulator at the tt search's final code (code 7 at 
 
 The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot with 3.0 V, and passives opposite to the transistors) were run once on the schematic with `make crossings` on commit b5d3e5c. Every row holds there; the least ripple rejection is 40.8 dB (fast and hot with passives high) and the least phase margin 63.1 degrees (slow and cold with a 5.0 V battery). The table is in `doc/design_notes.md`.
 
-That `.ci/run` took 1346 s of wall time and 8627 s of CPU (8519 s user, 109 s system) on 8 cores, 248 unit tests included, against the 20 minutes we aim at. It stands in `signoff/pending` as ci_time, with the quiescent bench's run time, 342.5 s of CPU in it against 300 s. The longest search (ss_cold, 3.041 V) took 74.1 s of CPU run alone with one thread on this machine, against our budget of 120 s, and 70.2 s for commit 9c8b048, with only the core and the pass device extracted, run beside it. The attempts are in `doc/design_notes.md` (Run time with the limiter). The final `.ci/run`, on a clean clone of commit e42bbab, was green with the same 513 figures of `signoff/headroom.toml`. Since 0a557d8 only documents and plots changed, and the short and battery-step decks took their common part from one include. It took 1495 s of wall time and 9791 s of CPU, with the quiescent bench at 461.5 s, for the same work that took 8627 s of CPU on 0a557d8, so this machine's speed varies by about 13 % from run to run.
+That `.ci/run` took 1650 s of wall time and 11084 s of CPU (10943 s user, 141 s system) on 8 cores, 248 unit tests included, against the 20 minutes we aim at. It stands in `signoff/pending` as ci_time, with the quiescent bench's run time, 631.4 s of CPU in it against 300 s. It holds six searches more than the run on commit 0a557d8 (1346 s of wall time, 8627 s of CPU, the quiescent bench at 342.5 s), for the prompt reset release, and this machine ran slower: run side by side with one thread each, the longest search (ss_cold, 3.041 V) took 120.5 s of CPU on fde5d43 and 136.7 s on commit 535884d, before the faster charge and the falling-edge ILIM stage, and the quiescent bench's logic deck took 577 s with the 65 cells of now against 606 s with the 63 before them. Earlier the same longest search had taken 74.1 s of CPU, against our budget of 120 s. The attempts on the run time are in `doc/design_notes.md` (Run time with the limiter).
 
 ## Model
 

@@ -35,21 +35,21 @@ The regulator is a PMOS LDO of g5v0d10v5 devices. Its error amplifier, gate buff
 
 ## Electrical characteristics
 
-The table below was typed out by `scripts/datasheet_table.py` (`make datasheet-table`) from the `spec/values.csv` that the whole `signoff run signoff/headroom.toml` left in the `.ci/run` on a clean clone of commit 0a557d8 (2026-12-25), which gave SIGNOFF PASS on every configuration but the tap tree's, whose capacitance row stands in `signoff/pending`. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, resistors and capacitors high) and ff_hot (ff, 125 C, 5.0 V, resistors and capacitors low). The sources say which rows come from the model and which from extracted layouts, with the core's own blocks as schematics where a block bench places them alone. The wires between blocks are estimated capacitors in every source. Mismatch rows run six fixed-seed samples at tt, and one row runs them at ff_hot. Rows without a DSEL setting in their conditions run at DSEL 00.
+The table below was typed out by `scripts/datasheet_table.py` (`make datasheet-table`) from the `spec/values.csv` that the whole `signoff run signoff/headroom.toml` left in the `.ci/run` on a clean clone of commit fde5d43 (2026-12-26), which gave SIGNOFF PASS on every configuration but the tap tree's, whose capacitance row stands in `signoff/pending`. The corners are tt (27 C, 3.6 V), ss_cold (ss, -40 C, 3.0 V, resistors and capacitors high) and ff_hot (ff, 125 C, 5.0 V, resistors and capacitors low). The sources say which rows come from the model and which from extracted layouts, with the core's own blocks as schematics where a block bench places them alone. The wires between blocks are estimated capacitors in every source. Mismatch rows run six fixed-seed samples at tt, and one row runs them at ff_hot. Rows without a DSEL setting in their conditions run at DSEL 00.
 
-Electrical characteristics from the .ci/run on a clean clone of commit 0a557d8 (2026-12-25). Min and max are over every corner, case and mismatch sample listed; typ is the tt run, or the range of the tt runs.
+Electrical characteristics from the .ci/run on a clean clone of commit fde5d43 (2026-12-26). Min and max are over every corner, case and mismatch sample listed; typ is the tt run, or the range of the tt runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Final drop after the search, typical corner alone, 3.65 V battery | tt; battery 3.65 V | 311.5 | 311.5 | 311.5 | mV | 200 to 400 mV | extracted layout |
-| Final drop at 20 mA with ripple, untrimmed, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 259.0 | 261.1 to 305.0 | 306.1 | mV | 200 to 400 mV | extracted layout |
-| Final drop under mismatch, batteries at the edge of the window | tt, 6 mismatch samples; battery 3.039, 3.041 V | 286.9 | 286.9 to 310.9 | 310.9 | mV | 200 to 400 mV | extracted layout |
-| Search finished after reset release, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 0.7367 | 0.7367 to 3.514 | 3.514 | ms | at most 3.6 ms | extracted layout |
+| Final drop at 20 mA with ripple, untrimmed, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 259.0 | 261.1 to 305.0 | 305.9 | mV | 200 to 400 mV | extracted layout |
+| Final drop under mismatch, batteries at the edge of the window | tt, 6 mismatch samples; battery 3.039, 3.041 V | 292.5 | 292.5 to 316.2 | 316.2 | mV | 200 to 400 mV | extracted layout |
+| Search finished after reset release, 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 0.6146 | 0.6451 to 3.514 | 3.514 | ms | at most 3.6 ms | extracted layout |
 | Ripple rejection at 20 kHz, final state, 20 mA, 1 uF | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.54 | 46.45 to 58.69 | 58.69 | dB | at least 30 dB | extracted layout |
 | Ripple rejection at 20 kHz, stretch | tt, ss_cold, ff_hot; battery 3, 5 V; load 20 mA; COUT 1 uF; drop 0.2, 0.4 V | 41.54 | 46.45 to 58.69 | 58.69 | dB | at least 40 dB (stretch) | extracted layout |
 | Regulator loop phase margin, 0.1 to 20 mA, 1 to 10 uF, drop of 200 mV or more | tt, ss_cold, ff_hot; battery 3, 5 V; load 0.1, 2, 20 mA; COUT 1, 10 uF; drop 0.2, 2.3 V | 56.48 | 60.58 to 89.15 | 89.73 | deg | at least 45 deg | extracted layout |
 | Output dip for a 1 to 20 mA step in 1 us, 1 uF, final state | tt, ss_cold, ff_hot; battery 3, 5 V; low load 1 mA; high load 20 mA; edge 1 us; COUT 1 uF; drop 0.2, 0.4 V | 5.842 | 6.929 to 10.82 | 15.70 | mV | at most 60 mV | extracted layout |
-| Quiescent current, logic included, no load | tt | 135.0 | 135.0 | 135.0 | uA | at most 150 uA | extracted layout |
+| Quiescent current, logic included, no load | tt | 136.0 | 136.0 | 136.0 | uA | at most 150 uA | extracted layout |
 | Phase margin of the reference-to-current loop of the bias | tt, ss_cold, ff_hot | 82.99 | 84.03 | 84.95 | deg | at least 45 deg | extracted, comparator as schematic |
 | Bias current within 10% of final after the battery ramp ends, 0 if sooner | tt, ss_cold, ff_hot; battery ramp 0.01, 10 ms | 0 | 0 | 0.6383 | us | at most 100 us | extracted, comparator as schematic |
 | Final drop from the model, typical corner, 3.65 V battery | tt; battery 3.65 V | 311.5 | 311.5 | 311.5 | mV | reported (stretch) | model |
@@ -58,7 +58,7 @@ Electrical characteristics from the .ci/run on a clean clone of commit 0a557d8 (
 | Outputs left unknown after reset in Icarus | tt | 0 | 0 | 0 |  | at most 0 | logic simulation |
 | Routing and DRC violations of the control logic after the OpenROAD flow | tt | 0 | 0 | 0 |  | at most 0 | OpenROAD flow |
 | Worst setup slack at the slow and fast corners, 5% derate | tt | 9155 | 9155 | 9155 | ns | at least 0 ns | OpenROAD flow |
-| Worst hold slack at the slow and fast corners, 5% derate | tt | 0.2530 | 0.2530 | 0.2530 | ns | at least 0 ns | OpenROAD flow |
+| Worst hold slack at the slow and fast corners, 5% derate | tt | 0.2480 | 0.2480 | 0.2480 | ns | at least 0 ns | OpenROAD flow |
 | Smallest and largest output step between adjacent taps | tt, ss_cold, ff_hot | 99.40 | 99.74 | 99.74 | mV | at least 95 mV | extracted layout |
 | Largest output step between adjacent taps | tt, ss_cold, ff_hot | 99.88 | 99.88 | 99.95 | mV | at most 105 mV | extracted layout |
 | Smallest output step between adjacent taps under mismatch | tt, 6 mismatch samples | 98.03 | 98.03 to 98.88 | 98.88 | mV | at least 95 mV | extracted layout |
@@ -81,14 +81,14 @@ Electrical characteristics from the .ci/run on a clean clone of commit 0a557d8 (
 | Comparator threshold under mismatch | tt, 6 mismatch samples | 247.3 | 247.3 to 257.3 | 257.3 | mV | 235 to 265 mV | extracted, comparator as schematic |
 | Time constant of the comparator's input filter | tt, ss_cold, ff_hot | 23.45 | 24.91 | 26.51 | us | 18 to 32 us | extracted, comparator as schematic |
 | DROP_HI with VREF absent | tt, ss_cold, ff_hot | 0.002738 | 0.004524 | 0.007370 | V | at most 0.3 V | extracted, comparator as schematic |
-| Final drop when VREF rises 0.75 ms after reset release, typical corner | tt; battery 3.65 V; VREF at 1 ms | 311.8 | 311.8 | 311.8 | mV | 200 to 400 mV | extracted layout |
+| Final drop when VREF rises 0.75 ms after reset release, typical corner | tt; battery 3.65 V; VREF at 1 ms | 311.7 | 311.7 | 311.7 | mV | 200 to 400 mV | extracted layout |
 | Final code less the code due from the settled pin and the nominal taps, 3.04 V battery | tt, ss_cold, ff_hot; battery 3.04 V | 0 | 0 | 0 |  | 0 | extracted layout |
 | Final code less the code due, typical corner, 3.65 V battery | tt; battery 3.65 V | 0 | 0 | 0 |  | 0 | extracted layout |
 | Final code less the code due when VREF rises 0.75 ms after reset release, typical corner | tt; battery 3.65 V; VREF at 1 ms | 0 | 0 | 0 |  | 0 | extracted layout |
 | Least final drop from the model over batteries of 3.0 to 5.0 V in 5 mV steps, 20 mA, 10 uF | tt, ss_cold, ff_hot | 239.3 | 241.6 | 241.6 | mV | at least 200 mV | model |
 | Greatest final drop from the model over batteries of 3.0 to 5.0 V in 5 mV steps, 20 mA, 10 uF | tt, ss_cold, ff_hot | 348.7 | 350.8 | 350.8 | mV | at most 400 mV | model |
-| Least final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 237.6 | 237.6 to 248.2 | 248.2 | mV | at least 200 mV | model |
-| Greatest final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 348.9 | 348.9 to 357.4 | 357.4 | mV | at most 400 mV | model |
+| Least final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 239.1 | 239.1 to 248.9 | 248.9 | mV | at least 200 mV | model |
+| Greatest final drop from the model over the battery sweep, each mismatch sample's own threshold and taps | tt, 6 mismatch samples | 349.6 | 349.6 to 361.2 | 361.2 | mV | at most 400 mV | model |
 | Comparator threshold with DSEL 01, mean of rising and falling | tt, ss_cold, ff_hot; dsel 1 | 199.7 | 199.7 | 199.9 | mV | 195 to 205 mV | extracted, comparator as schematic |
 | Comparator threshold with DSEL 01 under mismatch | tt, 6 mismatch samples; dsel 1 | 198.2 | 198.2 to 205.7 | 205.7 | mV | 185 to 215 mV | extracted, comparator as schematic |
 | Comparator threshold with DSEL 10, mean of rising and falling | tt, ss_cold, ff_hot; dsel 2 | 299.4 | 299.4 | 299.6 | mV | 295 to 305 mV | extracted, comparator as schematic |
@@ -102,39 +102,41 @@ Electrical characteristics from the .ci/run on a clean clone of commit 0a557d8 (
 | Final drop with DSEL 11, typical corner, 3.65 V battery | tt; battery 3.65 V; dsel 3 | 411.4 | 411.4 | 411.4 | mV | 300 to 500 mV | extracted layout |
 | Final code less the code due from the 350 mV threshold, typical corner, 3.65 V battery | tt; battery 3.65 V; dsel 3 | 0 | 0 | 0 |  | 0 | extracted layout |
 | Least final drop from the model with DSEL 01 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 1 | 189.8 | 191.7 | 192.0 | mV | at least 150 mV | model |
-| Greatest final drop from the model with DSEL 01 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 1 | 300.8 | 300.8 | 305.6 | mV | at most 350 mV | model |
-| Least final drop from the model with DSEL 01 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 1 | 191.2 | 191.2 to 198.6 | 198.6 | mV | at least 150 mV | model |
-| Greatest final drop from the model with DSEL 01 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 1 | 299.8 | 299.8 to 307.5 | 307.5 | mV | at most 350 mV | model |
+| Greatest final drop from the model with DSEL 01 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 1 | 300.8 | 300.8 | 305.5 | mV | at most 350 mV | model |
+| Least final drop from the model with DSEL 01 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 1 | 189.2 | 189.2 to 199.0 | 199.0 | mV | at least 150 mV | model |
+| Greatest final drop from the model with DSEL 01 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 1 | 300.3 | 300.3 to 309.6 | 309.6 | mV | at most 350 mV | model |
 | Least final drop from the model with DSEL 10 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 2 | 289.3 | 291.4 | 291.4 | mV | at least 250 mV | model |
 | Greatest final drop from the model with DSEL 10 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 2 | 398.5 | 400.7 | 400.7 | mV | at most 450 mV | model |
-| Least final drop from the model with DSEL 10 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 2 | 287.5 | 287.5 to 298.7 | 298.7 | mV | at least 250 mV | model |
-| Greatest final drop from the model with DSEL 10 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 2 | 398.8 | 398.8 to 412.4 | 412.4 | mV | at most 450 mV | model |
+| Least final drop from the model with DSEL 10 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 2 | 287.9 | 287.9 to 298.8 | 298.8 | mV | at least 250 mV | model |
+| Greatest final drop from the model with DSEL 10 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 2 | 395.2 | 395.2 to 411.4 | 411.4 | mV | at most 450 mV | model |
 | Least final drop from the model with DSEL 11 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 3 | 339.2 | 341.3 | 341.3 | mV | at least 300 mV | model |
 | Greatest final drop from the model with DSEL 11 over batteries of 3.0 to 5.0 V, 20 mA, 10 uF | tt, ss_cold, ff_hot; dsel 3 | 448.5 | 450.7 | 450.7 | mV | at most 500 mV | model |
-| Least final drop from the model with DSEL 11 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 3 | 335.5 | 335.5 to 351.9 | 351.9 | mV | at least 300 mV | model |
-| Greatest final drop from the model with DSEL 11 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 3 | 444.6 | 444.6 to 462.3 | 462.3 | mV | at most 500 mV | model |
-| Pass current into VOUT shorted to VSS through 0.5 ohm, from the final state at code 21 | tt, ss_cold, ff_hot; battery 5 V; COUT 10 uF | 102.1 | 102.5 | 104.1 | mA | 75 to 150 mA | extracted layout |
-| Pass current into the short, as above, under mismatch | tt, 6 mismatch samples; battery 5 V; COUT 10 uF | 92.01 | 92.01 to 110.6 | 110.6 | mA | 75 to 150 mA | extracted layout |
-| Time for VOUT to come within 20 mV of its level before the short, after the short is released, 10 uF, 20 mA, with DONE and the code held | tt, ss_cold, ff_hot; battery 5 V; COUT 10 uF | 655.1 | 678.7 | 692.1 | us | at most 1000 us | extracted layout |
-| Peak pass current during the short over its settled value | tt, ss_cold, ff_hot; battery 5 V; COUT 1, 10 uF | 0.04997 | 0.07112 to 6.058 | 8.504 | % | at most 10 % | extracted layout |
-| Pin drop at code 21 with the load on, before the first decision, 3.0 V battery (dropout) | tt, ss_cold, ff_hot; battery 3 V | 11.62 | 12.92 | 14.73 | mV | at most 100 mV | extracted layout |
-| Peak pass current from power-up to DONE into 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 99.46 | 99.46 to 106.1 | 110.3 | mA | at most 150 mA | extracted layout |
+| Least final drop from the model with DSEL 11 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 3 | 336.4 | 336.4 to 351.8 | 351.8 | mV | at least 300 mV | model |
+| Greatest final drop from the model with DSEL 11 over batteries of 3.0 to 5.0 V, each mismatch sample's own threshold and taps | tt, 6 mismatch samples; dsel 3 | 445.1 | 445.1 to 461.3 | 461.3 | mV | at most 500 mV | model |
+| Pass current into VOUT shorted to VSS through 0.5 ohm, from the final state at code 21 | tt, ss_cold, ff_hot; battery 5 V; COUT 10 uF | 118.1 | 118.8 | 120.7 | mA | 75 to 150 mA | extracted layout |
+| Pass current into the short, as above, under mismatch | tt, 6 mismatch samples; battery 5 V; COUT 10 uF | 107.9 | 107.9 to 127.9 | 127.9 | mA | 75 to 150 mA | extracted layout |
+| Time for VOUT to come within 20 mV of its level before the short, after the short is released, 10 uF, 20 mA, with DONE and the code held | tt, ss_cold, ff_hot; battery 5 V; COUT 10 uF | 539.5 | 557.0 | 568.3 | us | at most 1000 us | extracted layout |
+| Peak pass current during the short over its settled value | tt, ss_cold, ff_hot; battery 5 V; COUT 1, 10 uF | 0.05300 | 0.07507 to 4.183 | 6.449 | % | at most 10 % | extracted layout |
+| Pin drop at code 21 with the load on, before the first decision, 3.0 V battery (dropout) | tt, ss_cold, ff_hot; battery 3 V | 11.60 | 12.92 | 14.67 | mV | at most 100 mV | extracted layout |
+| Peak pass current from power-up to DONE into 10 uF | tt, ss_cold, ff_hot; battery 3, 3.039, 3.041, 4.939, 4.941 V | 115.1 | 115.1 to 123.5 | 128.7 | mA | at most 150 mA | extracted layout |
 | Final code less the code due, 4.9 V battery, VREF rising 0.75 ms after reset release, so that the limiter holds the search | tt, ss_cold, ff_hot; battery 4.9 V; VREF at 1 ms | 0 | 0 | 0 |  | 0 | extracted layout |
-| Time ILIM holds the search from half a clock before LOAD_REQ is due to DONE, in the run above | tt, ss_cold, ff_hot; battery 4.9 V; VREF at 1 ms | 536.9 | 549.2 | 554.3 | us | at least 30 us | extracted layout |
+| Time ILIM holds the search from half a clock before LOAD_REQ is due to DONE, in the run above | tt, ss_cold, ff_hot; battery 4.9 V; VREF at 1 ms | 462.4 | 473.2 | 476.1 | us | at least 30 us | extracted layout |
+| Search finished after a prompt reset release, load idle until LOAD_REQ, 3.0 V battery, 10 uF | tt, ss_cold, ff_hot; battery 3 V; VREF at 0.1202 ms; VREF's rise 2 us; RST_N released at 0.1322 ms; run 4.4 ms | 3.540 | 3.540 | 3.540 | ms | at most 3.6 ms | extracted layout |
+| Search finished after a prompt reset release, 20 mA drawn from power-up, 3.0 V battery, 10 uF | tt, ss_cold, ff_hot; battery 3 V; VREF at 0.1202 ms; VREF's rise 2 us; RST_N released at 0.1322 ms; load before LOAD_REQ 20 mA; run 4.4 ms | 3.540 | 3.540 | 3.571 | ms | at most 3.6 ms | extracted layout |
 | Pin drop with the buffer at its low end and 20 mA drawn, limiter in place, 3.0 V battery | tt, ss_cold, ff_hot; battery 3 V | 14.10 | 15.91 | 18.18 | mV | at most 100 mV | extracted, limiter and buffer as schematic |
 | ILIM in the dropout above; a flag there would hold every search on a low battery | tt, ss_cold, ff_hot; battery 3 V | 3.865e-09 | 6.221e-07 | 0.0004196 | V | at most 0.3 V | extracted, limiter and buffer as schematic |
-| VOUT over its tap after the battery returns from a 0.4 V step down, 10 uF, 20 mA, DONE and the code held | tt, ss_cold, ff_hot; battery 5 V; COUT 10 uF | 8.298 | 11.31 | 11.31 | mV | at most 50 mV | extracted layout |
+| VOUT over its tap after the battery returns from a 0.4 V step down, 10 uF, 20 mA, DONE and the code held | tt, ss_cold, ff_hot; battery 5 V; COUT 10 uF | 9.275 | 12.59 | 12.59 | mV | at most 50 mV | extracted layout |
 | VOUT's distance from its tap 0.7 ms after the battery returns, 10 uF | tt, ss_cold, ff_hot; battery 5 V; COUT 10 uF | 0 | 0 | 0 | mV | at most 10 mV | extracted layout |
-| VOUT over its tap after the battery returns from a 0.4 V step down, 1 uF | tt, ss_cold, ff_hot; battery 5 V; COUT 1 uF | 30.67 | 39.47 | 39.47 | mV | reported (stretch) | extracted layout |
-| Final code less the code due, the clock stopped for 1 ms in mid-search, 3.65 V battery | tt, ss_cold, ff_hot; battery 3.65 V; clock_stop_at 0.001501; run_length 0.0052 | 0 | 0 | 0 |  | 0 | extracted layout |
-| Final code less the code due, RST_N low for 10 us in mid-search, 3.65 V battery | tt, ss_cold, ff_hot; battery 3.65 V; reset_pulse_at 0.0015; run_length 0.0052 | 0 | 0 | 0 |  | 0 | extracted layout |
-| Code 20 us after the reset pulse in mid-search, with LOAD_REQ low | tt, ss_cold, ff_hot; battery 3.65 V; reset_pulse_at 0.0015; run_length 0.0052 | 21.00 | 21.00 | 21.00 |  | 21 | extracted layout |
-| Highest VOUT from power-up with VDDL held at 0 V, 5.0 V battery | tt, ss_cold, ff_hot; battery 5 V | 4.709 | 4.713 | 4.713 | V | at most 4.8 V | extracted layout |
-| Settled VOUT's distance from the nearest tap, VDDL held at 0 V | tt, ss_cold, ff_hot; battery 5 V | 1.719 | 4.602 | 9.895 | mV | at most 50 mV | extracted layout |
-| Highest VDDL, held at 0 V through 1 kohm, while the battery powers up | tt, ss_cold, ff_hot; battery 5 V | 0.0001324 | 0.0001568 | 0.0001568 | V | at most 1.98 V | extracted layout |
-| Supply current of the current limiter at no load, code 7, 3.6 V battery | tt | 2.064 | 2.064 | 2.064 | uA | at most 5 uA | extracted, amplifier, buffer, comparator and limiter as schematic |
+| VOUT over its tap after the battery returns from a 0.4 V step down, 1 uF | tt, ss_cold, ff_hot; battery 5 V; COUT 1 uF | 30.82 | 39.77 | 39.77 | mV | reported (stretch) | extracted layout |
+| Final code less the code due, the clock stopped for 1 ms in mid-search, 3.65 V battery | tt, ss_cold, ff_hot; battery 3.65 V; clock stopped at 1.501 ms; run 5.2 ms | 0 | 0 | 0 |  | 0 | extracted layout |
+| Final code less the code due, RST_N low for 10 us in mid-search, 3.65 V battery | tt, ss_cold, ff_hot; battery 3.65 V; RST_N pulse at 1.5 ms; run 5.2 ms | 0 | 0 | 0 |  | 0 | extracted layout |
+| Code 20 us after the reset pulse in mid-search, with LOAD_REQ low | tt, ss_cold, ff_hot; battery 3.65 V; RST_N pulse at 1.5 ms; run 5.2 ms | 21.00 | 21.00 | 21.00 |  | 21 | extracted layout |
+| Highest VOUT from power-up with VDDL held at 0 V, 5.0 V battery | tt, ss_cold, ff_hot; battery 5 V | 4.709 | 4.715 | 4.715 | V | at most 4.8 V | extracted layout |
+| Settled VOUT's distance from the nearest tap, VDDL held at 0 V | tt, ss_cold, ff_hot; battery 5 V | 1.719 | 4.631 | 9.890 | mV | at most 50 mV | extracted layout |
+| Highest VDDL, held at 0 V through 1 kohm, while the battery powers up | tt, ss_cold, ff_hot; battery 5 V | 0.0001491 | 0.0001618 | 0.0001755 | V | at most 1.98 V | extracted layout |
+| Supply current of the current limiter at no load, code 7, 3.6 V battery | tt | 3.070 | 3.070 | 3.070 | uA | at most 5 uA | extracted, amplifier, buffer, comparator and limiter as schematic |
 
-The model's final drop at tt and 3.65 V is within 0.03 mV of the transistors' (the goal model_error_mv allows 30 mV; 0.025 mV in the same run). Its output noise is an estimate from `.noise` at the final state. The kit leaves the bodies of res_xhigh_po silent and gives the fully-on NMOS switches of the tap tree negative thermal noise, so the divider and the tree are left out of `.noise` and the thermal noise of the resistance that FB sees (4kTR, about 95 kohm) is added through the gain from FB to VOUT. That part is about 33 uVrms at tt, and the amplifier's and the bias's devices give 41 uVrms (`make model` at tt on commit 778f1b8).
+The model's final drop at tt and 3.65 V is within 0.03 mV of the transistors' (the goal model_error_mv allows 30 mV; 0.024 mV in the same run). Its output noise is an estimate from `.noise` at the final state. The kit leaves the bodies of res_xhigh_po silent and gives the fully-on NMOS switches of the tap tree negative thermal noise, so the divider and the tree are left out of `.noise` and the thermal noise of the resistance that FB sees (4kTR, about 95 kohm) is added through the gain from FB to VOUT. That part is about 33 uVrms at tt, and the amplifier's and the bias's devices give 41 uVrms (`make model` at tt on commit 778f1b8).
 
 ## Search
 
@@ -149,7 +151,7 @@ The logic resets to code 21 with LOAD_REQ and DONE low. RST_N is released throug
 
 RST_N may be released as soon as VIN and VREF have settled. The output then charges 10 uF at the current limit through most of the eight-clock wait, and LOAD_REQ waits until the logic sees ILIM low. With 20 mA drawn from power-up at ss_cold this costs one clock (search bench, row search_time_prompt_loaded, in the run that the table below names); with the load idle until LOAD_REQ, or at tt and ff_hot, the longest search takes 116 clocks.
 
-The search at the typical corner is shown below (search bench at tt, 27 C, 3.65 V battery through 2 ohm with 80 mVpp of 20 kHz ripple, 20 mA, 10 uF, every block extracted, `make plots` on the circuits of commit 0a557d8). RST_N is released at 0.25 ms, with DSEL at 00, so TSEL stays low. DROP_HI is high while the output charges at the current limit, and low again before LOAD_REQ. It rises once the drop passes 250 mV at code 7, and DONE follows at the next decision, 2.60 ms after reset release, with a final drop of 311.5 mV.
+The search at the typical corner is shown below (search bench at tt, 27 C, 3.65 V battery through 2 ohm with 80 mVpp of 20 kHz ripple, 20 mA, 10 uF, every block extracted, `make plots` on the circuits of commit 17d3321). RST_N is released at 0.25 ms, with DSEL at 00, so TSEL stays low. DROP_HI is high while the output charges at the current limit, and low again before LOAD_REQ. It rises once the drop passes 250 mV at code 7, and DONE follows at the next decision, 2.60 ms after reset release, with a final drop of 311.5 mV.
 
 ![Search at the typical corner](search_tt.png)
 
@@ -167,12 +169,12 @@ DSEL[1:0] sets the comparator's threshold T, and with it the final drop. The log
 
 | DSEL | T | Final-drop window | Threshold at tt, ss_cold, ff_hot | Threshold under mismatch, 6 samples at tt | Search at tt, 3.65 V: code, final drop | Model's final drop over 3.0 to 5.0 V, every corner and mismatch sample |
 |---|---|---|---|---|---|---|
-| 00 | 250 mV | 200 to 400 mV | 249.35, 249.45, 249.58 mV | 247.3 to 257.3 mV | 7, 311.5 mV | 237.6 to 357.4 mV |
-| 01 | 200 mV | 150 to 350 mV | 199.74, 199.82, 199.95 mV | 198.2 to 205.7 mV | 8, 211.8 mV | 189.8 to 307.5 mV |
-| 10 | 300 mV | 250 to 450 mV | 299.39, 299.51, 299.62 mV | 296.7 to 309.1 mV | 7, 311.5 mV | 287.5 to 412.4 mV |
-| 11 | 350 mV | 300 to 500 mV | 348.99, 349.14, 349.25 mV | 345.8 to 360.7 mV | 6, 411.4 mV | 335.5 to 462.3 mV |
+| 00 | 250 mV | 200 to 400 mV | 249.35, 249.45, 249.58 mV | 247.3 to 257.3 mV | 7, 311.5 mV | 239.1 to 361.2 mV |
+| 01 | 200 mV | 150 to 350 mV | 199.74, 199.82, 199.94 mV | 198.2 to 205.7 mV | 8, 211.8 mV | 189.2 to 309.6 mV |
+| 10 | 300 mV | 250 to 450 mV | 299.38, 299.51, 299.62 mV | 296.7 to 309.1 mV | 7, 311.5 mV | 287.9 to 411.4 mV |
+| 11 | 350 mV | 300 to 500 mV | 348.99, 349.14, 349.25 mV | 345.8 to 360.7 mV | 6, 411.4 mV | 336.4 to 461.3 mV |
 
-The thresholds come from the comparator bench (the comparator as schematic, its bias extracted), the searches from the search bench with every block extracted, each ending at the code due from its threshold, and the sweeps from the model; all are from the `.ci/run` on a clean clone of commit 0a557d8. At 3.65 V the search with DSEL 10 stops at the same code as with 00, since code 7 leaves 311.5 mV, over both thresholds. The threshold of the specified setting moved down by 0.27 to 0.28 mV at the three corners when the setting switches were added (249.63, 249.73 and 249.84 mV before, comparator bench).
+The thresholds come from the comparator bench (the comparator as schematic, its bias extracted), the searches from the search bench with every block extracted, each ending at the code due from its threshold, and the sweeps from the model; all are from the `.ci/run` on a clean clone of commit fde5d43. At 3.65 V the search with DSEL 10 stops at the same code as with 00, since code 7 leaves 311.5 mV, over both thresholds. The threshold of the specified setting moved down by 0.27 to 0.28 mV at the three corners when the setting switches were added (249.63, 249.73 and 249.84 mV before, comparator bench).
 
 The plot shows the model's sweep at each setting and corner (`make model` on commit 778f1b8) with each setting's search on transistors at tt and 3.65 V, and at DSEL 00 the transistor points of the plot above (signoff run on commit 778f1b8, core extracted). The model and the transistors agree within 0.11 mV at the three points of the other settings.
 
@@ -180,24 +182,24 @@ The plot shows the model's sweep at each setting and corner (`make model` on com
 
 ## Current limit
 
-A current limiter in the core holds the pass current under about 120 mA when the output is shorted or the output capacitor charges. One finger of the pass device's 600 is its sense device, drawn inside the array with a pass finger's neighbours. A common-gate device holds the finger's drain at VOUT, so that the finger reads the pass current in dropout as well as in saturation. The sense current is mirrored down 26 times against a reference of 0.6 IB (3 uA), and the excess is mirrored ten times into a PMOS that pulls the pass gate up against the buffer's sink. Until the sense current passes 26 times the reference, about 48 mA of pass current at the finger's ratio, the clamp is off, so the loop, the load step and the ripple rejection do not see it. With no load the limiter draws only its reference's 3 uA.
+A current limiter in the core holds the pass current at about 120 mA (at most 128.7 mA at the start of a charge from 0 V) when the output is shorted or the output capacitor charges. One finger of the pass device's 600 is its sense device, drawn inside the array with a pass finger's neighbours. A common-gate device holds the finger's drain at VOUT, so that the finger reads the pass current in dropout as well as in saturation. The sense current is mirrored down 26 times against a reference of 0.6 IB (3 uA), and the excess is mirrored ten times into a PMOS that pulls the pass gate up against the buffer's sink. Until the sense current passes 26 times the reference, about 48 mA of pass current at the finger's ratio, the clamp is off, so the loop, the load step and the ripple rejection do not see it. With no load the limiter draws only its reference's 3 uA.
 
 While the clamp acts, the limiter raises the internal flag ILIM to the logic, which holds the search (Search). At power-up into 10 uF the output therefore charges at the limit while the logic waits, and the first decision comes five clocks after the charge ends, when the comparator's filter has caught up with the settled drop.
 
-All figures are from the `.ci/run` on a clean clone of commit 0a557d8 (every block extracted), except the last, which comes from the quiescent split bench in the same run with the core's blocks as schematics.
+All figures are from the `.ci/run` on a clean clone of commit fde5d43 (every block extracted), except the last, which comes from the quiescent split bench in the same run with the core's blocks as schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Current limit, VOUT shorted through 0.5 ohm from code 21, 5.0 V battery, 10 uF | tt, ss_cold, ff_hot | 102.1 | 102.5 | 104.1 | mA |
-| Current limit under mismatch | tt, 6 samples | 92.0 | | 110.6 | mA |
-| Peak pass current over its settled value in the short | 1 and 10 uF, every corner | 0.05 | | 8.5 | % |
-| Return of VOUT to within 20 mV of its level after the short, 10 uF, 20 mA | tt, ss_cold, ff_hot | 655 | 679 | 692 | us |
-| Peak pass current from power-up to DONE, 10 uF | batteries 3.0 to 4.941 V, every corner | 99.5 | | 110.3 | mA |
-| Time the limiter holds the search, 4.9 V battery, VREF 0.75 ms after reset release | tt, ss_cold, ff_hot | 537 | 549 | 554 | us |
+| Current limit, VOUT shorted through 0.5 ohm from code 21, 5.0 V battery, 10 uF | tt, ss_cold, ff_hot | 118.1 | 118.8 | 120.7 | mA |
+| Current limit under mismatch | tt, 6 samples | 107.9 | | 127.9 | mA |
+| Peak pass current over its settled value in the short | 1 and 10 uF, every corner | 0.05 | | 6.4 | % |
+| Return of VOUT to within 20 mV of its level after the short, 10 uF, 20 mA | tt, ss_cold, ff_hot | 539 | 557 | 568 | us |
+| Peak pass current from power-up to DONE, 10 uF | batteries 3.0 to 4.941 V, every corner | 115.1 | | 128.7 | mA |
+| Time the limiter holds the search, 4.9 V battery, VREF 0.75 ms after reset release | tt, ss_cold, ff_hot | 462 | 473 | 476 | us |
 | Pin drop at code 21, 20 mA, 3.0 V battery (dropout) | tt, ss_cold, ff_hot | 11.6 | 12.9 | 14.7 | mV |
-| Limiter supply current at no load | tt, code 7, 3.6 V | | 2.06 | | uA |
+| Limiter supply current at no load | tt, code 7, 3.6 V | | 3.07 | | uA |
 
-The limit, the recovery and the overshoot come from the short bench, which starts the whole circuit on a 5.0 V battery with DSEL at 01, so that the search ends at code 21 at its first decision, and then shorts VOUT to ground through 0.5 ohm for 1 ms. Code 21 is the final state only on a battery of 4.9 V or more, and 5.0 V gives the pass device its largest drain voltage. DONE stays high and the code is held through the short and after it. The short at tt is shown below (the short bench of `make plots` at tt on the circuits of commit 0a557d8, every block extracted: 102.5 mA, back within 20 mV in 679 us).
+The limit, the recovery and the overshoot come from the short bench, which starts the whole circuit on a 5.0 V battery with DSEL at 01, so that the search ends at code 21 at its first decision, and then shorts VOUT to ground through 0.5 ohm for 1 ms. Code 21 is the final state only on a battery of 4.9 V or more, and 5.0 V gives the pass device its largest drain voltage. DONE stays high and the code is held through the short and after it. The short at tt is shown below (the short bench of `make plots` at tt on the circuits of commit 17d3321, every block extracted: 118.8 mA, back within 20 mV in 557 us).
 
 ![Short at the typical corner](short_tt.png)
 
@@ -205,14 +207,14 @@ There is no thermal shutdown. A short holds about 0.5 W in the pass device (the 
 
 ## Abnormal sequences
 
-Four sequences outside the normal one are run at every corner with every block extracted (the `.ci/run` on a clean clone of commit 0a557d8). A short of the output is under Current limit.
+Four sequences outside the normal one are run at every corner with every block extracted (the `.ci/run` on a clean clone of commit fde5d43). A short of the output is under Current limit.
 
 | Sequence | Conditions | Result | Limit |
 |---|---|---|---|
-| VDDL absent | VDDL and the logic's outputs held at 0 V through 1 kohm, 5.0 V battery, 0.1 mA, 10 uF | VOUT settles at code 21, 1.7 to 9.9 mV from its 4.7 V tap, and peaks at 4.713 V; VDDL stays under 0.16 mV | one tap, at most 4.8 V; VDDL at most 1.98 V |
+| VDDL absent | VDDL and the logic's outputs held at 0 V through 1 kohm, 5.0 V battery, 0.1 mA, 10 uF | VOUT settles at code 21, 1.7 to 9.9 mV from its 4.7 V tap, and peaks at 4.715 V; VDDL stays under 0.18 mV | one tap, at most 4.8 V; VDDL at most 1.98 V |
 | Clock stopped | clock held low for 1 ms from 1.25 ms after reset release, 3.65 V battery | the search ends at code 7, the code due, 1 ms later than without the stop | the code due |
 | Reset pulse | RST_N low for 10 us at 1.25 ms after reset release, 3.65 V battery | code 21 with LOAD_REQ low 20 us after the pulse; the new search ends at code 7 | code 21, then the code due |
-| Battery step | battery from 5.0 to 4.6 V in 10 us at 1.0 ms from power-up, after DONE at code 21 (0.83 ms at tt), and back after 1 ms, 20 mA | VOUT overshoots its tap by 8.3 to 11.3 mV at 10 uF and by 30.7 to 39.5 mV at 1 uF, and is back on it with the code held | at most 50 mV at 10 uF; 1 uF printed |
+| Battery step | battery from 5.0 to 4.6 V in 10 us at 1.0 ms from power-up, after DONE at code 21 (0.83 ms at tt), and back after 1 ms, 20 mA | VOUT overshoots its tap by 9.3 to 12.6 mV at 10 uF and by 30.8 to 39.8 mV at 1 uF, and is back on it with the code held | at most 50 mV at 10 uF; 1 uF printed |
 
 - **VDDL absent.** Without VDDL neither pull-down of a level shifter acts. A native keeper in each shifter makes it power up with its output high, so the tap tree sees code 31 and selects the top tap through one switch. Without the keeper both outputs rose with VOUT to about half of it, no switch conducted, and at ss_cold the output stalled at 1.23 V with FB held at VREF through the feed-forward capacitor.
 - **Clock stopped.** The clock stops and restarts in its low half, so no short pulse reaches the logic. The step count stands still with the code held, and the decision after the restart sees a drop that has long settled.
@@ -239,7 +241,7 @@ VOUT for a load step from 1 to 20 mA in 1 us at tt, 1 uF, 200 mV drop, 3.0 V bat
 
 ## Quiescent current
 
-With no load at the tt search's final state (code 7, 3.6 V battery, 27 C) the macro draws 134.99 uA: 134.98 uA from the battery and 0.012 uA from VDDL, of which the logic's kit cells draw 0.010 uA (quiescent bench, the `.ci/run` on a clean clone of commit 0a557d8). The part of each block comes from a deck with a 0 V source in every supply pin of every block (quiescent split bench, the same run, with the core's blocks placed one by one as schematics and every other block extracted).
+With no load at the tt search's final state (code 7, 3.6 V battery, 27 C) the macro draws 136.00 uA: 135.98 uA from the battery and 0.012 uA from VDDL, of which the logic's kit cells draw 0.010 uA (quiescent bench, the `.ci/run` on a clean clone of commit fde5d43). The part of each block comes from a deck with a 0 V source in every supply pin of every block (quiescent split bench, the same run, with the core's blocks placed one by one as schematics and every other block extracted).
 
 | Block | Supply current |
 |---|---|
@@ -247,23 +249,23 @@ With no load at the tt search's final state (code 7, 3.6 V battery, 27 C) the ma
 | Error amplifier | 44.22 uA |
 | Gate buffer | 55.63 uA |
 | Comparator | 2.10 uA |
-| Current limiter | 2.06 uA |
+| Current limiter | 3.07 uA |
 | Ladder (3.31 V over 400 kohm) | 8.28 uA |
 | Tap tree | under 1 nA |
 | Seven level shifters | 6 nA |
-| Sum of the blocks | 134.96 uA |
+| Sum of the blocks | 135.97 uA |
 
 ## Control logic
 
-The control logic is placed and routed by the kit's stock OpenROAD flow (sky130_fd_sc_hd) with no routing or antenna violation. OpenSTA times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Each corner is timed twice, with the wiring extracted again by OpenRCX from the kit's minimum and maximum interconnect rules, with propagated clocks, 0.25 ns of clock uncertainty and a 5 % derate on every cell and wire delay. The worst setup slack is 9154.9 ns against the 30.5 us clock period, and the worst hold slack is 0.253 ns, on the ILIM synchroniser's second flop at the fast corner with the minimum wiring (flow bench in the `.ci/run` on a clean clone of commit 2d45e70). The logic is 63 kit cells, 22 of them flip-flops: two hold the drop-target setting and two synchronise ILIM.
+The control logic is placed and routed by the kit's stock OpenROAD flow (sky130_fd_sc_hd) with no routing or antenna violation. OpenSTA times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Each corner is timed twice, with the wiring extracted again by OpenRCX from the kit's minimum and maximum interconnect rules, with propagated clocks, 0.25 ns of clock uncertainty and a 5 % derate on every cell and wire delay. The worst setup slack is 9154.9 ns against the 30.5 us clock period, and the worst hold slack is 0.248 ns, the removal check of the synchronised reset at the flip-flop of the last DROP_HI sample, at the fast corner with the minimum wiring (flow bench in the `.ci/run` on a clean clone of commit fde5d43). The logic is 65 kit cells, 22 of them flip-flops: two hold the drop-target setting and two synchronise ILIM, the second on the falling edge.
 
 ## Layout
 
-Every analog block is drawn by a short script of its own in `layout/`, and the scripts share one module of layers, contacts, vias and device shapes (`layout/kit_shapes.py`). Each block passes DRC in KLayout and Magic and LVS in a sign-off configuration of its own, which also holds it to one row on its extracted netlist alone. The figures below come from the `.ci/run` on a clean clone of commit 0a557d8.
+Every analog block is drawn by a short script of its own in `layout/`, and the scripts share one module of layers, contacts, vias and device shapes (`layout/kit_shapes.py`). Each block passes DRC in KLayout and Magic and LVS in a sign-off configuration of its own, which also holds it to one row on its extracted netlist alone. The figures below come from the `.ci/run` on a clean clone of commit fde5d43.
 
 | Block | Script | Size | Area | Own row, extracted (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|
-| Core (`dh_core`) | `core_layout.py` | 292.70 by 480.46 um | 140,631 um2 | comparator threshold 249.50, 249.56, 249.79 mV (245 to 255 mV) |
+| Core (`dh_core`) | `core_layout.py` | 292.70 by 480.46 um | 140,631 um2 | comparator threshold 249.50, 249.57, 249.78 mV (245 to 255 mV) |
 | Pass device (`dh_pass`) | `pass_layout.py` | 110.00 by 156.00 um | 17,160 um2 | drop at 20 mA, gate at 1.45 V: 18.29, 40.59, 12.63 mV (at most 100 mV) |
 | Bias (`dh_bias`) | `bias_layout.py` | 142.50 by 204.36 um | 29,121 um2 | loop phase margin 84.03, 84.95, 82.99 degrees (at least 45) |
 | Ladder (`dh_ladder`) | `ladder_layout.py` | 239.55 by 87.25 um | 20,901 um2 | tap steps at a 3.6 V output 99.51 to 99.93 mV (95 to 105 mV) |
@@ -274,7 +276,7 @@ The blocks add up to 0.231 mm2 before they are placed in one macro. The tap tree
 
 ![Drawn blocks, from left: pass device, core, bias, ladder, tap tree, level shifter](blocks_layout.png)
 
-The core is drawn by `layout/core_layout.py` in four columns (comparator, amplifier, buffer, limiter), 292.70 by 480.46 um (0.141 mm2), with common-centroid input pairs and threshold resistors, NMOS gate capacitors for the comparator's input filters, the comparator's setting switches at the top of its VOUT-side string, the amplifier's lag doublet as resistors under one MIM capacitor, and the limiter's sense mirror as 26 unit fingers around its one output finger. The gate and the sense finger's drain leave on its right edge, toward the pass device. It passes DRC in KLayout and Magic and LVS, and its comparator threshold at DSEL 00 on the extracted netlist is 249.50, 249.56 and 249.79 mV at tt, ss_cold and ff_hot (`signoff run signoff/core.toml` in the `.ci/run` on a clean clone of commit 0a557d8).
+The core is drawn by `layout/core_layout.py` in four columns (comparator, amplifier, buffer, limiter), 292.70 by 480.46 um (0.141 mm2), with common-centroid input pairs and threshold resistors, NMOS gate capacitors for the comparator's input filters, the comparator's setting switches at the top of its VOUT-side string, the amplifier's lag doublet as resistors under one MIM capacitor, and the limiter's sense mirror as 26 unit fingers around its one output finger. The gate and the sense finger's drain leave on its right edge, toward the pass device. It passes DRC in KLayout and Magic and LVS, and its comparator threshold at DSEL 00 on the extracted netlist is 249.50, 249.57 and 249.78 mV at tt, ss_cold and ff_hot (`signoff run signoff/core.toml` in the `.ci/run` on a clean clone of commit fde5d43).
 
 ![Core layout](core_layout.png)
 

@@ -168,7 +168,7 @@ The limiter (`circuits/dh_ilim.spice`) sits in the core beside the buffer. One f
 
 ## Start hold
 
-ILIM's synchroniser samples the flag on a rising edge and passes it on at the next falling edge, so the state machine sees it one clock after the edge that sampled it, and each stage has half a clock to settle. While the synchronised ILIM is high after LOAD_REQ, the step counter returns to the step's first clock and the code is held, so the next decision comes five clocks after the clock that first sees ILIM low, five to six clocks (153 to 183 us) after the flag falls. During the eight-clock wait before LOAD_REQ the counter runs on, and only LOAD_REQ waits for ILIM, so a hold adds to the search only the clocks by which the charge outlasts the wait. The longest search without a hold is 116 clocks. With RST_N released 10 us after VREF on a 3.0 V battery, 10 uF charges at the limit through most of the wait. At ss_cold with 20 mA drawn from power-up the flag falls 308.8 us (10.1 clocks) after release, and the synchroniser puts LOAD_REQ one clock late, at clock 12, so the search takes 117 clocks (3.571 ms); with the load idle, and at tt and ff_hot, it takes 116 (search bench, rows search_time_prompt and search_time_prompt_loaded). LOAD_REQ comes at most two clocks after the flag falls, so DONE comes at most 107 clocks after it, 26 us under the 3.6 ms row at any clock phase. After DONE, ILIM is ignored. The synthesised logic grew from 57 to 63 kit cells and from 20 to 22 flip-flops with the hold, and to 65 cells with the falling-edge stage.
+ILIM's synchroniser samples the flag on a rising edge and passes it on at the next falling edge, so the state machine sees it one clock after the edge that sampled it, and each stage has half a clock to settle. While the synchronised ILIM is high after LOAD_REQ, the step counter returns to the step's first clock and the code is held, so the next decision comes five clocks after the clock that first sees ILIM low, five to six clocks (153 to 183 us) after the flag falls. During the eight-clock wait before LOAD_REQ the counter runs on, and only LOAD_REQ waits for ILIM, so a hold adds to the search only the clocks by which the charge outlasts the wait. The longest search without a hold is 116 clocks. With RST_N released 10 us after VREF on a 3.0 V battery, 10 uF charges at the limit through most of the wait. At ss_cold with 20 mA drawn from power-up the flag falls 308.8 us (10.1 clocks) after release, and the synchroniser puts LOAD_REQ one clock late, at clock 12, so the search takes 117 clocks (3.571 ms); with the load idle, and at tt and ff_hot, it takes 116 (search bench, rows search_time_prompt and search_time_prompt_loaded, in the `.ci/run` on a clean clone of commit fde5d43). LOAD_REQ comes at most two clocks after the flag falls, so DONE comes at most 107 clocks after it, 26 us under the 3.6 ms row at any clock phase. After DONE, ILIM is ignored. The synthesised logic grew from 57 to 63 kit cells and from 20 to 22 flip-flops with the hold, and to 65 cells with the falling-edge stage.
 
 - **A prompt reset release made the longest search miss 3.6 ms.** With the battery up, VREF rising in 2 us and RST_N released 10 us later, 0.1 us after a rising clock edge, a 3.0 V battery and 10 uF gave 3.540, 3.601 and 3.571 ms at tt, ss_cold and ff_hot with the load idle until LOAD_REQ, and 3.662, 3.693 and 3.662 ms with 20 mA drawn from power-up (search bench, every block extracted, commit 535884d). The search bench had released RST_N 0.2 ms after VREF, so the charge ended inside the eight-clock wait. Cause, from the waveforms at ss_cold: at a 3.0 V battery the limit during the charge is only 88 mA once VOUT passes about 1.3 V (112 mA near 0 V, where the hold cannot set the sense finger's drain at VOUT), so the charge with 20 mA drawn ended 413 us after release, and LOAD_REQ came two clocks after the first edge that saw the flag low, at clock 16 where 11 was due. Each clock of that hold adds to the search.
 - **The load drawn from power-up pulled the dead rail to -0.24 V** before VREF rose (search bench, ss_cold), since the bench's amplifier was a current sink at any supply. It then draws in proportion below 0.3 V, as an amplifier with its supply down would. With the falling-edge stage of attempt 1 below, this moved the loaded search at ss_cold from 3.662 to 3.632 ms (scratch runs).
@@ -200,6 +200,7 @@ The issue's budgets are one search within 2 CPU minutes and `.ci/run` within 20 
 - **Closing figures.** The `.ci/run` on a clean clone of commit 2d45e70 was green (SIGNOFF PASS on all three configurations, 224 unit tests) in 1277 s of wall time and 8411 s of CPU, with the quiescent bench at 524.0 s of CPU. Its figures equal those of the run on commit efcb43e, whose only fault was the divider slip's failure to run.
 
 - **With every block drawn.** The `.ci/run` on a clean clone of commit 0a557d8 was green (SIGNOFF PASS on every configuration but the tap tree's, whose row is open) in 1346 s of wall time and 8627 s of CPU, with the quiescent bench at 342.5 s of CPU and 15 runs more for the abnormal sequences. The longest search (ss_cold, 3.041 V) took 74.1 s of CPU with every block extracted and 70.2 s on commit 9c8b048, run side by side with one thread each on this machine (ratio 1.06). That is under the 120 s budget, so its pending row was removed. Why the 124.4 s above was higher was not found; runs on this machine have differed by up to two in speed. The final `.ci/run`, on commit e42bbab with the same 513 figures, took 1495 s of wall time and 9791 s of CPU, with the quiescent bench at 461.5 s.
+- **After the prompt-release repair.** The `.ci/run` on a clean clone of commit fde5d43 was green (the tap tree's row open) in 1650 s of wall time and 11084 s of CPU, with six searches more and the quiescent bench at 631.4 s. Run side by side with one thread each, the longest search (ss_cold, 3.041 V) took 120.5 s of CPU on fde5d43 and 136.7 s on commit 535884d, and the quiescent bench's logic deck 577 s with the 65 cells of now and 606 s with the 63 before, so the repair made neither slower, and this machine ran slower than on the day of the 74.1 s above. With 120.5 s over the 120 s budget, search_cpu_time stands in `signoff/pending` again.
 
 ## Ladder drawn
 
