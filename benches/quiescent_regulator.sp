@@ -22,12 +22,12 @@ quiescent regulator: supply current of the regulator at its final code with no l
 * to VSS, four), which the extracted ladder names as the schematic does. Without them the
 * gmin stepping printed such an error in the top string once the limiter's reference was
 * raised to 0.6 IB.
-.nodeset v(xldo.xladder.top1)={tap - 1*(tap - 1.2*tap/2.6)/8} v(xldo.xladder.top2)={tap - 2*(tap - 1.2*tap/2.6)/8}
-+ v(xldo.xladder.top3)={tap - 3*(tap - 1.2*tap/2.6)/8} v(xldo.xladder.top4)={tap - 4*(tap - 1.2*tap/2.6)/8}
-+ v(xldo.xladder.top5)={tap - 5*(tap - 1.2*tap/2.6)/8} v(xldo.xladder.top6)={tap - 6*(tap - 1.2*tap/2.6)/8}
-+ v(xldo.xladder.top7)={tap - 7*(tap - 1.2*tap/2.6)/8}
-.nodeset v(xldo.xladder.bottom1)={0.75*1.2*tap/4.7} v(xldo.xladder.bottom2)={0.5*1.2*tap/4.7}
-+ v(xldo.xladder.bottom3)={0.25*1.2*tap/4.7}
+.param top_unit={(tap - 1.2*tap/2.6)/8}
+.param bottom_unit={1.2*tap/4.7/4}
+.nodeset v(xldo.xladder.top1)={tap - 1*top_unit} v(xldo.xladder.top2)={tap - 2*top_unit} v(xldo.xladder.top3)={tap - 3*top_unit}
++ v(xldo.xladder.top4)={tap - 4*top_unit} v(xldo.xladder.top5)={tap - 5*top_unit} v(xldo.xladder.top6)={tap - 6*top_unit}
++ v(xldo.xladder.top7)={tap - 7*top_unit}
+.nodeset v(xldo.xladder.bottom1)={3*bottom_unit} v(xldo.xladder.bottom2)={2*bottom_unit} v(xldo.xladder.bottom3)={bottom_unit}
 .nodeset v(xldo.s0)={bit0*tap} v(xldo.s1)={bit1*tap} v(xldo.s2)={bit2*tap} v(xldo.s3)={bit3*tap} v(xldo.s4)={bit4*tap}
 + v(xldo.sb0)={(1-bit0)*tap} v(xldo.sb1)={(1-bit1)*tap} v(xldo.sb2)={(1-bit2)*tap} v(xldo.sb3)={(1-bit3)*tap} v(xldo.sb4)={(1-bit4)*tap}
 

@@ -38,8 +38,8 @@ module dh_ctrl_tb;
     // REFERENCE MODEL
     // Edges are counted from the first rising clock after RST_N rises. The
     // bias flag seen at edge n was sampled at edge n - 2 and the limit flag at
-    // edge n - 1, and the comparator samples used at a decision are those of the falling edges 1.5
-    // and 2.5 clocks earlier. TSEL takes DSEL at edges 1 and 2, the second
+    // edge n - 1, and the comparator samples used at a decision are those of
+    // the falling edges 1.5 and 2.5 clocks earlier. TSEL takes DSEL at edges 1 and 2, the second
     // being the one where the synchronised reset releases. A decision falls
     // five edges after the step's origin, which is LOAD_REQ's rise, the last
     // decision, or the last edge that saw the limit flag high.
