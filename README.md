@@ -153,7 +153,7 @@ The quiescent bench runs the regulator at the tt search's final code (code 7 at 
 
 The crossings of the ranges (slow and cold with a 5.0 V battery, fast and hot with 3.0 V, and passives opposite to the transistors) were run once on the schematic with `make crossings` on commit b5d3e5c. Every row holds there; the least ripple rejection is 40.8 dB (fast and hot with passives high) and the least phase margin 63.1 degrees (slow and cold with a 5.0 V battery). The table is in `doc/design_notes.md`.
 
-That `.ci/run` took 1650 s of wall time and 11084 s of CPU (10943 s user, 141 s system) on 8 cores, 248 unit tests included, against the 20 minutes we aim at. It stands in `signoff/pending` as ci_time, with the quiescent bench's run time, 631.4 s of CPU in it against 300 s. It holds six searches more than the run on commit 0a557d8 (1346 s of wall time, 8627 s of CPU, the quiescent bench at 342.5 s), for the prompt reset release, and this machine ran slower: run side by side with one thread each, the longest search (ss_cold, 3.041 V) took 120.5 s of CPU on fde5d43 and 136.7 s on commit 535884d, before the faster charge and the falling-edge ILIM stage, and the quiescent bench's logic deck took 577 s with the 65 cells of now against 606 s with the 63 before them. Earlier the same longest search had taken 74.1 s of CPU, against our budget of 120 s. The attempts on the run time are in `doc/design_notes.md` (Run time with the limiter). The final `.ci/run`, on a clean clone of commit bb5ed90, was green, and the table of the datasheet typed from it is the same, row for row; since fde5d43 only documents and the table's labels changed. It took 1656 s of wall time and 10977 s of CPU, with the quiescent bench at 579.7 s.
+That `.ci/run` took 1650 s of wall time and 11084 s of CPU (10943 s user, 141 s system) on 8 cores, 248 unit tests included, against the 20 minutes we aim at. It stands in `signoff/pending` as ci_time, with the quiescent bench's run time, 631.4 s of CPU in it against 300 s. It holds six searches more than the run on commit 0a557d8 (1346 s of wall time, 8627 s of CPU, the quiescent bench at 342.5 s), for the prompt reset release, and this machine ran slower: run side by side with one thread each, the longest search (ss_cold, 3.041 V) took 120.5 s of CPU on fde5d43 and 136.7 s on commit 535884d, before the faster charge and the falling-edge ILIM stage, and the quiescent bench's logic deck took 577 s with the 65 cells of now against 606 s with the 63 before them. Earlier the same longest search had taken 74.1 s of CPU, against our budget of 120 s. The attempts on the run time are in `doc/design_notes.md` (Run time with the limiter). The final `.ci/run`, on a clean clone of commit 8e9f484, was green with the same values of `signoff/headroom.toml`, file for file; since fde5d43 only documents, the table's labels and the form of the quiescent deck's nodesets changed. It took 1674 s of wall time and 10958 s of CPU, with the quiescent bench at 519.6 s (1656 s, 10977 s and 579.7 s on bb5ed90).
 
 ## Model
 

@@ -201,7 +201,7 @@ The issue's budgets are one search within 2 CPU minutes and `.ci/run` within 20 
 
 - **With every block drawn.** The `.ci/run` on a clean clone of commit 0a557d8 was green (SIGNOFF PASS on every configuration but the tap tree's, whose row is open) in 1346 s of wall time and 8627 s of CPU, with the quiescent bench at 342.5 s of CPU and 15 runs more for the abnormal sequences. The longest search (ss_cold, 3.041 V) took 74.1 s of CPU with every block extracted and 70.2 s on commit 9c8b048, run side by side with one thread each on this machine (ratio 1.06). That is under the 120 s budget, so its pending row was removed. Why the 124.4 s above was higher was not found; runs on this machine have differed by up to two in speed. The final `.ci/run`, on commit e42bbab with the same 513 figures, took 1495 s of wall time and 9791 s of CPU, with the quiescent bench at 461.5 s.
 - **After the prompt-release repair.** The `.ci/run` on a clean clone of commit fde5d43 was green (the tap tree's row open) in 1650 s of wall time and 11084 s of CPU, with six searches more and the quiescent bench at 631.4 s. Run side by side with one thread each, the longest search (ss_cold, 3.041 V) took 120.5 s of CPU on fde5d43 and 136.7 s on commit 535884d, and the quiescent bench's logic deck 577 s with the 65 cells of now and 606 s with the 63 before, so the repair made neither slower, and this machine ran slower than on the day of the 74.1 s above. With 120.5 s over the 120 s budget, search_cpu_time stands in `signoff/pending` again.
-- **Final run.** The `.ci/run` on a clean clone of commit bb5ed90, which changed only documents and the datasheet table's labels, was green with every figure of the datasheet's table the same, in 1656 s of wall time and 10977 s of CPU, with the quiescent bench at 579.7 s.
+- **Final run.** The `.ci/run` on a clean clone of commit 8e9f484, after documents, the datasheet table's labels and the form of the quiescent deck's nodesets changed, was green with the same values of `signoff/headroom.toml` as bb5ed90's run (whose datasheet table equals fde5d43's row for row), in 1674 s of wall time and 10958 s of CPU, with the quiescent bench at 519.6 s (1656 s, 10977 s and 579.7 s on bb5ed90).
 
 ## Ladder drawn
 
